@@ -1,0 +1,165 @@
+* bias: beta-multiplier reference, pump reference and ladder
+.subckt bias VDD VSS en nbias pbias iref_cp vlo vmid vhi vvar
+
+* invert enable
+XMI1 enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static inverter
+XMI2 enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ static inverter
+
+* set 20 uA a branch with a beta multiplier
+XMC1 ncore pcore VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ long L for supply rejection
+XMC2 pcore pcore VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=2 nf=2 ad=1.74 as=1.74 pd=12.9 ps=12.9 $ mirror diode
+XMC3 ncore ncore VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ unit device
+XMC4 pcore ncore degen VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ K=4, gm = 1/Rs
+XRC1 degen degen1 VSS sky130_fd_pr__res_high_po_1p41 l=12.25 $ Rs, 20 uA at tt
+XRC2 degen1 VSS VSS sky130_fd_pr__res_high_po_1p41 l=12.25 $ Rs, 20 uA at tt
+
+* kick the core out of its zero state
+XMS1 start enb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up, about 2 uA
+XMS2 start ncore VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds start low when running
+XMS3 pcore start VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ kicks the PMOS mirror on
+XMS4 start enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ start low when disabled
+
+* disable the core
+XMD1 pcore en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+XMD2 ncore enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ switch
+
+* drive nbias, four units into a four-unit diode
+XMN1 nbias pcore VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=2 nf=8 ad=5.22 as=5.22 pd=38.6 ps=38.6 $ 4x core, 80 uA
+XMN2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.725 as=0.725 pd=6.45 ps=6.45 $ four W=1 L=0.5 units
+XMN3 nbias enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull low when disabled
+XCN nbias VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF decoupling
+
+* drive pbias, four units out of a four-unit diode
+XMP1 pbias ncore VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ 4x core, 80 uA
+XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.45 as=1.45 pd=11.4 ps=11.4 $ four W=2 L=0.5 units
+XMP3 pbias en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull high when disabled
+XCP pbias VDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF decoupling to VDD
+
+* regulate vref across R_ref, output drain sinks iref_cp
+XMA1 tail pcore VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
+XMA2 load vref tail tail sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4 $ own well, weak inversion
+XMA3 gate vsense tail tail sky130_fd_pr__pfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.4 ps=41.4 $ own well, weak inversion
+XMA4 load load VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XMA5 gate load VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
+XMA6 gate enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ output off when disabled
+XCA gate VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF dominant pole
+XMR1 iref_cp gate vsense VSS sky130_fd_pr__nfet_01v8 W=10 L=1 nf=2 ad=2.17 as=2.17 pd=15.9 ps=15.9 $ wide, stays saturated at 0.4 V
+XRR1 vsense rref1 VSS sky130_fd_pr__res_high_po_1p41 l=13.25 $ R_ref unit, matches R1
+XRR2 rref1 rref2 VSS sky130_fd_pr__res_high_po_1p41 l=13.25 $ R_ref unit, matches R1
+XRR3 rref2 rref3 VSS sky130_fd_pr__res_high_po_1p41 l=13.25 $ R_ref unit, matches R1
+XRR4 rref3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=13.25 $ R_ref unit, matches R1
+
+* divide VDD in 108 equal units, taps counted from VSS
+* Move vvar by renaming another unit's node (one unit is 0.93 % of VDD).
+XRL1 lad1 VSS VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL2 lad2 lad1 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL3 lad3 lad2 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL4 lad4 lad3 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL5 lad5 lad4 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL6 lad6 lad5 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL7 lad7 lad6 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL8 lad8 lad7 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL9 lad9 lad8 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL10 lad10 lad9 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL11 lad11 lad10 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL12 lad12 lad11 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL13 lad13 lad12 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL14 lad14 lad13 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL15 vref lad14 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL16 lad16 vref VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL17 lad17 lad16 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL18 lad18 lad17 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL19 lad19 lad18 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL20 lad20 lad19 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL21 lad21 lad20 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL22 lad22 lad21 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL23 lad23 lad22 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL24 lad24 lad23 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL25 lad25 lad24 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL26 lad26 lad25 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL27 lad27 lad26 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL28 lad28 lad27 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL29 lad29 lad28 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL30 lad30 lad29 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL31 lad31 lad30 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL32 lad32 lad31 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL33 lad33 lad32 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL34 lad34 lad33 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL35 lad35 lad34 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL36 lad36 lad35 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL37 lad37 lad36 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL38 lad38 lad37 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL39 vlo lad38 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL40 lad40 vlo VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL41 lad41 lad40 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL42 lad42 lad41 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL43 lad43 lad42 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL44 lad44 lad43 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL45 lad45 lad44 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL46 lad46 lad45 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL47 lad47 lad46 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL48 lad48 lad47 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL49 lad49 lad48 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL50 lad50 lad49 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL51 vmid lad50 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL52 lad52 vmid VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL53 lad53 lad52 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL54 lad54 lad53 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL55 lad55 lad54 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL56 lad56 lad55 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL57 lad57 lad56 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL58 lad58 lad57 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL59 lad59 lad58 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL60 lad60 lad59 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL61 lad61 lad60 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL62 lad62 lad61 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL63 vhi lad62 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL64 lad64 vhi VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL65 lad65 lad64 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL66 lad66 lad65 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL67 lad67 lad66 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL68 lad68 lad67 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL69 lad69 lad68 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL70 lad70 lad69 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL71 lad71 lad70 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL72 lad72 lad71 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL73 lad73 lad72 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL74 lad74 lad73 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL75 lad75 lad74 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL76 lad76 lad75 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL77 lad77 lad76 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL78 lad78 lad77 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL79 lad79 lad78 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL80 lad80 lad79 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL81 lad81 lad80 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL82 vvar lad81 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ vvar at tap 82 (0.759 VDD) puts the varactor step at vmid
+XRL83 lad83 vvar VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL84 lad84 lad83 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL85 lad85 lad84 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL86 lad86 lad85 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL87 lad87 lad86 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL88 lad88 lad87 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL89 lad89 lad88 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL90 lad90 lad89 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL91 lad91 lad90 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL92 lad92 lad91 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL93 lad93 lad92 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL94 lad94 lad93 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL95 lad95 lad94 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL96 lad96 lad95 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL97 lad97 lad96 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL98 lad98 lad97 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL99 lad99 lad98 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL100 lad100 lad99 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL101 lad101 lad100 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL102 lad102 lad101 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL103 lad103 lad102 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL104 lad104 lad103 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL105 lad105 lad104 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL106 lad106 lad105 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL107 lad107 lad106 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL108 VDD lad107 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XCV vvar VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, filters tank coupling
+XCR vref VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, quiet pump reference
+
+.ends bias

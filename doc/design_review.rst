@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reading and calculating only.
+Each finding below is kept with its failing case, its severity, the fix taken into the
+design and the test or run that covers it. A run that is not built yet is named as such,
+with the part of the project that will bring it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Varactor gates on the tank and channel on vctrl need 1.3 to 1.8 V of gate drive, so Kvco
+       is near zero above vmid and every band fails calibration.
+     - high
+     - Varactor gates are AC-coupled through cap_mim_m3_1 and biased from vvar through
+       res_high_po. Source, drain and well sit on vtune, and vvar puts the C-V step at vmid.
+       Kvco is positive, so UP raises the frequency.
+     - ``vco`` bench at tt, ss_hot and ff_cold: local Kvco at vmid and vmid ± 0.25 V beside
+       the secant, and the Kvco count difference, in every band.
+   * - DR2
+     - With 5 % UP/DN mismatch and no bleed the modulator's phase error crosses the pump's
+       zero every cycle and folds 2 to 3 ps of noise into the band.
+     - high
+     - A bleed of 0.3·Ip from the trimmed unit current sinks from vctrl, so the detector stays
+       on the UP side. UP and DN match within 1 % over vmid ± 0.25 V.
+     - Pump block bench (match and bleed). The edge-model test and the jitter sweep come with
+       the model, not built yet.
+   * - DR3
+     - The modulator alone moves the 100 ns average of vctrl by 4 to 5 mV, so millivolt hold
+       and settle bands fail on the seed and the word.
+     - high
+     - Hold and settle are judged on the time-interval error of clk_i (50 ps peak to peak,
+       25 ps settling band). An R3-C3 pole at 12 MHz sits before the varactors.
+     - ``loop`` bench at tt (freq_error_ppm, tie_pp_ps, settle_us). The ``settle`` bench at
+       each corner is not built yet.
+   * - DR4
+     - At the cap-high corner the bank step grows and the varactor swing shrinks, so the band
+       overlap falls to about 19 %.
+     - high
+     - Kvco near 85 MHz/V and a bank step of at most half a band width at tt.
+     - ``vco`` bench, overlap of all 15 pairs at every corner.
+   * - DR5
+     - At 3 ps of buffer mismatch the 80 spacings of 20 samples all pass with a probability
+       of only 0.36.
+     - high
+     - Spacing error budget of 1.8 ps per phase (1.4 ps buffer, 1.1 ps dividers), sized from
+       the kit's mismatch parameters.
+     - ``quadrature`` bench with 20 samples, not built yet (comes with the drawn dividers).
+   * - DR6
+     - The whole transistor loop for 3.5 µs takes 47 to 58 minutes and misses the 30-minute
+       cap.
+     - high
+     - The transistor run lasts 2.2 µs after the step and the ``loop`` bench has
+       minutes = 60. ``incycle`` prints its CPU time per time point.
+     - ``loop`` bench in CI, with its CPU time recorded in the README.
+   * - DR7
+     - With Kvco in Hz/V an extra 2π in G(s) puts crossover at 120 kHz with 38° of margin.
+     - medium
+     - Kvco is in Hz/V everywhere and G(s) = Ip·Kvco·Z(s)/(N·s).
+     - Unit test of the model's G(s), not built yet (comes with the model). The bring-up
+       deck uses the same G(s).
+   * - DR8
+     - At N = 32.1 the count of 100 ns is never a multiple of 4, and the early/late difference
+       is dominated by the R1 drop through C2, so the first definitions fail a correct loop.
+     - medium
+     - Count oscillator cycles between the div_clk edges that bound ten divider cycles, less
+       four times the loaded moduli. Predict the vctrl difference from the filter network's
+       response to the measured pump charge difference at the same instant.
+     - ``incycle`` bench at every corner, with the measurement's unit tests. The planted
+       UP/DN swap is not planted yet.
+
+Second reading of the plan
+--------------------------
+
+A second reading of the plan and the specification, again without simulation, found three
+more cases. Each was taken into the design or the plan as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR9
+     - Over a 1,024-cycle window one monitor count is 3.1 MHz at the oscillator, and loss of lock
+       needs more than 8 counts. A loop that has run out of its band by 10 MHz and slips cycles at
+       about 300 kHz stays reported as locked.
+     - high
+     - The lock detector must also compare div_clk edges with reference cycles, which are equal
+       in lock. It clears locked when their running difference moves by more than two, and sets
+       it only after the difference has stayed still.
+     - Not built yet: comes with the logic and its bench, which must hold a 10 MHz error case.
+   * - DR10
+     - A band chosen at one temperature extreme must hold lock at the other without a new
+       calibration, but each bench selects its band at its own corner.
+     - high
+     - TEMPERATURE_FIX
+     - TEMPERATURE_RUN
+   * - DR11
+     - Near-integer words with F of about 2^-20 put their fractional spur near 100 Hz, below the
+       10 kHz integration band. The harmful words have F or 1 - F from 0.0001 to 0.005, with spurs
+       at 10 to 500 kHz inside the loop band.
+     - medium
+     - The jitter sweep must take words on each side of 3.2 GHz with spur offsets spaced from
+       10 kHz to 1 MHz, each run for enough beat periods to resolve its spur.
+     - Not built yet: comes with the model and its jitter sweep.
+
+Findings made while designing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR12
+     - With C1 of 82 pF the 200 ps reference step overshoots by about 18 % and its tail decays
+       through the 116 kHz zero. Over the last microsecond of the 2.2 µs run the frequency error
+       is 19 ppm in the linear model and 21 to 23 ppm in the behavioural loop, against 20 ppm.
+     - high
+     - C1 is 123 pF. Crossover stays at 503 kHz, margin rises to 65° and the error over the
+       same window falls to 9.8 ppm in the linear model. MIM area grows by about 20,000 µm².
+     - Behavioural bring-up deck and its linear model. The ``loop`` bench on transistors, see
+       DR13.
+   * - DR13
+     - The whole transistor IP has about 950 transistors, not 450, and takes CPU_PER_POINT ms
+       a time point at tt, not 5 to 6. The 2.6 µs ``loop`` run needs about LOOP_HOURS hours of CPU,
+       past its 60-minute cap and CI's 120 minutes.
+     - high
+     - None yet. The ``loop`` rows stay open, and the ``incycle`` bench prints the measured CPU
+       time per point.
+     - ``incycle`` cpu_ms_per_point at every corner. The ``loop`` bench runs in CI and fails on
+       its time limit.
