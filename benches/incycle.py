@@ -156,12 +156,11 @@ def main():
             power = -np.trapezoid(run["i(vip)"][inside], run["time"][inside]) / (bounds[-1] - bounds[0]) * vdd
 
     # Compare the vctrl difference with the filter's response to the detector's charge difference
-    early, late = common_grid(detector_charge(runs["early"], enable_at, current, vdd),
-                              detector_charge(runs["late"], enable_at, current, vdd))
+    time, early, late = common_grid(detector_charge(runs["early"], enable_at, current, vdd),
+                                    detector_charge(runs["late"], enable_at, current, vdd))
     at = tenth + 2e-9
-    ratio_found = correction_ratio(early["time"], early["vctrl"], late["vctrl"], early["pump"], late["pump"],
-                                   network, at)
-    difference = np.interp(at, early["time"], early["vctrl"]) - np.interp(at, late["time"], late["vctrl"])
+    ratio_found = correction_ratio(time, early["vctrl"], late["vctrl"], early["pump"], late["pump"], network, at)
+    difference = np.interp(at, time, early["vctrl"]) - np.interp(at, time, late["vctrl"])
     print(f"# vctrl early less late at {at * 1e9:.2f} ns: {difference * 1e3:.3f} mV", flush=True)
     spice.figure("correction_ratio", ratio_found)
     spice.figure("power_mw", power * 1e3)

@@ -8,8 +8,6 @@ from measure import crossings, frequency_by_regression, read_raw
 REFERENCE = 100e6
 PRESCALE = 4
 RISE = 50e-12
-SAVED = ["v(clk_i)", "v(div_clk)", "v(lp)", "v(ln)", "v(xdut.vctrl)", "v(xdut.vtune)",
-         "v(xdut.up)", "v(xdut.dn)", "v(m0)", "v(m1)", "v(m2)", "v(m3)", "v(ref_clk)", "i(vip)"]
 
 
 def reference_pwl(rising_edges, stop):
@@ -37,7 +35,7 @@ def enable_pwl(enable_at, stop):
 
 
 def deck(title, *, band, trim, nint, frac, seed, vctrl, vzero, rising_edges, stop, step, folder,
-         enable_at, saved=SAVED, raw="ip.raw"):
+         enable_at, saved, raw):
     """Deck that runs the whole IP from preset filter voltages with the given reference edges.
 
     vctrl and vzero preset the pump output and the R1-C1 node; vtune starts at vctrl. The pump

@@ -4,8 +4,9 @@ import numpy as np
 import spice
 from measure import crossings, read_raw
 
-# Ladder taps as fractions of VDD
+# Ladder taps as fractions of VDD, and the pump's window in volts
 VLO, VMID, VHI = 0.3611, 0.4722, 0.5833
+WINDOW_LOW, WINDOW_HIGH = 0.50, 1.20
 BANDS = 16
 MONITOR_COUNT_PER_HZ = 4096 * 10e-9 / 32
 # Trim constant: trim = A*N/dcount gives code 16 at N = 32 and 85 MHz/V
@@ -75,19 +76,19 @@ def tune(target, vdd, label="tuning"):
     band = int(np.argmin(np.abs(at_vmid - target)))
     print(f"# {label}: f(vmid) by band, GHz: " + " ".join(f"{f / 1e9:.4f}" for f in at_vmid), flush=True)
 
-    # Measure the chosen band across the calibration taps
-    levels = np.array([VLO, 0.4167, VMID, 0.5278, VHI]) * vdd
+    # Measure the chosen band over the pump's window and at the calibration taps
+    levels = np.array([WINDOW_LOW, VLO * vdd, VMID * vdd, VHI * vdd, WINDOW_HIGH])
     spice.run(oscillator_deck(levels, [band], f"{label}_band"), f"{label}_band")
     frequencies = held_frequencies(folder / f"{label}_band{band:02d}.raw", levels)
     if np.any(np.diff(frequencies) <= 0):
         raise spice.SimulationError(f"band {band}: frequency does not rise with vtune: {frequencies}")
     if not frequencies[0] <= target <= frequencies[-1]:
-        raise spice.SimulationError(f"band {band}: target {target / 1e9:.4f} GHz outside "
+        raise spice.SimulationError(f"band {band}: target {target / 1e9:.4f} GHz outside the pump window, "
                                     f"{frequencies[0] / 1e9:.4f}..{frequencies[-1] / 1e9:.4f} GHz")
     lock = float(np.interp(target, frequencies, levels))
-    secant = (frequencies[-1] - frequencies[0]) / (levels[-1] - levels[0])
+    secant = (frequencies[3] - frequencies[1]) / (levels[3] - levels[1])
     local = float(np.interp(lock, 0.5 * (levels[1:] + levels[:-1]), np.diff(frequencies) / np.diff(levels)))
-    dcount = (frequencies[-1] - frequencies[0]) * MONITOR_COUNT_PER_HZ
+    dcount = (frequencies[3] - frequencies[1]) * MONITOR_COUNT_PER_HZ
     return {"band": band, "vlock": lock, "kvco_secant": secant, "kvco_local": local, "dcount": dcount,
             "frequencies": frequencies, "levels": levels}
 

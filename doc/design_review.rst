@@ -104,8 +104,14 @@ more cases. Each was taken into the design or the plan as below.
      - A band chosen at one temperature extreme must hold lock at the other without a new
        calibration, but each bench selects its band at its own corner.
      - high
-     - TEMPERATURE_FIX
-     - TEMPERATURE_RUN
+     - None yet, so the case stays open in the pending list. The case holds and is worse than
+       read: in a scratch run of the oscillator, bias and first divider (schematic, tt, 1.71 V)
+       the band chosen for 3.21 GHz at -40 °C spans only 3.081 to 3.134 GHz over the pump's
+       window at 125 °C, and the band chosen at 125 °C spans 3.287 to 3.356 GHz at -40 °C. The
+       tank drifts by about -190 ppm/K, while one band covers about 55 MHz. The tank's drift
+       must be compensated (for example vvar with a temperature slope) or the band tracked.
+     - Scratch oscillator run at -40 °C and 125 °C. A bench that selects the band at one
+       extreme and checks it at the other is not built yet.
    * - DR11
      - Near-integer words with F of about 2^-20 put their fractional spur near 100 Hz, below the
        10 kHz integration band. The harmful words have F or 1 - F from 0.0001 to 0.005, with spurs
@@ -137,11 +143,15 @@ Findings made while designing
      - Behavioural bring-up deck and its linear model. The ``loop`` bench on transistors, see
        DR13.
    * - DR13
-     - The whole transistor IP has about 950 transistors, not 450, and takes CPU_PER_POINT ms
-       a time point at tt, not 5 to 6. The 2.6 µs ``loop`` run needs about LOOP_HOURS hours of CPU,
-       past its 60-minute cap and CI's 120 minutes.
+     - The whole transistor IP has about 900 transistors, not 450, and ngspice needs 3.7 to 3.9
+       Newton iterations a time point. A 30 ns run at tt took 27.7 ms a point with KLU (35.6 ms
+       without it) on an otherwise quiet core, and 33 to 43 ms with six runs sharing the machine.
+       A larger maximum step gave fewer points but more iterations. The 2.6 µs ``loop`` run has
+       about 450,000 points, so it needs 3.5 to 5 hours of CPU, past its 60-minute cap and CI's
+       120 minutes.
      - high
-     - None yet. The ``loop`` rows stay open, and the ``incycle`` bench prints the measured CPU
-       time per point.
+     - None yet. The two MMDs hold 412 of the 900 transistors and are the first place to cut.
+       Until the run fits, the ``loop`` rows stay open, ``make loop`` runs the bench outside CI,
+       and ``incycle`` prints the measured CPU time per point.
      - ``incycle`` cpu_ms_per_point at every corner. The ``loop`` bench runs in CI and fails on
        its time limit.

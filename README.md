@@ -22,7 +22,32 @@ matched to the filter's R1, so the loop gain is set by ratios.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from schematic transistors with the kit's models (no layout is drawn
+yet) and names the run that made it. The sign-off runs of CI give the same benches again on
+every landing.
+
+| Row | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.926 | 2.791 | 3.057 | `vco` bench, transistors |
+| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.463 | 3.333 | 3.583 | `vco` bench, transistors |
+| Overlap of adjacent bands (%) | ≥ 30 | 48.5 to 52.2 | 38.0 to 43.6 | 55.8 to 58.3 | `vco` bench, transistors |
+| Kvco count difference, vlo to vhi | ≥ 25 | 42.8 to 56.8 | 35.8 to 48.2 | 49.1 to 65.3 | `vco` bench, transistors |
+| In-lock count error (cycles) | 0 | INC_COUNT_TT | INC_COUNT_SS | INC_COUNT_FF | `incycle` bench, transistors |
+| In-lock correction ratio | 0.5 to 2.0 | INC_RATIO_TT | INC_RATIO_SS | INC_RATIO_FF | `incycle` bench, transistors |
+| Power in lock, outputs loaded (mW) | ≤ 45 | INC_POWER_TT | | | `incycle` bench, transistors |
+| CPU time a time point, whole IP (ms) | | INC_CPU_TT | INC_CPU_SS | INC_CPU_FF | `incycle` bench |
+
+![Tuning curves at tt](doc/tuning_tt.png)
+
+The tuning curves above come from the `vco` bench at tt on schematic transistors, plotted by
+`tools/plot_tuning.py` from the bench's run folder. The grey band is the specified range.
+
+Kvco at tt runs from 84 MHz/V (secant, lowest band) to 111 MHz/V (highest band), above the
+planned 85 MHz/V, and the trim takes up the difference. The whole transistor loop at tt (the
+`loop` bench, rows lock_typical, hold_typical and settle_typical) is not yet met: at the measured
+CPU time a point its 2.6 µs run needs several hours, past its 60-minute limit. The model, the
+logic, the settling, spur, quadrature and monitor benches are not built yet. `signoff/pending`
+lists each open row with its reason.
 
 ## Using the project
 
@@ -38,7 +63,8 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 `signoff run signoff/abalun.toml` judges every bench against the specification's rows, and its
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints. `make lock` refreshes the copy of the
-locked limits in `signoff/abalun.limits.toml`.
+locked limits in `signoff/abalun.limits.toml`. `make loop` runs the whole transistor loop at tt
+by itself, which takes several hours of CPU.
 
 | Folder | Contents |
 |---|---|
