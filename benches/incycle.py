@@ -34,6 +34,8 @@ def filter_network():
     deck = spice.deck_head("loop filter impedance") + """
 iin 0 vctrl dc 0 ac 1
 xfilter vctrl vtune 0 loop_filter
+* Give the operating point a path to ground, far above the filter's impedance at 1 kHz
+rdc vctrl 0 1e12
 .control
 ac dec 20 1k 300Meg
 set filetype=binary

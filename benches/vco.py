@@ -1,10 +1,12 @@
 # Oscillator bench: band range, overlap and Kvco
 import os
 import re
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
+
+import spice
 
 # Tuning points at 1.8 V, scaled with VDD like the bias ladder
 VLO, VMID, VHI = 0.65, 0.85, 1.05
@@ -145,19 +147,11 @@ def write_deck(path, header, netlist, bias, pwl, stop, bands, outputs):
 
 
 def run_ngspice(deck, folder, name):
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(log_path) as log:
-        text = log.read()
-    if result.returncode != 0:
-        fail(f"ngspice returned {result.returncode}, see {log_path}")
-    for pattern in (r"^\s*error", r"simulation\(s\) aborted", r"timestep too small", r"singular matrix",
-                    r"no such", r"unknown subckt", r"could not find"):
-        match = re.search(pattern, text, re.I | re.M)
-        if match:
-            fail(f"ngspice reported '{match.group(0).strip()}', see {log_path}")
-    return text
+    """Run a deck written in the run folder, failing the bench on any ngspice error."""
+    try:
+        return spice.run(Path(deck).read_text(), name)
+    except spice.SimulationError as error:
+        fail(str(error))
 
 
 def read_columns(path, stop):

@@ -73,8 +73,9 @@ with the part of the project that will bring it.
      - Count oscillator cycles between the div_clk edges that bound ten divider cycles, less
        four times the loaded moduli. Predict the vctrl difference from the filter network's
        response to the measured pump charge difference at the same instant.
-     - ``incycle`` bench at every corner, with the measurement's unit tests. The planted
-       UP/DN swap is not planted yet.
+     - ``incycle`` bench at every corner, with the measurement's unit tests. At N = 32.1 it
+       counts 0 at tt and ss_hot, with ratios of 0.64 and 0.80. At ff_cold the run is open. The
+       planted UP/DN swap is not planted yet.
 
 Second reading of the plan
 --------------------------

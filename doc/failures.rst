@@ -124,6 +124,29 @@ Core current off target
 Forcing switches
    Switches with L of 0.3 or 0.5 µm had 12 to 40 kΩ of on-resistance near 1 V. L = 0.15 was kept.
 
+Whole IP
+--------
+
+Operating point at ff_cold
+   At ff_cold the operating point of the whole IP fails both gmin and source stepping, and
+   ngspice falls back to a transient operating point that takes longer than a 70 ns run at tt.
+   The tuning deck (bias, oscillator and first divider) converges at the same corner. The cause
+   is not found yet, so the in-lock rows stay open at ff_cold.
+
+Output low after the pump starts
+   A shortened copy of the ``loop`` bench (0.5 µs at tt, run outside the project) started within
+   5 ppm of 3.21 GHz with the pump off. Once the pump was enabled the output ran about 2,000 ppm
+   low, while the mean of vtune rose by only 5 to 35 mV and the loop pulled in slowly. The
+   frequency fell although vtune rose, so something other than vtune moves the oscillator when the
+   pump runs. Coupling of the pump's activity into the shared bias, and from the tail current into
+   frequency, is the first suspect. The cause is not found yet.
+
+Correction ratio below one
+   The ``incycle`` bench reads a correction ratio of 0.64 at tt and 0.80 at ss_hot, where a
+   correct loop should give 0.9 to 1.1. The predicted response uses the loop filter alone, but
+   vtune also carries about 1 pF of varactor and vctrl the junctions of the pump and the forcing
+   switches. The ratio is inside the row. The network should be fitted on the loaded node.
+
 Simulator
 ---------
 

@@ -32,15 +32,21 @@ every landing.
 | Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.463 | 3.333 | 3.583 | `vco` bench, transistors |
 | Overlap of adjacent bands (%) | ≥ 30 | 48.5 to 52.2 | 38.0 to 43.6 | 55.8 to 58.3 | `vco` bench, transistors |
 | Kvco count difference, vlo to vhi | ≥ 25 | 42.8 to 56.8 | 35.8 to 48.2 | 49.1 to 65.3 | `vco` bench, transistors |
-| In-lock count error (cycles) | 0 | INC_COUNT_TT | INC_COUNT_SS | INC_COUNT_FF | `incycle` bench, transistors |
-| In-lock correction ratio | 0.5 to 2.0 | INC_RATIO_TT | INC_RATIO_SS | INC_RATIO_FF | `incycle` bench, transistors |
-| Power in lock, outputs loaded (mW) | ≤ 45 | INC_POWER_TT | | | `incycle` bench, transistors |
-| CPU time a time point, whole IP (ms) | | INC_CPU_TT | INC_CPU_SS | INC_CPU_FF | `incycle` bench |
+| In-lock count error (cycles) | 0 | 0 | 0 | open (see below) | `incycle` bench, transistors |
+| In-lock correction ratio | 0.5 to 2.0 | 0.64 | 0.80 | open (see below) | `incycle` bench, transistors |
+| Power in lock, outputs loaded (mW) | ≤ 45 | 22.1 | | | `incycle` bench, transistors |
+| CPU time a time point, whole IP (ms) | | 33.6 | 30.5 |  | `incycle` bench |
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
 The tuning curves above come from the `vco` bench at tt on schematic transistors, plotted by
 `tools/plot_tuning.py` from the bench's run folder. The grey band is the specified range.
+
+The `incycle` figures come from `signoff sim signoff/abalun.toml incycle` at each corner, with
+the word N = 32.1, the band and trim that the calibration would choose, and six runs sharing the
+machine, which slows the CPU figure. At ff_cold the whole IP's operating point fails gmin and
+source stepping, and ngspice's transient fallback takes longer than the bench's time limit, so
+the in-lock rows are open there.
 
 Kvco at tt runs from 84 MHz/V (secant, lowest band) to 111 MHz/V (highest band), above the
 planned 85 MHz/V, and the trim takes up the difference. The whole transistor loop at tt (the
