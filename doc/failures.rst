@@ -130,8 +130,11 @@ Whole IP
 Operating point at ff_cold
    At ff_cold the operating point of the whole IP fails both gmin and source stepping, and
    ngspice falls back to a transient operating point that takes longer than a 70 ns run at tt.
-   The tuning deck (bias, oscillator and first divider) converges at the same corner. The cause
-   is not found yet, so the in-lock rows stay open at ff_cold.
+   The tuning deck (bias, oscillator and first divider) converges at the same corner. The same
+   deck without the ``.ic`` that unbalances the tank by 0.2 V converged by source stepping, so
+   that initial condition is the cause. A scratch run with a 200 µA, 0.3 ns current pulse into
+   the tank in its place converged the same way, and the tank reached full swing within 2 ns.
+   The benches will take that kick. Until then the in-lock rows stay open at ff_cold.
 
 Output low after the pump starts
    A shortened copy of the ``loop`` bench (0.5 µs at tt, run outside the project) started within
