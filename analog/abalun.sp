@@ -22,27 +22,22 @@ xbuf_ib VDD VSS in ip clk_ib nbias cml2cmos
 xbuf_q VDD VSS qp qn clk_q nbias cml2cmos
 xbuf_qb VDD VSS qn qp clk_qb nbias cml2cmos
 
-* Loop divider on clk_i and monitor divider on clk_q at modulus 8
+* Loop divider on clk_i
 xmmd VDD VSS clk_i m0 m1 m2 m3 div_clk mmd
-xmon VDD VSS clk_q VSS VSS VSS VDD mon_clk mmd
+
+* Monitor divider on clk_q, the loop divider's cell chain at modulus 8
+* Every p input is low, so each cell divides by 2 and the chain needs neither
+* the modulus register nor the range-extension gates.
+xmon0 VDD VSS clk_q VSS mon_mod1 mon_clk1 mon_mod0 div23
+xmon1 VDD VSS mon_clk1 VSS mon_mod2 mon_clk2 mon_mod1 div23
+xmon2 VDD VSS mon_clk2 VSS VDD mon_clk3 mon_mod2 div23
+xmon_buf mon_mod0 VSS VSS VDD VDD mon_clk sky130_fd_sc_hd__clkbuf_1 $ drives the monitor counter's clock pin
 
 * Dummy TSPC input stages so that every phase carries one divider input
-xdummy_ib0 VDD clk_ib VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gates as the clock pin of div23
-xdummy_ib1 VDD clk_ib VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdummy_ib2 VDD clk_ib VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_ib3 VDD clk_ib VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdummy_ib4 VSS clk_ib VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_ib5 VSS clk_ib VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_ib6 VSS clk_ib VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_ib7 VSS clk_ib VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_qb0 VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same gates as the clock pin of div23
-xdummy_qb1 VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdummy_qb2 VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_qb3 VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdummy_qb4 VSS clk_qb VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_qb5 VSS clk_qb VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_qb6 VSS clk_qb VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdummy_qb7 VSS clk_qb VSS VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdummy_ib_p VDD clk_ib VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=0.15 nf=4 ad=0.5336 as=0.8004 pd=5.8 ps=8.7 $ the four PMOS clock gates of div23, 3.68 um in all
+xdummy_ib_n VSS clk_ib VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=6.32 ps=9.48 $ the four NMOS clock gates of div23, 4 um in all
+xdummy_qb_p VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=0.15 nf=4 ad=0.5336 as=0.8004 pd=5.8 ps=8.7 $ the four PMOS clock gates of div23, 3.68 um in all
+xdummy_qb_n VSS clk_qb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=6.32 ps=9.48 $ the four NMOS clock gates of div23, 4 um in all
 
 * Estimated wire loads between blocks
 cw_lp lp VSS 15f

@@ -29,11 +29,12 @@ XMN2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.725 as=0.72
 XMN3 nbias enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull low when disabled
 XCN nbias VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF decoupling
 
-* drive pbias, four units out of a four-unit diode
-XMP1 pbias ncore VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=2 nf=4 ad=2.9 as=2.9 pd=21.4 ps=21.4 $ 4x core, 80 uA
-XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=4 ad=1.45 as=1.45 pd=11.4 ps=11.4 $ four W=2 L=0.5 units
+* drive pbias, eight units out of an eight-unit diode
+* The tail's own gate capacitance decouples pbias. A MIM here slowed the recovery from the tank's
+* start-up, and each millivolt on pbias moves the oscillator by about 260 ppm.
+XMP1 pbias ncore VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ 8x core, 160 uA
+XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ eight W=2 L=0.5 units, twice the gm of four for a faster pbias
 XMP3 pbias en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull high when disabled
-XCP pbias VDD sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF decoupling to VDD
 
 * regulate vref across R_ref, output drain sinks iref_cp
 XMA1 tail pcore VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA tail
@@ -50,7 +51,7 @@ XRR3 rref2 rref3 VSS sky130_fd_pr__res_high_po_1p41 l=13.25 $ R_ref unit, matche
 XRR4 rref3 VSS VSS sky130_fd_pr__res_high_po_1p41 l=13.25 $ R_ref unit, matches R1
 
 * divide VDD in 108 equal units, taps counted from VSS
-* Move vvar by renaming another unit's node (one unit is 0.93 % of VDD).
+* Move vvar by renaming another unit's node to vvar_tap (one unit is 0.93 % of VDD).
 XRL1 lad1 VSS VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL2 lad2 lad1 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL3 lad3 lad2 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
@@ -132,8 +133,8 @@ XRL78 lad78 lad77 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide 
 XRL79 lad79 lad78 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL80 lad80 lad79 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL81 lad81 lad80 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
-XRL82 vvar lad81 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ vvar at tap 82 (0.759 VDD) puts the varactor step at vmid
-XRL83 lad83 vvar VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
+XRL82 vvar_tap lad81 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ tap 82 (0.759 VDD) for vvar puts the varactor step at vmid
+XRL83 lad83 vvar_tap VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL84 lad84 lad83 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL85 lad85 lad84 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL86 lad86 lad85 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
@@ -159,7 +160,34 @@ XRL105 lad105 lad104 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wi
 XRL106 lad106 lad105 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL107 lad107 lad106 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
 XRL108 VDD lad107 VSS sky130_fd_pr__res_high_po_2p85 l=4.2 $ 622 ohm unit, wide for matching
-XCV vvar VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, filters tank coupling
+XCV vvar_tap VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, holds the tap against the amplifier's kickback
 XCR vref VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF, quiet pump reference
+
+* compare vvar with the tap
+* The amplifier runs on about 0.4 uA so that with XCE its loop crosses near 50 kHz. The follower
+* alone answers the tank's kicks, and the amplifier's and the ladder's noise is filtered by 1 MHz.
+XME1 error_fb vvar error_tail VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ weak inversion, area for a 1.7 mV offset
+XME2 error_ref vvar_tap error_tail VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=4 ad=5.8 as=5.8 pd=41.45 ps=41.45 $ matches XME1
+XME3 error_fb error_fb VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ low Vsg leaves the pair 0.16 V at ff_cold
+XME4 error_ref error_ref VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ matches XME3
+XME5 error_mirror error_fb VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ copies XME3
+XME6 follower_gate error_ref VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=1 nf=8 ad=10.44 as=10.44 pd=74.61 ps=74.61 $ copies XME4
+XME7 error_mirror error_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong inversion keeps its offset share small
+XME8 follower_gate error_mirror VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XME7
+XME9 error_tail nbias error_stack VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ with XME10 about 0.4 uA
+XME10 error_stack nbias VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stacked for the long tail
+XME11 follower_gate enb lad29 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ presets the gate near its level (0.23 to 0.34 VDD) while disabled
+XCE follower_gate VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 $ 20 pF, dominant pole of the slow loop
+
+* drive vvar with a flipped voltage follower
+XMF1 pass_gate follower_gate vvar vvar sky130_fd_pr__pfet_01v8 W=80 L=0.25 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61 $ own well, L trades Vsg for gain
+XMF2 pass_gate nbias_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 nf=2 ad=0.87 as=0.87 pd=6.87 ps=6.87 $ 30 uA through XMF1
+XRQ nbias nbias_quiet VSS sky130_fd_pr__res_high_po_0p35 l=300 $ 300 kOhm, keeps nbias noise off vvar
+XCQ nbias_quiet VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF, 135 kHz with XRQ
+XMF3 vvar pass_gate VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61 $ sources the gates' start-up charge
+XMF4 vvar nbias VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 uA more in XMF3, sinks a vtune step
+XMF5 pass_gate en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pass device off when disabled
+XCS vvar snubber sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pF
+XRS snubber VSS VSS sky130_fd_pr__res_high_po_1p41 l=1 $ 0.5 kOhm damps the follower without its load
 
 .ends bias

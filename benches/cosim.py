@@ -5,6 +5,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "mash111.sv"
 NGSPICE_LIB = Path("/usr/local/lib/ngspice")
@@ -101,9 +103,9 @@ def _iverilog():
     return found
 
 
-def _compile(sources, image, top):
+def _compile(sources, image, top, overrides=()):
     Path(image).unlink(missing_ok=True)
-    command = [_iverilog(), "-g2012", "-o", str(image), "-s", top] + [str(s) for s in sources]
+    command = [_iverilog(), "-g2012", "-o", str(image), "-s", top, *overrides] + [str(s) for s in sources]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not Path(image).exists():
         raise RuntimeError(f"iverilog failed for {top}:\n{result.stdout}{result.stderr}")
@@ -175,3 +177,17 @@ def reference_sequence(run_dir, nint, frac, seed=DEFAULT_SEED, cycles=256,
     if result.returncode != 0 or len(values) != cycles:
         raise RuntimeError(f"reference run failed:\n{result.stdout}{result.stderr}")
     return values
+
+
+def divider_deviation(run_dir, nint, frac, seed, first, count):
+    """Where the modulator puts divider edge first+k, k = 1..count, in reference periods.
+
+    The value is the sum of the moduli from edge `first` on, over the mean modulus, less k:
+    zero for every k at an integer word. The word that the modulator gives after rising
+    edge j sets the divider cycle that starts at edge j+1.
+    """
+    if first < RESET_EDGES + 2:
+        raise ValueError(f"edge {first} lies in the modulator's reset; use {RESET_EDGES + 2} or later")
+    values = reference_sequence(Path(run_dir) / "sequence", nint, frac, seed, cycles=first + count)
+    moduli = np.array(values[first - 2:first - 2 + count], dtype=float)
+    return np.cumsum(moduli) / (nint + frac / 2**20) - np.arange(1, count + 1)

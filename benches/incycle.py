@@ -6,6 +6,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
+import cosim
 import ip
 import spice
 import tuning
@@ -14,10 +15,15 @@ from measure import common_grid, correction_ratio, count_error, crossings, read_
 NINT, FRAC, SEED = 8, 26214, 0xACE1
 SHIFT = 100e-12
 CYCLES = 10
-TIME_STEP = 6e-12
-LEAD = 3e-9
+# Enable the pump just before reference edge 0, and count from edge 4, after the
+# enable's own transient on the pump's reference line has settled
+ENABLE_EDGE = 0
+COUNT_EDGE = 4
+# A run is in lock when it holds the target within 300 ppm and the divider does not drift
+PREMISE_PPM = 300
+PREMISE_DRIFT = 100e-12
 NOMINAL = {"R1": 16.65e3, "C1": 123e-12, "C2": 4.7e-12, "R3": 10e3, "C3": 1.33e-12}
-SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
+SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(ref_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
          "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
 
 
@@ -62,7 +68,7 @@ quit
 
 def pump_current(trim, vctrl):
     """Current that UP adds into vctrl at this corner, with the bias block as reference."""
-    trim_nodes = " ".join(ip.bits(trim, 5, high="VDD"))
+    trim_nodes = " ".join("VDD" if level else "0" for level in ip.bits(trim, 5))
     deck = spice.deck_head("pump current") + f"""
 vdd_ip VDD 0 {{vdd}}
 xbias_on VDD 0 VDD nbias_on pbias_on iref_on vlo_on vmid_on vhi_on vvar_on bias
@@ -102,43 +108,41 @@ def detector_charge(run, start, current, vdd):
 
 def main():
     vdd = spice.vdd()
-    folder = spice.run_folder()
     ratio = ip.PRESCALE * (NINT + FRAC / 2**20)
     target = ratio * ip.REFERENCE
+    word = {"nint": NINT, "frac": FRAC, "seed": SEED}
     print(f"# incycle at {spice.corner()}: N = {ratio:.6f}, target {target / 1e9:.6f} GHz", flush=True)
 
     # Set band, trim and the lock voltage as the calibration would
     tuned = tuning.tune(target, vdd)
     trim = tuning.trim_code(ratio, tuned["dcount"])
-    vlock = tuned["vlock"]
-    setting = {"band": tuned["band"], "trim": trim, "nint": NINT, "frac": FRAC, "seed": SEED}
-    print(f"# band {tuned['band']}, trim {trim}, vlock {vlock:.4f} V", flush=True)
+    codes = {"band": tuned["band"], "trim": trim}
+    print(f"# band {tuned['band']}, trim {trim}, vlock {tuned['vlock']:.4f} V", flush=True)
     network = filter_network()
-    current = pump_current(trim, vlock)
+    current = pump_current(trim, tuned["vlock"])
     print("# filter " + " ".join(f"{name} {value:.4g}" for name, value in network.items()) +
           f", pump {current * 1e6:.2f} uA", flush=True)
 
-    # Put the reference a lock-width ahead of the divider
-    _, div_edges = ip.open_loop("phase", vctrl=vlock, vzero=vlock, stop=70e-9, step=TIME_STEP, setting=setting)
-    phase = ip.reference_phase(div_edges, LEAD)
-    reference = phase + np.arange(0, 16) / ip.REFERENCE
-    enable_at = reference[reference > 30e-9][0] - 1e-9
-    stop = enable_at + (CYCLES + 1) / ip.REFERENCE + 2e-9
-
-    # Start vctrl at the foot of its ripple, where the first UP pulse finds it
-    ripple = 0.3 * current / ip.REFERENCE / network["C2"]
-    relax = network["R1"] * network["C1"] * network["C2"] / (network["C1"] + network["C2"])
-    vctrl = vlock - 0.5 * ripple * np.exp(enable_at / relax)
+    # Correct the lock voltage on the whole IP with the pump off
+    offset = ip.reference_offset(NINT, FRAC, SEED, 40, spice.run_folder())
+    deviation = cosim.divider_deviation(spice.run_folder(), NINT, FRAC, SEED, ip.ALIGN_EDGE, 40) / ip.REFERENCE
+    vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
+    aligned = ip.divider_timing("timing", vlock, injection, codes, word)
+    vlock += ip.enable_shift(vlock, injection, aligned, offset, codes, word)
+    aligned = ip.divider_timing("timing_incycle", vlock, injection, codes, word)
+    enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
+    count_from = aligned + offset + COUNT_EDGE / ip.REFERENCE
+    stop = aligned + offset + (COUNT_EDGE + CYCLES + 1) / ip.REFERENCE + 2e-9
 
     # Run on time, early and late
     runs = {}
     for name, shift in (("on_time", 0.0), ("early", -SHIFT), ("late", SHIFT)):
-        edges = reference + shift
-        text = ip.deck(f"in-lock run {name}", vctrl=vctrl, vzero=vlock, rising_edges=edges[edges > 1e-9],
-                       stop=stop, step=TIME_STEP, folder=folder, enable_at=enable_at, saved=SAVED,
-                       raw=f"{name}.raw", **setting)
-        log = spice.run(text, name)
-        runs[name] = read_raw(folder / f"{name}.raw", SAVED)
+        pulses = ip.reference_pulses(aligned, offset + shift, stop)
+        folder, log = ip.run(name, **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=SAVED,
+                             pulses=pulses,
+                             enable_at=enable_at)
+        runs[name] = read_raw(folder / "ip.raw", SAVED)
+        ip.check_alignment(name, runs[name]["time"], runs[name]["v(div_clk)"], aligned)
         if name == "on_time":
             seconds, points = spice.usage(log)
 
@@ -146,9 +150,11 @@ def main():
     for name, run in runs.items():
         oscillator = crossings(run["time"], run["v(lp)"] - run["v(ln)"], 0.0, "rise")
         divider = crossings(run["time"], run["v(div_clk)"], 0.5 * vdd, "rise")
-        bounds = divider[divider > enable_at][:CYCLES + 1]
+        reference = ip.reference_edges(run)
+        bounds = divider[divider > count_from][:CYCLES + 1]
         if bounds.size < CYCLES + 1:
-            raise spice.SimulationError(f"{name}: only {bounds.size} divider edges after the pump starts")
+            raise spice.SimulationError(f"{name}: only {bounds.size} divider edges after reference edge {COUNT_EDGE}")
+        check_premise(name, oscillator, bounds, reference, target, deviation[COUNT_EDGE:COUNT_EDGE + CYCLES + 1])
         loaded = moduli(run, bounds[:-1], vdd)
         print(f"# {name}: moduli {loaded}", flush=True)
         spice.figure("count_error", count_error(oscillator, bounds, loaded, CYCLES, ip.PRESCALE))
@@ -167,6 +173,27 @@ def main():
     spice.figure("correction_ratio", ratio_found)
     spice.figure("power_mw", power * 1e3)
     spice.figure("cpu_ms_per_point", seconds / points * 1e3)
+
+
+def check_premise(name, oscillator, bounds, reference, target, expected):
+    """Fail a run that does not start in lock: oscillator off target, or divider drifting from the reference.
+
+    The divider's lag behind the reference less the modulator's own deviation (`expected`, one
+    value for each bound) must not drift over the run.
+    """
+    inside = oscillator[(oscillator > bounds[0]) & (oscillator <= bounds[-1])]
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    error = (frequency / target - 1) * 1e6
+    lags = np.array([edge - reference[reference < edge][-1] for edge in bounds])
+    drift = np.polyfit(np.arange(lags.size), lags - expected, 1)[0] * (lags.size - 1)
+    print(f"# {name}: oscillator {error:+.0f} ppm off target over the ten cycles; divider lag "
+          f"{lags.mean() * 1e9:.3f} ns, drifting {drift * 1e12:+.0f} ps over the run", flush=True)
+    if abs(error) > PREMISE_PPM:
+        raise spice.SimulationError(f"{name}: the oscillator runs {error:+.0f} ppm off target, so the run "
+                                    f"did not start in lock")
+    if abs(drift) > PREMISE_DRIFT:
+        raise spice.SimulationError(f"{name}: the divider drifts {drift * 1e12:+.0f} ps against the reference "
+                                    f"over ten cycles, so the run did not start in lock")
 
 
 if __name__ == "__main__":

@@ -1,134 +1,252 @@
-"""Deck of the whole transistor IP for the loop and in-lock benches."""
+"""Runs of the whole transistor IP from a preset lock point (deck benches/ip.cir)."""
+import shutil
+
 import numpy as np
 
 import cosim
 import spice
-from measure import crossings, frequency_by_regression, read_raw
+from measure import crossings, read_raw
 
 REFERENCE = 100e6
 PRESCALE = 4
+DECK = spice.ROOT / "benches" / "ip.cir"
 RISE = 50e-12
 
+# One maximum time step for every oscillator run that feeds a whole-IP run
+# At 26 points a cycle the integration moves the tank's frequency by a few tenths
+# of a percent, so band, lock voltage and Kvco are taken at this same step and with
+# the same options as ip.cir, and the loop sees a constant offset.
+TIME_STEP = 12e-12
 
-def reference_pwl(rising_edges, stop):
-    """A 100 MHz square wave with 50 ps edges whose rising edges fall at the given times."""
-    half = 0.5 / REFERENCE
-    points = [(0.0, 0.0)]
-    for edge in rising_edges:
-        for time, level in ((edge - RISE / 2, 0), (edge + RISE / 2, 1), (edge + half - RISE / 2, 1),
-                            (edge + half + RISE / 2, 0)):
-            if time > points[-1][0] and time < stop:
+# Divider edge that places the reference, after the modulator's reset
+ALIGN_EDGE = cosim.RESET_EDGES + 2
+# UP width that the bleed asks for in lock: 0.3 of a reference period
+LEAD = 0.3 / REFERENCE
+# Enable the pump where the locked vctrl ripple crosses its mean, half way down the bleed's ramp
+ENABLE_LEAD = (1 / REFERENCE - LEAD) / 2
+# Clearing pulse of the detector after the aligning divider edge
+# Every divider edge before the reference leaves DN set. Without this pulse the first
+# reference edge would only reset it, and the detector would pair each divider edge
+# with the next reference edge.
+CLEAR = 1e-9
+
+# Whole-IP run with the pump off that corrects the lock voltage and times the divider
+OPEN_LOOP = 100e-9
+OPEN_LOOP_MEASURE = 30e-9
+OPEN_LOOP_SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)",
+                   "v(xdut.xvco.gp)", "v(xdut.xvco.gn)", "v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(xdut.vtune)"]
+BIAS_SAVED = OPEN_LOOP_SAVED[3:8]
+# Capacitors of the loop filter (analog/loop_filter.sp): C1, C2 on vctrl, C3 on vtune
+FILTER_CAPS = {"v(xdut.xfilter.zero)": 123e-12, "v(xdut.vctrl)": 4.7e-12, "v(xdut.vtune)": 1.33e-12}
+# When the tank starts, the varactors push about 60 fC into vtune. It reaches C2 through R3
+# within about 30 ns and C1 through R1 only over microseconds, so vctrl stands some 8 mV
+# above C1 when the pump starts and the loop then has to integrate C1 up by that much.
+# Closed-loop run that measures what the pump's enable takes from the filter
+# Switching the trimmed cells on kicks the pump's reference line, and for some 40 ns
+# the bleed and DN outweigh UP, so C1 loses a few millivolts. The presets of the
+# measured runs are raised by that much.
+ENABLE_RUN = 16 / REFERENCE
+ENABLE_SAVED = ["v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(div_clk)"]
+# Open-loop run that times the divider from the presets of the closed-loop runs
+# Divider edge ALIGN_EDGE came at 50 to 62 ns in every run so far.
+TIMING_RUN = 80e-9
+# Largest difference of divider edge ALIGN_EDGE between a closed-loop run and its timing run
+ALIGN_TOLERANCE = 10e-12
+
+# Largest move of a cycle-averaged bias node over a measurement window
+BIAS_DRIFT = 2e-3
+DRIFT_SPAN = 10e-9
+
+
+def bits(value, count):
+    """A control word as 0/1 levels, LSB first."""
+    return [value >> bit & 1 for bit in range(count)]
+
+
+def reference_offset(nint, frac, seed, edges, folder):
+    """Reference edge 0 after the aligning divider edge, so that the divider lags by LEAD on average."""
+    deviation = cosim.divider_deviation(folder, nint, frac, seed, ALIGN_EDGE, edges)
+    return (1 + deviation.mean()) / REFERENCE - LEAD
+
+
+def reference_pulses(aligned, offset, stop, step_edge=None, step=0.0):
+    """(rise, fall) times of the reference: the clearing pulse, then edge k at aligned + offset + k/f,
+    `step` later from edge step_edge on."""
+    if not 2 * CLEAR + RISE < offset < 1 / REFERENCE + 2 * CLEAR:
+        raise ValueError(f"reference edge 0 at {offset * 1e9:.3f} ns after the aligning edge overlaps "
+                         f"the clearing pulse or skips a divider edge")
+    if not stop > aligned + offset:
+        raise ValueError("the run stops before reference edge 0")
+    pulses = [(aligned + CLEAR, aligned + 2 * CLEAR)]
+    index = 0
+    while True:
+        rise = aligned + offset + index / REFERENCE
+        if step_edge is not None and index >= step_edge:
+            rise += step
+        if rise >= stop:
+            return pulses
+        pulses.append((rise, rise + 0.5 / REFERENCE))
+        index += 1
+
+
+def pulse_pwl(pulses, stop):
+    """PWL points of a 0 to VDD signal with RISE edges centred on the given (rise, fall) times."""
+    points = [(0.0, 0)]
+    for rise, fall in pulses:
+        for time, level in ((rise - RISE / 2, 0), (rise + RISE / 2, 1), (fall - RISE / 2, 1), (fall + RISE / 2, 0)):
+            if points[-1][0] < time < stop:
                 points.append((time, level))
     return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
 
 
-def bits(value, count, high="vdd_static", low="0"):
-    """Node names that tie a control word to the rails, LSB first."""
-    return [high if value >> bit & 1 else low for bit in range(count)]
+def setting(*, band, trim, vlock, injection, stop, image, saved, pulses, enable_at):
+    """The include that ip.cir reads: models, cells, codes, presets, stimulus and saved vectors."""
+    enable = [(enable_at, 2 * stop)] if enable_at is not None else []
+    lines = ["* Setting of one whole-IP run",
+             f'.include "{spice.environment_file("SIGNOFF_HEADER")}"',
+             f'.include "{spice.environment_file("SIGNOFF_NETLIST")}"',
+             f'.include "{spice.ROOT / "analog" / "mmd.sp"}"',
+             f'.include "{spice.ROOT / "analog" / "abalun.sp"}"',
+             *(f"rband{bit} band{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(bits(band, 4))),
+             *(f"rtrim{bit} trim{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(bits(trim, 5))),
+             f".param vctrl0={vlock - injection:.6f} vzero0={vlock:.6f} vtune0={vlock - injection:.6f}",
+             f".param tstep={TIME_STEP:.4g} tstop={stop:.6g}",
+             f'.model modulator d_cosim simulation="ivlng" sim_args=["{image}"] delay={cosim.RTL_DELAY:g}',
+             f"vref_source ref_source 0 pwl({pulse_pwl(pulses, stop)})",
+             f"venable_source enable_source 0 pwl({pulse_pwl(enable, stop)})",
+             ".save " + " ".join(saved)]
+    return "\n".join(lines) + "\n"
 
 
-def enable_pwl(enable_at, stop):
-    """The pump's enable from the logic: low, then high from enable_at (None keeps it low)."""
-    if enable_at is None or enable_at >= stop:
-        return "0 0"
-    return f"0 0 {enable_at:.6e} 0 {enable_at + RISE:.6e} {{vdd}}"
+def run(name, *, band, trim, nint, frac, seed, vlock, stop, saved, pulses=(), enable_at=None, minutes=60,
+        injection=0.0):
+    """Run ip.cir in its own folder from C1 preset at vlock and vctrl and vtune at vlock - injection;
+    return the folder and the log.
 
-
-def deck(title, *, band, trim, nint, frac, seed, vctrl, vzero, rising_edges, stop, step, folder,
-         enable_at, saved, raw):
-    """Deck that runs the whole IP from preset filter voltages with the given reference edges.
-
-    vctrl and vzero preset the pump output and the R1-C1 node; vtune starts at vctrl. The pump
-    is enabled at enable_at, and stays off if that is None.
+    pulses are the reference's (rise, fall) times; the pump is enabled at enable_at (never for None).
     """
-    mash = cosim.spice_lines(folder, nint, frac, seed, clock="div_clk_buf",
-                             outputs=("m0", "m1", "m2", "m3"), vdd="vdd_bench", vss="0", level="vdd")
-    band_nodes, trim_nodes = bits(band, 4), bits(trim, 5)
-    return spice.deck_head(title, parents=("mmd", "abalun")) + f"""
-* Supplies of the IP and of the bench's own gates
-vip VDD 0 {{vdd}}
-vbench vdd_bench 0 {{vdd}}
-vstatic vdd_static 0 {{vdd}}
-
-* Reference through kit inverters
-vref ref_source 0 pwl({reference_pwl(rising_edges, stop)})
-rref ref_source ref_in 50
-xref1 ref_in 0 0 vdd_bench vdd_bench ref_mid sky130_fd_sc_hd__inv_2
-xref2 ref_mid 0 0 vdd_bench vdd_bench ref_clk sky130_fd_sc_hd__inv_2
-
-* Pump enable through a kit buffer
-venable enable_source 0 pwl({enable_pwl(enable_at, stop)})
-xenable enable_source 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_2
-
-* IP with its coil
-xdut VDD 0 ref_clk clk_i clk_q clk_ib clk_qb div_clk mon_clk {' '.join(band_nodes)}
-+ {' '.join(trim_nodes)} m0 m1 m2 m3 cp_en 0 0 vdd_static lp ln abalun
-xcoil lp ln 0 coil
-
-* Phase loads and the logic's clock inputs
-cload_i clk_i 0 100f
-cload_ib clk_ib 0 100f
-cload_q clk_q 0 100f
-cload_qb clk_qb 0 100f
-xdiv_buf div_clk 0 0 vdd_bench vdd_bench div_clk_buf sky130_fd_sc_hd__clkbuf_2
-xmon_buf mon_clk 0 0 vdd_bench vdd_bench mon_clk_buf sky130_fd_sc_hd__clkbuf_2
-
-{mash}
-* Start at the preset control voltage with the tank unbalanced
-.ic v(xdut.vctrl)={vctrl} v(xdut.xfilter.zero)={vzero} v(xdut.vtune)={vctrl} v(lp)={{0.5*vdd+0.1}} v(ln)={{0.5*vdd-0.1}}
-.options method=trap klu
-.save {' '.join(saved)}
-
-.control
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-rusage all
-set filetype=binary
-write {raw} {' '.join(saved)}
-.endc
-.end
-"""
+    folder = spice.run_folder() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    image = cosim.build(folder, nint, frac, seed)
+    (folder / "setting.inc").write_text(setting(band=band, trim=trim, vlock=vlock, injection=injection, stop=stop, image=image,
+                                                saved=saved, pulses=pulses, enable_at=enable_at))
+    shutil.copy(DECK, folder / "ip.cir")
+    log = spice.run_deck(folder, "ip.cir", minutes=minutes)
+    return folder, log
 
 
 def edges(path, node, level, edge="rise"):
     """Crossing times of a saved node in a raw file."""
-    run = read_raw(path, [node])
-    return crossings(run["time"], run[node], level, edge)
+    run_data = read_raw(path, [node])
+    return crossings(run_data["time"], run_data[node], level, edge)
 
 
-def open_loop(label, *, vctrl, vzero, stop, step, setting, rising_edges=()):
-    """Run the IP with the pump off; return the clk_i and div_clk rising edges."""
-    folder = spice.run_folder()
-    text = deck(f"open loop {label}", vctrl=vctrl, vzero=vzero, rising_edges=rising_edges, stop=stop, step=step,
-                folder=folder, enable_at=None, saved=["v(clk_i)", "v(div_clk)"], raw=f"{label}.raw", **setting)
-    spice.run(text, label)
-    level = 0.5 * spice.vdd()
-    return (edges(folder / f"{label}.raw", "v(clk_i)", level), edges(folder / f"{label}.raw", "v(div_clk)", level))
+def cycle_means(time, value, edge_times):
+    """Mean of a node over each period between successive edges."""
+    if np.any(edge_times < time[0]) or np.any(edge_times > time[-1]):
+        raise spice.SimulationError("an edge lies outside the simulated time")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))))
+    return np.diff(np.interp(edge_times, time, integral)) / np.diff(edge_times)
 
 
-def lock_voltage(target, vlock, kvco, setting, step, attempts=3, tolerance_ppm=20):
-    """Correct the tuning run's lock voltage on the whole IP with the pump off."""
-    for attempt in range(attempts):
-        clk, _ = open_loop(f"frequency{attempt}", vctrl=vlock, vzero=vlock, stop=100e-9, step=step, setting=setting)
-        settled = clk[clk > 40e-9]
-        if settled.size < 20:
-            raise spice.SimulationError(f"only {settled.size} clk_i edges in the open-loop run")
-        frequency = PRESCALE * frequency_by_regression(settled)[0]
-        error = (frequency / target - 1) * 1e6
-        print(f"# open loop at vctrl {vlock:.5f} V: {frequency / 1e9:.6f} GHz, {error:+.1f} ppm", flush=True)
-        if abs(error) < tolerance_ppm:
-            break
-        vlock += (target - frequency) / kvco
-    return vlock
+def reference_edges(data):
+    """Rising edges of ref_clk after the clearing pulse, which comes first."""
+    found = crossings(data["time"], data["v(ref_clk)"], 0.5 * spice.vdd(), "rise")
+    if found.size < 1:
+        raise spice.SimulationError("no reference edge, not even the clearing pulse")
+    return found[1:]
 
 
-def reference_phase(div_edges, lead, after=20e-9):
-    """Time of reference edge 0 that puts the mean divider edge `lead` after the reference."""
-    period = 1 / REFERENCE
-    chosen = div_edges[div_edges > after]
-    if chosen.size < 4:
-        raise spice.SimulationError(f"only {chosen.size} divider edges after {after * 1e9:.0f} ns")
-    index = np.round((chosen - chosen[0]) / period)
-    if np.any(np.abs(chosen - chosen[0] - index * period) > 0.4 * period):
-        raise spice.SimulationError("divider edges are not 10 ns apart: the loop divider does not count right")
-    phase = np.mean(chosen - index * period) - lead
-    return phase - np.floor(phase / period) * period
+def window_drift(time, value, window):
+    """Mean of a node over the last DRIFT_SPAN of a window less its mean over the first."""
+    start, end = window
+
+    def mean(begin, finish):
+        inside = (time >= begin) & (time <= finish)
+        if np.count_nonzero(inside) < 10:
+            raise spice.SimulationError(f"fewer than ten samples in {begin * 1e9:.1f}..{finish * 1e9:.1f} ns")
+        return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+    return mean(end - DRIFT_SPAN, end) - mean(start, start + DRIFT_SPAN)
+
+
+def lock_voltage(target, vlock, kvco, codes, word):
+    """Correct the tuning run's lock voltage on the whole IP with the pump off.
+
+    Returns the lock voltage and the charge that the tank's start pushed into the filter,
+    as the voltage by which vctrl and vtune are preset below C1 so that they start at the
+    lock voltage once that charge has arrived.
+    """
+    folder, _ = run("open_loop", **codes, **word, vlock=vlock, stop=OPEN_LOOP, saved=OPEN_LOOP_SAVED)
+    data = read_raw(folder / "ip.raw", OPEN_LOOP_SAVED)
+    window = (OPEN_LOOP - OPEN_LOOP_MEASURE, OPEN_LOOP)
+    for node in BIAS_SAVED:
+        drift = window_drift(data["time"], data[node], window)
+        if abs(drift) > BIAS_DRIFT:
+            raise spice.SimulationError(f"open loop: {node} moves {drift * 1e3:.1f} mV in its last "
+                                        f"{OPEN_LOOP_MEASURE * 1e9:.0f} ns, so the oscillator is not settled")
+    oscillator = crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0, "rise")
+    inside = oscillator[oscillator > window[0]]
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    error = (frequency / target - 1) * 1e6
+    inside = data["time"] >= window[0]
+    means = {node: np.trapezoid(data[node][inside], data["time"][inside]) / OPEN_LOOP_MEASURE
+             for node in FILTER_CAPS}
+    charge = sum(capacitance * (means[node] - vlock) for node, capacitance in FILTER_CAPS.items())
+    injection = charge / (FILTER_CAPS["v(xdut.vctrl)"] + FILTER_CAPS["v(xdut.vtune)"])
+    tuned = means["v(xdut.vtune)"]
+    corrected = tuned + (target - frequency) / kvco
+    print(f"# open loop from {vlock:.5f} V: vtune {tuned:.5f} V, {frequency / 1e9:.6f} GHz, {error:+.0f} ppm; "
+          f"lock voltage now {corrected:.5f} V; tank start put {charge * 1e15:.1f} fC into the filter, "
+          f"so vctrl and vtune start {injection * 1e3:.2f} mV below C1", flush=True)
+    return corrected, injection
+
+
+def aligning_edge(time, divider, name):
+    """Time of divider edge ALIGN_EDGE in a run's div_clk."""
+    found = crossings(time, divider, 0.5 * spice.vdd(), "rise")
+    if found.size < ALIGN_EDGE:
+        raise spice.SimulationError(f"{name}: only {found.size} divider edges, fewer than {ALIGN_EDGE}")
+    return found[ALIGN_EDGE - 1]
+
+
+def divider_timing(name, vlock, injection, codes, word):
+    """Time of divider edge ALIGN_EDGE in an open-loop run from the presets at vlock.
+
+    The dividers start from an operating point that changes with the presets: a few
+    millivolts on vtune moved the divider edges by three oscillator cycles. A
+    closed-loop run from the same presets is the same deck until its first reference
+    or enable edge, so it repeats this edge.
+    """
+    folder, _ = run(name, **codes, **word, vlock=vlock, injection=injection, stop=TIMING_RUN, saved=["v(div_clk)"])
+    data = read_raw(folder / "ip.raw", ["v(div_clk)"])
+    aligned = aligning_edge(data["time"], data["v(div_clk)"], name)
+    print(f"# {name}: divider edge {ALIGN_EDGE} at {aligned * 1e9:.3f} ns from vtune {vlock:.5f} V", flush=True)
+    return aligned
+
+
+def check_alignment(name, time, divider, aligned):
+    """Fail a closed-loop run whose divider edge ALIGN_EDGE is not where its timing run put it."""
+    found = aligning_edge(time, divider, name)
+    if abs(found - aligned) > ALIGN_TOLERANCE:
+        raise spice.SimulationError(f"{name}: divider edge {ALIGN_EDGE} at {found * 1e9:.3f} ns, "
+                                    f"{(found - aligned) * 1e12:+.0f} ps from its timing run")
+
+
+def enable_shift(vlock, injection, aligned, offset, codes, word):
+    """Shift of the presets that makes up for the charge that the pump's enable takes from C1.
+
+    Runs the closed loop from vlock with the pump enabled before reference edge 0, and
+    returns vlock less C1's voltage over the last reference cycle.
+    """
+    stop = aligned + offset + ENABLE_RUN
+    folder, _ = run("enable", **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=ENABLE_SAVED,
+                    pulses=reference_pulses(aligned, offset, stop), enable_at=aligned + offset - ENABLE_LEAD)
+    data = read_raw(folder / "ip.raw", ENABLE_SAVED)
+    check_alignment("enable", data["time"], data["v(div_clk)"], aligned)
+    last = data["time"] >= stop - 1 / REFERENCE
+    zero = np.trapezoid(data["v(xdut.xfilter.zero)"][last], data["time"][last]) / (1 / REFERENCE)
+    shift = vlock - zero
+    print(f"# enable run: C1 at {zero:.5f} V after {ENABLE_RUN * 1e9:.0f} ns from {vlock:.5f} V; "
+          f"presets raised by {shift * 1e3:.2f} mV", flush=True)
+    return shift

@@ -10,13 +10,15 @@ import tuning
 from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
-STEP_AT = 0.4e-6
 STEP = 200e-12
+STEP_EDGE = 8
+ENABLE_EDGE = 0
 AFTER = 2.2e-6
 WINDOW = 1e-6
-TIME_STEP = 6e-12
-LEAD = 3e-9
 SETTLE_BAND = 25e-12
+SAVED = ["v(clk_i)", "v(div_clk)", "v(ref_clk)", "v(lp)", "v(ln)", "v(xdut.vctrl)", "v(xdut.vtune)",
+         "v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.xvco.gp)", "v(xdut.xvco.gn)", "i(vip)"]
+BIAS_NODES = ["v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.xvco.gp)", "v(xdut.xvco.gn)"]
 
 
 def main():
@@ -24,46 +26,74 @@ def main():
     ratio = ip.PRESCALE * (NINT + FRAC / 2**20)
     target = ratio * ip.REFERENCE
     period = 1 / (target / ip.PRESCALE)
+    word = {"nint": NINT, "frac": FRAC, "seed": SEED}
     print(f"# loop at {spice.corner()}: N = {ratio:.6f}, target {target / 1e9:.6f} GHz", flush=True)
 
     # Set band, trim and the lock voltage as the calibration would
     tuned = tuning.tune(target, vdd)
     trim = tuning.trim_code(ratio, tuned["dcount"])
     print(f"# band {tuned['band']}, trim {trim}, vlock {tuned['vlock']:.4f} V, "
-          f"Kvco secant {tuned['kvco_secant'] / 1e6:.1f} MHz/V, local {tuned['kvco_local'] / 1e6:.1f} MHz/V", flush=True)
-    setting = {"band": tuned["band"], "trim": trim, "nint": NINT, "frac": FRAC, "seed": SEED}
-    vlock = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], setting, TIME_STEP)
+          f"Kvco secant {tuned['kvco_secant'] / 1e6:.1f} MHz/V, local {tuned['kvco_local'] / 1e6:.1f} MHz/V",
+          flush=True)
+    offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
-    # Put the reference a lock-width ahead of the divider
-    _, div_edges = ip.open_loop("phase", vctrl=vlock, vzero=vlock, stop=100e-9, step=TIME_STEP, setting=setting)
-    phase = ip.reference_phase(div_edges, LEAD)
-    stop = STEP_AT + AFTER
-    reference = phase + np.arange(0, stop * ip.REFERENCE + 1) / ip.REFERENCE
-    reference = np.where(reference > STEP_AT, reference + STEP, reference)
-    reference = reference[reference > 1e-9]
-    enable_at = reference[reference > 20e-9][0] - 1e-9
-    print(f"# reference edge 0 at {phase * 1e9:.3f} ns, pump on at {enable_at * 1e9:.2f} ns", flush=True)
+    # Correct the lock voltage on the whole IP with the pump off, make up for the pump's enable,
+    # and time the divider from each run's presets
+    codes = {"band": tuned["band"], "trim": trim}
+    vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
+    aligned = ip.divider_timing("timing", vlock, injection, codes, word)
+    vlock += ip.enable_shift(vlock, injection, aligned, offset, codes, word)
+    aligned = ip.divider_timing("timing_loop", vlock, injection, codes, word)
 
-    # Run the closed loop
-    folder = spice.run_folder()
-    text = ip.deck("whole IP loop", vctrl=vlock, vzero=vlock, rising_edges=reference, stop=stop, step=TIME_STEP,
-                   folder=folder, enable_at=enable_at,
-                   saved=["v(clk_i)", "v(div_clk)", "v(xdut.vctrl)", "v(xdut.vtune)", "i(vip)"], raw="loop.raw",
-                   **setting)
-    log = spice.run(text, "loop", minutes=55)
+    # Run the closed loop from the lock point with the step at reference edge STEP_EDGE
+    stop = aligned + offset + STEP_EDGE / ip.REFERENCE + AFTER
+    pulses = ip.reference_pulses(aligned, offset, stop, STEP_EDGE, STEP)
+    enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
+    print(f"# reference edge 0 at {(aligned + offset) * 1e9:.3f} ns, pump on at {enable_at * 1e9:.3f} ns, "
+          f"run to {stop * 1e6:.4f} us", flush=True)
+    folder, log = ip.run("loop", **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=SAVED,
+                         pulses=pulses,
+                         enable_at=enable_at, minutes=90)
     seconds, points = spice.usage(log)
 
+    # Find the step on the reference as the IP sees it
+    run = read_raw(folder / "ip.raw", SAVED)
+    ip.check_alignment("loop", run["time"], run["v(div_clk)"], aligned)
+    reference = ip.reference_edges(run)
+    if reference.size <= STEP_EDGE + 2:
+        raise spice.SimulationError(f"only {reference.size} reference edges")
+    intervals = np.diff(reference) - 1 / ip.REFERENCE
+    moved = int(np.argmax(intervals))
+    if moved != STEP_EDGE - 1 or abs(intervals[moved] - STEP) > 20e-12:
+        raise spice.SimulationError(f"the reference step is {intervals[moved] * 1e12:.0f} ps before edge {moved + 1}, "
+                                    f"expected {STEP * 1e12:.0f} ps before edge {STEP_EDGE}")
+    step_at = reference[STEP_EDGE]
+    last = (run["time"][-1] - WINDOW, run["time"][-1])
+    print(f"# reference step at {step_at * 1e9:.2f} ns, run ends {(last[1] - step_at) * 1e6:.3f} us after it",
+          flush=True)
+
+    # Check that the bias did not move over the last microsecond
+    for node in BIAS_NODES:
+        drift = ip.window_drift(run["time"], run[node], last)
+        print(f"# {node} moves {drift * 1e3:.2f} mV over the last microsecond", flush=True)
+        if abs(drift) > ip.BIAS_DRIFT:
+            raise spice.SimulationError(f"{node} moves {drift * 1e3:.1f} mV over the last microsecond")
+
     # Measure clk_i against the exact target period
-    run = read_raw(folder / "loop.raw", ["v(clk_i)", "v(xdut.vctrl)"])
     clock = crossings(run["time"], run["v(clk_i)"], 0.5 * vdd, "rise")
-    last = (stop - WINDOW, stop)
-    after = clock[clock > STEP_AT]
+    after = clock[clock > step_at]
     error = tie(after, period)
     in_window = error[after > last[0]]
-    settled = settle_time(after, error, STEP_AT, SETTLE_BAND, last)
+    settled = settle_time(after, error, step_at, SETTLE_BAND, last)
     vctrl = run["v(xdut.vctrl)"][run["time"] > last[0]]
-    print(f"# vctrl over the last microsecond {vctrl.mean():.4f} V, {np.ptp(vctrl) * 1e3:.1f} mV p-p")
-    print(f"# transistor loop: {points} time points in {seconds:.0f} s of CPU")
+    vtune = run["v(xdut.vtune)"][run["time"] > last[0]]
+    print(f"# vctrl over the last microsecond {vctrl.mean():.4f} V, {np.ptp(vctrl) * 1e3:.1f} mV p-p; "
+          f"vtune {vtune.mean():.4f} V, {np.ptp(vtune) * 1e3:.1f} mV p-p", flush=True)
+    whole = clock[clock > step_at - 20e-9]
+    drift = tie(whole, period)
+    moved = np.mean(drift[whole > last[0]]) - np.mean(drift[whole < step_at])
+    print(f"# clk_i moved {moved * 1e12:.1f} ps from the 20 ns before the step to the last microsecond", flush=True)
+    print(f"# transistor loop: {points} time points in {seconds:.0f} s of CPU", flush=True)
     spice.figure("freq_error_ppm", freq_error_ppm(clock, period, last))
     spice.figure("tie_pp_ps", np.ptp(in_window) * 1e12)
     spice.figure("settle_us", settled * 1e6)

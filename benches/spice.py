@@ -57,20 +57,27 @@ def deck_head(title, with_cells=True, parents=()):
 
 
 def run(deck, name, minutes=60):
-    """Run one deck in batch mode and return its log text; raise on any error."""
+    """Write a deck into the run folder, run it in batch mode and return its log; raise on any error."""
     folder = run_folder()
-    deck_path, log_path = folder / f"{name}.sp", folder / f"{name}.log"
-    deck_path.write_text(deck)
-    print(f"{name}: ngspice started", flush=True)
+    (folder / f"{name}.sp").write_text(deck)
+    return run_deck(folder, f"{name}.sp", minutes)
+
+
+def run_deck(folder, deck, minutes=60):
+    """Run a deck that lies in `folder` in batch mode there and return its log text; raise on any error."""
+    folder = Path(folder)
+    name = Path(deck).stem
+    log_path = folder / f"{name}.log"
+    print(f"{folder.name}/{name}: ngspice started", flush=True)
     start = time.time()
     try:
-        done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
                               timeout=minutes * 60)
     except subprocess.TimeoutExpired:
         raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
     log = done.stdout + done.stderr
     log_path.write_text(log)
-    print(f"{name}: ngspice finished in {time.time() - start:.0f} s", flush=True)
+    print(f"{folder.name}/{name}: ngspice finished in {time.time() - start:.0f} s", flush=True)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
     fatal = FATAL.search(log)

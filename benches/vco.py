@@ -22,6 +22,8 @@ SETTLE_TIME = 20e-9
 MEASURE_TIME = 8e-9
 FIT_HALF_WIDTH = 0.04
 MIN_CYCLES = 20
+# vvar must settle within this much of its held value before the first measurement window
+BIAS_BAND = 2e-3
 COUNT_PER_HZ = 4096 * 10e-9 / 32
 
 
@@ -138,7 +140,7 @@ def write_deck(path, header, netlist, bias, pwl, stop, bands, outputs):
         lines += [
             "reset",
             f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {TIME_STEP * 1e12:g}p",
-            f"wrdata {outputs[band]} v(outp) v(outn) i(vvco)",
+            f"wrdata {outputs[band]} v(outp) v(outn) i(vvco) v(vvar)",
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end", ""]
@@ -197,6 +199,21 @@ def hold_figures(time, diff, common, current, crossings, window):
         "common": np.sum(common[select] * weights) / np.sum(weights),
         "current": -np.sum(current[select] * weights) / np.sum(weights),
     }
+
+
+def settling(time, value, edges, final_window, band):
+    """End of the last oscillator cycle whose mean of a node lies outside `band` of its final value.
+
+    The final value is the mean over the cycles inside final_window.
+    """
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(time) * 0.5 * (value[1:] + value[:-1]))))
+    at_edges = np.interp(edges, time, integral)
+    means = np.diff(at_edges) / np.diff(edges)
+    ends = edges[1:]
+    start, end = final_window
+    final = np.mean(means[(edges[:-1] >= start) & (ends <= end)])
+    outside = np.flatnonzero((np.abs(means - final) > band) & (ends <= end))
+    return 0.0 if outside.size == 0 else float(ends[outside[-1]])
 
 
 def ramp_fit(crossings, window, ramp_times, ramp_volts, centre):
@@ -289,6 +306,10 @@ def main():
                 "lag": (up[0] - down[0]) / (up[1] + down[1]),
                 "cycles": up[2] + down[2],
             }
+        result["vvar_settle"] = settling(time, data["v(vvar)"], crossings, windows["hold_low"], BIAS_BAND)
+        if result["vvar_settle"] > windows["hold_low"][0]:
+            fail(f"band {band}: vvar is still {BIAS_BAND * 1e3:.0f} mV off its held value at "
+                 f"{result['vvar_settle'] * 1e9:.1f} ns, inside the first measurement window")
         results[band] = result
         print(f"# band {band} measured", file=sys.stderr, flush=True)
 
@@ -307,6 +328,7 @@ def main():
         print(f"kvco_secant_mhz_per_v = {secant / 1e6:.2f}")
         print(f"kvco_dcount = {(result['vhi']['frequency'] - result['vlo']['frequency']) * COUNT_PER_HZ:.2f}")
         print(f"amplitude_v = {min(result['low']['amplitude'], result['high']['amplitude']):.4f}")
+        print(f"vvar_settle_ns = {result['vvar_settle'] * 1e9:.2f}")
         print(f"common_mode_v = {result['high']['common']:.4f}")
         print(f"supply_ma = {result['high']['current'] * 1e3:.4f}")
     print(f"# largest period drift in a held window {worst_drift:.1e}")

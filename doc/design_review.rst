@@ -144,15 +144,98 @@ Findings made while designing
      - Behavioural bring-up deck and its linear model. The ``loop`` bench on transistors, see
        DR13.
    * - DR13
-     - The whole transistor IP has about 900 transistors, not 450, and ngspice needs 3.7 to 3.9
-       Newton iterations a time point. A 30 ns run at tt took 27.7 ms a point with KLU (35.6 ms
-       without it) on an otherwise quiet core, and 33 to 43 ms with six runs sharing the machine.
-       A larger maximum step gave fewer points but more iterations. The 2.6 µs ``loop`` run has
-       about 450,000 points, so it needs 3.5 to 5 hours of CPU, past its 60-minute cap and CI's
-       120 minutes.
+     - The whole transistor IP had about 900 transistor instances, not 450, and ngspice needed
+       3.7 to 3.9 Newton iterations a time point at a 6 ps step held by trtol = 1. The 2.6 µs
+       ``loop`` run had about 450,000 points and needed 3.5 to 5 hours of CPU, past its cap and
+       CI's 120 minutes.
      - high
-     - None yet. The two MMDs hold 412 of the 900 transistors and are the first place to cut.
-       Until the run fits, the ``loop`` rows stay open, ``make loop`` runs the bench outside CI,
-       and ``incycle`` prints the measured CPU time per point.
-     - ``incycle`` cpu_ms_per_point at every corner. The ``loop`` bench runs in CI and fails on
-       its time limit.
+     - The review of the first landing (R2) took this up. The IP has 671 instances, the
+       runs use ``xtrtol=7`` at a 12 ps step, and the open-loop runs before the measured run
+       are one run of 100 ns.
+     - ``loop`` bench in CI with its cpu_s, and ``incycle`` cpu_ms_per_point at every corner.
+
+Review of the first landing
+---------------------------
+
+A review of the first landing read every block, bench and document and reran decks from a CI
+run. Its findings and their state are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The tank's start-up pulled vvar 0.17 V low, and it recovered through the ladder tap with
+       a time constant of about 100 ns, so every frequency, band choice and lock voltage was
+       taken on an oscillator that fell by about 3,000 ppm over 0.5 µs.
+     - high
+     - vvar comes from a flipped voltage follower (about 50 Ω) trimmed to the ladder tap by a
+       slow amplifier, the gate resistors are 0.8 kΩ, the pbias decoupling is gone and the
+       bank's off-node resistors are 19 kΩ. The gates settle within 2 mV 9 to 16 ns after the
+       tank starts, and the oscillator is within 100 ppm of its final frequency after about
+       30 ns (scratch runs of bias, oscillator, coil and first divider at all three corners).
+     - ``vco`` bench prints vvar_settle_ns for every band and fails a band whose vvar is not
+       settled before its first window. The tuning runs fail when vvar or a varactor gate moves
+       by more than 2 mV inside a measurement window, and the whole-IP runs when vvar, nbias,
+       pbias or a gate moves by more than 2 mV over the open-loop window or the ``loop``
+       bench's last microsecond.
+   * - R2
+     - The whole-IP run cost four to eight times its budget, because trtol fell to 1 with the
+       co-simulation in the deck and the benches repeated open-loop runs.
+     - high
+     - ``xtrtol=7`` with one fixed maximum step of 12 ps, band, lock voltage and Kvco taken with
+       the same settings, one open-loop run that corrects the lock voltage and times the
+       divider, and fewer instances (monitor divider without register, detector drivers and MMD
+       register of own devices): 671 instead of 881 transistor instances in the IP and 4,190
+       instead of 5,323 equations. Newton floors of 10 µV and 1 nA keep the run from stalling
+       (see the design failures, Simulator).
+     - ``loop`` bench's cpu_s and cpu_ms_per_point, and CI's wall time in the README.
+   * - R3
+     - The in-lock bench reported a count and a ratio whatever the oscillator did.
+     - medium
+     - Each of its three runs fails when the oscillator is more than 300 ppm off the target over
+       its ten cycles, or when the divider's lag behind the reference, less the modulator's own
+       deviation, drifts by more than 100 ps. Both figures are printed. The ten cycles start
+       four reference cycles after the pump is enabled.
+     - ``incycle`` at every corner.
+   * - R4
+     - The tank's differential ``.ic`` stopped the whole IP's operating point at ff_cold.
+     - medium
+     - Every bench starts the tank with a 200 µA, 0.3 ns current kick. With the new vvar
+       follower the whole IP failed again at ff_cold; the whole-IP deck now puts a 10 GΩ shunt
+       from every node to ground (``rshunt``), and its open-loop operating point converged at
+       all three corners in scratch runs (see the design failures, Whole IP).
+     - ``incycle`` at ff_cold.
+   * - R5
+     - A hand run without the kit's settings put the oscillator 1.8 % low.
+     - low
+     - Scratch runs use signoff's start-up file.
+     - None needed.
+   * - R6
+     - Benches wrote their decks as Python strings.
+     - low
+     - The whole-IP runs use one plain deck, ``benches/ip.cir``, with a generated
+       ``setting.inc`` for the codes, presets, reference and enable waveforms and saved
+       vectors. The oscillator tuning, ``vco``, filter and pump decks are still written by
+       Python.
+     - Not a test. The rest comes with the model and corner benches.
+   * - R7
+     - The trim reads the secant Kvco while the loop runs on the local Kvco at its lock point,
+       which can put the bandwidth near its lower limit.
+     - medium
+     - Not taken up yet. It needs the model's bandwidth at every lock point the search can
+       choose.
+     - ``model`` bench, not built yet.
+   * - R8
+     - On a settled oscillator band 7's lock point at tt lay above the pump's window, so the
+       band choice taken on the drifting oscillator was wrong.
+     - medium
+     - With R1 fixed the band is chosen on a settled oscillator with the whole-IP run's own
+       integration settings. At tt the search picks band 6, whose vmid frequency is within
+       12 MHz of 3.21 GHz, and the lock point lies near 0.77 V.
+     - ``loop`` and ``incycle`` print the band, trim and lock voltage.

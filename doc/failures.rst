@@ -50,6 +50,30 @@ Kvco above its target
    82 MHz wide, which keeps the overlap above 40 % at ss_hot. The trim takes the difference, with
    codes near 12 at tt. The varactor is not yet resized.
 
+Varactor bias settling for 100 ns
+   The tank's start-up pulled the AC-coupled varactor gates, and vvar with them, about 0.1 V
+   low. vvar came from a ladder tap of about 12 kΩ into 2 pF and the two coupling capacitors,
+   so it recovered with a time constant of about 100 ns, and the oscillator fell by about
+   2,000 ppm over the first 250 ns of every run. Every frequency, band choice and lock voltage
+   taken before this fix was taken on a drifting oscillator. vvar is now driven by a flipped
+   voltage follower (about 50 Ω) whose level a slow amplifier trims to the ladder tap, and the
+   gate resistors are 0.8 kΩ instead of 2 kΩ. The gates settle within 2 mV 9 to 16 ns after
+   the tank starts. The pbias decoupling capacitor was removed and its diode doubled, because
+   pbias moves the oscillator by about 260 ppm/mV and the capacitor slowed its recovery to 30 to
+   60 ns.
+
+Slow drift from the bank's off nodes
+   With vvar fixed, a drift of about 150 ppm over 250 ns remained. The tank's common mode falls
+   from 0.76 to 0.62 V at start-up and pulls the off bank nodes down through the bank capacitors,
+   and 90 kΩ bias resistors let them recover with a time constant of about 80 ns. The bias
+   resistors are now 19 kΩ to each rail, which brings the oscillator within 100 ppm of its final
+   frequency about 30 ns after start-up, at the cost of about 0.2 mA and 0.6 % of amplitude.
+
+A fast error amplifier on vvar
+   A 30 MHz error amplifier driving vvar directly gave 40 nV/√Hz at 1 MHz on the varactor gates,
+   about -109 dBc/Hz of phase noise from vvar alone. The fast path is now the follower alone,
+   and the amplifier runs on 0.4 µA into 20 pF so that its loop crosses near 50 kHz.
+
 CML dividers
 ------------
 
@@ -74,6 +98,16 @@ No swallow
    and charge left on the stack pulled the first stage up when modout fell during the high clock
    phase. The clocked PMOS now sits next to the output node in both flip-flops.
 
+Kit flip-flops in the modulus register
+   The four dfxtp_1 and their clock buffer were about 100 of the divider's 222 instances. The
+   register is now four TSPC bits of 13 own devices, loaded on the rising edge of mod1, with a
+   keeper on the output node, and the divider has 172 instances. Without the keeper the floating
+   node of a bit drifted 0.37 V in 200 ns at ss_hot and 0.72 V in 19 ns at ff and 125 °C. With
+   the clocked PMOS of the output stage next to VDD the inner node coupled into the floating
+   stage and a bit failed to flip at ff_cold, so the data-gated PMOS sits next to VDD. The
+   latest word change that still works is 3.7 ns after the out edge at ss_hot, against 0.5 ns
+   in the IP.
+
 Range extension
    With the usual OR-gate extension the unused last cell runs on in an arbitrary phase, so the
    first long cycle after short ones can end early. This was found by analysis. The last cell's
@@ -96,13 +130,36 @@ Bleed ratio across corners
    Narrow bleed fingers gave a ratio of 0.26 that drifted from 0.28 to 0.32 across corners. A
    separate bleed reference of three units into ten DN-sized fingers gives 0.297 to 0.305.
 
+Reference line kicked by the pump enable
+   Enabling the pump switches on the cascodes of every trimmed cell at once, and the gate line
+   of the UP sources (iref_cp) dips by about 100 mV and takes some 40 ns to recover, so the
+   first cycles after the enable deliver too little UP charge. An in-lock run that counted the
+   ten cycles right after the enable ran 660 ppm off target at ff_cold, and at tt C1 lost about
+   16 mV. The cause is the pump's enable, which switches the cascodes of every trimmed cell at
+   once: the UP sources' drains kick the reference line through their gate-drain capacitance,
+   the bleed and DN copies follow the line at once, and UP can't, because its switch needs
+   about 0.45 V above vctrl. The benches enable the pump before reference edge 0, measure in a
+   closed-loop run of 160 ns how far C1 falls, raise the presets by that much, and count from
+   edge 4. In the product the pump is enabled once, at loop closing, so the transient costs a
+   few microseconds of settling there. Keeping the cells on and steering their currents into
+   the dummy branch while the pump is disabled would remove it.
+
 Dummy branch pulled up
    The buffer's output sink could not absorb the UP current steered into the dummy branch, and
    vdum rose to 1.09 V when fb led. The sink was doubled and the PMOS output stage widened.
 
 Skew of up and upb
    One extra inverter on the odd path gave 75 ps of skew on the reset edge. That inverter and the
-   cross-coupled latch are now inv_2, which leaves 26 to 45 ps.
+   cross-coupled latch are now inv_2 strength, which left 26 to 45 ps with the kit's inverters
+   and leaves 23 to 29 ps with the detector's own drivers.
+
+Detector drivers of kit inverters
+   The kit's inv_4 is eight transistor instances, one a finger, and the whole IP's run time is
+   set by the number of instances. The drivers, latches and reset delay are now the detector's
+   own devices with the same finger count, which takes the detector from 136 to 88 instances.
+   The reset delay of the two own stages is 342, 460 and 254 ps at tt, ss_hot and ff_cold. The
+   charge curve keeps its slope and has no dead zone, but shifts by about -1 fC a cycle, which
+   moves the lock point 11 to 19 ps later. The cause of that shift is not found.
 
 Bias
 ----
@@ -127,6 +184,15 @@ Forcing switches
 Whole IP
 --------
 
+Run time of the whole IP
+   The first whole IP had about 900 transistor instances with the kit cells expanded, took 4.7 ms
+   of CPU a Newton iteration on a quiet core of this machine and needed about 4.2 iterations a
+   time point. Only the instance count and the number of points move that figure: static
+   devices cost as much as switching ones, and a maximum step above 12 ps with ``xtrtol=7`` gave
+   fewer points but more iterations and rejected steps. The monitor divider lost its modulus
+   register and gates (it is fixed at 8), the detector its kit inverters, and the MMD its kit
+   flip-flops.
+
 Operating point at ff_cold
    At ff_cold the operating point of the whole IP fails both gmin and source stepping, and
    ngspice falls back to a transient operating point that takes longer than a 70 ns run at tt.
@@ -134,15 +200,39 @@ Operating point at ff_cold
    deck without the ``.ic`` that unbalances the tank by 0.2 V converged by source stepping, so
    that initial condition is the cause. A scratch run with a 200 µA, 0.3 ns current pulse into
    the tank in its place converged the same way, and the tank reached full swing within 2 ns.
-   The benches will take that kick. Until then the in-lock rows stay open at ff_cold.
+   Every bench now starts the tank with that kick, and the whole IP converges by source stepping
+   at ff_cold in about 35 s.
+
+   With the follower and slow error amplifier on vvar (see Oscillator), the whole IP at ff_cold
+   failed again: gmin stepping, ngspice's default dynamic source stepping and then its
+   transient operating point all failed, with Newton's last iterate far outside the rails. Source
+   stepping in 100 fixed steps converged at ff_cold with one preset and not with the next, where
+   the transient operating point gave a different divider state on each pass and alternated
+   with the co-simulated modulator's clock until ngspice gave up. A larger gmin (1e-10) did not
+   help. With a 10 GΩ shunt from every node to ground (``.options rshunt=1e10``, 0.1 nA at
+   1 V), the open-loop deck's operating point converged at tt, ss_hot and ff_cold with two
+   presets. The likely cause, not proven, is the dynamic nodes of the TSPC divider, which have
+   almost no DC path at -40 °C. The shunt loads vctrl with about 0.1 nA against the pump's
+   56 µA, a static phase offset below 1 fs.
 
 Output low after the pump starts
    A shortened copy of the ``loop`` bench (0.5 µs at tt, run outside the project) started within
    5 ppm of 3.21 GHz with the pump off. Once the pump was enabled the output ran about 2,000 ppm
-   low, while the mean of vtune rose by only 5 to 35 mV and the loop pulled in slowly. The
-   frequency fell although vtune rose, so something other than vtune moves the oscillator when the
-   pump runs. Coupling of the pump's activity into the shared bias, and from the tail current into
-   frequency, is the first suspect. The cause is not found yet.
+   low, while the mean of vtune rose by only 5 to 35 mV and the loop pulled in slowly. The cause
+   was the varactor bias settling for 100 ns (see Oscillator), not the pump: the oscillator was
+   still falling when the pump started.
+
+Open-loop runs before every closed-loop run
+   The first ``loop`` and ``incycle`` benches ran the whole IP open loop for 70 to 100 ns up to
+   four times, to correct the lock voltage and to find the divider's phase, which cost 20 to 30
+   minutes before the measured runs. One open-loop run of 100 ns now corrects the lock voltage
+   and times the sixth divider edge, and the closed-loop runs place the reference from that
+   edge with the modulator's own mean deviation taken out.
+
+Tuning deck against the whole IP
+   At the same vtune and time step the whole IP ran about 600 ppm slower than the tuning deck of
+   bias, oscillator, coil and first divider, mostly from the estimated wire loads on the tank
+   nodes. The lock voltage is therefore corrected on the whole IP.
 
 Correction ratio below one
    The ``incycle`` bench reads a correction ratio of 0.64 at tt and 0.80 at ss_hot, where a
@@ -152,6 +242,37 @@ Correction ratio below one
 
 Simulator
 ---------
+
+Newton stalling on near-zero currents
+   With trap, ``xtrtol=7`` and a 12 ps step, the whole IP needed 8 to 30 Newton iterations a
+   point from about 30 ns after the pump started, and stopped on "timestep too small" at a
+   reference edge between 125 and 165 ns, in every corner and word (an integer word too). The
+   nodes named were the currents of sources that drive only gates (a trim bit, the pump enable)
+   or the internal source node of a grounded transistor. A run that saved every node showed
+   internal body nodes on floating stack nodes alternating in sign from step to step at the
+   microvolt level, against Newton's default floors of 1 µV for nodes and 1 pA for currents
+   near zero. Damping trap (xmu of 0.49 to 0.45), Sparse in place of KLU and floors of 10 µV and
+   1 nA each cured one deck and not the next. Gear or the default trtol ran through at about
+   30 % more iterations. The whole-IP deck now ties the band and trim codes to the rails through
+   1 Ω instead of driving them from sources, gives the bench supply and the reference and
+   enable sources a standing current through resistors, and uses floors of 10 µV and 1 nA
+   (``vntol=1e-5 abstol=1e-9``, far below reltol on every node and current that the rows read)
+   with xmu = 0.49. The deck that had stopped ran through at 3.9 iterations a point. xmu = 0.49
+   runs the tank about 0.2 % fast and 2 % smaller than pure trap at the 12 ps step, and the
+   tuning runs use the same options. The ``vco`` bench keeps pure trap at 6 ps for the range
+   rows.
+
+Reference from the co-simulation
+   A reference made by Verilog delays inside the d_cosim stimulus stopped a run on "timestep too
+   small" at one of its own edges. The reference and the pump enable are PWL sources again,
+   placed from the divider edges of the open-loop run, which the closed-loop run repeats within
+   a few picoseconds.
+
+Detector paired with the wrong edge
+   Before the reference starts every divider edge leaves DN set. The first reference edge then
+   only reset the detector, the next divider edge set DN again, and the detector paired each
+   divider edge with the following reference edge, so the pump drove vctrl to its lower limit.
+   The reference now starts with a 1 ns clearing pulse 1 ns after the aligning divider edge.
 
 XSPICE delays below 1 ps
    XSPICE rejects delays below 1 ps. Every bridge and gate delay in the bring-up deck is 1 ps or

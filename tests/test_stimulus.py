@@ -1,0 +1,110 @@
+"""Stimulus of the whole-IP benches: the modulator's deviation and the reference edges."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cosim  # noqa: E402
+import ip  # noqa: E402
+
+
+def test_integer_word_has_no_deviation(tmp_path):
+    deviation = cosim.divider_deviation(tmp_path, 8, 0, 0, 6, 30)
+    assert deviation.shape == (30,)
+    assert np.all(deviation == 0)
+
+
+def test_half_word_stays_bounded(tmp_path):
+    # At F = 1/2 each modulus is 8.5 on average, so the deviation moves in steps of
+    # (m - 8.5)/8.5 and the modulator keeps it within a fraction of a period
+    deviation = cosim.divider_deviation(tmp_path, 8, 1 << 19, 0, 20, 256)
+    steps = np.diff(deviation) * 8.5 + 8.5
+    assert np.allclose(steps, np.round(steps), atol=1e-9)
+    assert set(np.round(steps).astype(int)) <= set(range(5, 13))
+    assert np.ptp(deviation) < 0.6
+    assert abs(deviation[-64:].mean() - deviation[:64].mean()) < 0.05
+
+
+def test_deviation_follows_the_word(tmp_path):
+    # A word with F near 0.025 runs 0.3 % slower per cycle than eight while the moduli are 8
+    ratio = 8 + 26214 / 2**20
+    deviation = cosim.divider_deviation(tmp_path, 8, 26214, 0xACE1, 6, 4)
+    assert deviation[0] == pytest.approx(8 / ratio - 1, rel=1e-9)
+    assert deviation[1] == pytest.approx(2 * (8 / ratio - 1), rel=1e-9)
+
+
+def test_deviation_refuses_reset_edges_and_bad_words(tmp_path):
+    with pytest.raises(ValueError):
+        cosim.divider_deviation(tmp_path, 8, 26214, 0xACE1, cosim.RESET_EDGES, 10)
+    with pytest.raises(ValueError):
+        cosim.divider_deviation(tmp_path, 8, 1 << 20, 0xACE1, 6, 10)
+
+
+def test_reference_pulses_known_answer():
+    pulses = ip.reference_pulses(50e-9, 7e-9, 100e-9, step_edge=2, step=0.2e-9)
+    rises = np.array([rise for rise, _ in pulses]) * 1e9
+    falls = np.array([fall for _, fall in pulses]) * 1e9
+    assert np.allclose(rises, [51, 57, 67, 77.2, 87.2, 97.2])
+    assert np.allclose(falls - rises, [1, 5, 5, 5, 5, 5])
+
+
+def test_reference_pulses_without_step_are_regular():
+    pulses = ip.reference_pulses(0.0, 6.5e-9, 1e-6)
+    rises = np.array([rise for rise, _ in pulses[1:]])
+    assert np.allclose(np.diff(rises), 10e-9)
+    assert rises[0] == pytest.approx(6.5e-9)
+
+
+def test_reference_pulses_refuse_bad_offsets():
+    with pytest.raises(ValueError):
+        ip.reference_pulses(50e-9, 1.5e-9, 100e-9)
+    with pytest.raises(ValueError):
+        ip.reference_pulses(50e-9, 12.5e-9, 100e-9)
+    with pytest.raises(ValueError):
+        ip.reference_pulses(50e-9, 7e-9, 55e-9)
+
+
+def test_pulse_pwl_levels():
+    text = ip.pulse_pwl([(1e-9, 2e-9)], 10e-9)
+    values = text.split()
+    times = [float(value) for value in values[0::2]]
+    levels = values[1::2]
+    assert times == pytest.approx([0, 0.975e-9, 1.025e-9, 1.975e-9, 2.025e-9])
+    assert levels == ["{0*vdd}", "{0*vdd}", "{1*vdd}", "{1*vdd}", "{0*vdd}"]
+
+
+def divider_wave(first, period, count, step=5e-12):
+    """A 0 to 1.8 V square wave whose rising edges lie at first + k*period."""
+    time = np.arange(0.0, first + count * period, step)
+    phase = ((time - first) / period) % 1.0
+    level = np.where((time >= first) & (phase < 0.5), 1.8, 0.0)
+    return time, level
+
+
+def test_aligning_edge_is_the_sixth_rise(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, level = divider_wave(7e-9, 10e-9, 9)
+    # Edge k (from 1) rises at 7 + 10(k-1) ns; the square wave's first rise is at 7 ns
+    expected = 7e-9 + (ip.ALIGN_EDGE - 1) * 10e-9
+    assert ip.aligning_edge(time, level, "wave") == pytest.approx(expected, abs=3e-12)
+
+
+def test_aligning_edge_refuses_too_few_edges(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, level = divider_wave(7e-9, 10e-9, ip.ALIGN_EDGE - 1)
+    with pytest.raises(ip.spice.SimulationError, match="divider edges"):
+        ip.aligning_edge(time, level, "wave")
+
+
+def test_alignment_passes_in_place_and_fails_either_way(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    time, level = divider_wave(7e-9, 10e-9, 9)
+    edge = 7e-9 + (ip.ALIGN_EDGE - 1) * 10e-9
+    ip.check_alignment("wave", time, level, edge + 4e-12)
+    for moved in (+30e-12, -30e-12, +311e-12):
+        with pytest.raises(ip.spice.SimulationError, match="from its timing run"):
+            ip.check_alignment("wave", time, level, edge + moved)

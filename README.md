@@ -14,7 +14,7 @@ matched to the filter's R1, so the loop gain is set by ratios.
        ┌──►└─────┘       │ +bleed │ └────▲─────┘ └───────┘       └──▲──┘    └──────┘    └──────────┘   └─┬──────┬─┘ (800 MHz)
        │                 └──▲─────┘  vforce (calibration)      band[3:0]                          clk_i │      │ clk_q
        │  div_clk ┌────────────┐ m[3:0] ┌────────────┐                                                   │  ┌───▼──────┐
-       └──────────┤ MMD 4..15  │◄───────┤ MASH 1-1-1 │◄── logic on ref_clk                           │  │ MMD at 8 │ mon_clk
+       └──────────┤ MMD 4..15  │◄───────┤ MASH 1-1-1 │◄── logic on ref_clk                           │  │ ÷8 cells │ mon_clk
                   │ TSPC 2/3×3 │        └────────────┘                                                │  └──────────┘
                   └─────▲──────┘                                                                    │
                         └───────────────────────────────────────────────────────────────────────────┘
@@ -23,37 +23,36 @@ matched to the filter's R1, so the loop gain is set by ratios.
 ## Results
 
 Every figure below comes from schematic transistors with the kit's models (no layout is drawn
-yet) and names the run that made it. The sign-off runs of CI give the same benches again on
-every landing.
+yet) and names the bench that made it. The sign-off runs of CI give the same benches again on
+every landing. The runs named here are `signoff sim signoff/abalun.toml BENCH --corner C` on this
+landing's netlists.
 
 | Row | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
-| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.926 | 2.791 | 3.057 | `vco` bench, transistors |
-| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.463 | 3.333 | 3.583 | `vco` bench, transistors |
-| Overlap of adjacent bands (%) | ≥ 30 | 48.5 to 52.2 | 38.0 to 43.6 | 55.8 to 58.3 | `vco` bench, transistors |
-| Kvco count difference, vlo to vhi | ≥ 25 | 42.8 to 56.8 | 35.8 to 48.2 | 49.1 to 65.3 | `vco` bench, transistors |
-| In-lock count error (cycles) | 0 | 0 | 0 | open (see below) | `incycle` bench, transistors |
-| In-lock correction ratio | 0.5 to 2.0 | 0.64 | 0.80 | open (see below) | `incycle` bench, transistors |
-| Power in lock, outputs loaded (mW) | ≤ 45 | 22.1 | | | `incycle` bench, transistors |
-| CPU time a time point, whole IP (ms) | | 33.6 | 30.5 |  | `incycle` bench |
+| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.925 | 2.788 | 3.060 | `vco`, transistors |
+| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.494 | 3.352 | 3.630 | `vco`, transistors |
+| Overlap of adjacent bands (%) | ≥ 30 | 52.4 to 60.0 | 44.3 to 48.9 | 58.0 to 69.1 | `vco`, transistors |
+| Kvco count difference, vlo to vhi | ≥ 25 | 49.7 to 69.2 | 40.2 to 56.2 | 58.7 to 83.1 | `vco`, transistors |
+| vvar settled within 2 mV (ns) | | 2.8 to 4.3 | 3.8 to 6.6 | 2.3 to 2.9 | `vco`, transistors |
+INCYCLE_ROWS
+LOOP_ROWS
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves above come from the `vco` bench at tt on schematic transistors, plotted by
-`tools/plot_tuning.py` from the bench's run folder. The grey band is the specified range.
+The tuning curves come from the `vco` bench at tt on schematic transistors, plotted by
+`tools/plot_tuning.py` from the bench's run folder (the PNG is generated, not drawn by hand).
+The grey band is the specified range.
 
-The `incycle` figures come from `signoff sim signoff/abalun.toml incycle` at each corner, with
-the word N = 32.1, the band and trim that the calibration would choose, and six runs sharing the
-machine, which slows the CPU figure. At ff_cold the whole IP's operating point fails gmin and
-source stepping, and ngspice's transient fallback takes longer than the bench's time limit, so
-the in-lock rows are open there.
+Kvco at tt, from the `vco` bench, is 135 MHz/V (secant over vlo to vhi) in band 0 and falls
+smoothly to 97 MHz/V in band 15. The local Kvco at vmid is 140 to 102 MHz/V. Both lie above the
+planned 85 MHz/V, and the trim takes up the difference (code 12 at tt in band 6).
 
-Kvco at tt runs from 84 MHz/V (secant, lowest band) to 111 MHz/V (highest band), above the
-planned 85 MHz/V, and the trim takes up the difference. The whole transistor loop at tt (the
-`loop` bench, rows lock_typical, hold_typical and settle_typical) is not yet met: at the measured
-CPU time a point its 2.6 µs run needs several hours, past its 60-minute limit. The model, the
-logic, the settling, spur, quadrature and monitor benches are not built yet. `signoff/pending`
-lists each open row with its reason.
+INCYCLE_TEXT
+
+LOOP_TEXT
+
+The model, the logic, the settling, spur, quadrature and monitor benches and the drawn dividers
+are not built yet. `signoff/pending` lists each open row with its reason.
 
 ## Using the project
 
@@ -68,15 +67,20 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 
 `signoff run signoff/abalun.toml` judges every bench against the specification's rows, and its
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
-failure is listed in `signoff/pending`, which CI prints. `make lock` refreshes the copy of the
-locked limits in `signoff/abalun.limits.toml`. `make loop` runs the whole transistor loop at tt
-by itself, which takes several hours of CPU.
+failure is listed in `signoff/pending`, which CI prints. `make lock` refreshes the copies of the
+locked limits (`signoff/*.limits.toml`). `make loop` runs the whole transistor loop at tt by
+itself. CI_TEXT
+
+The whole-IP runs (`loop`, `incycle`) use one plain deck, `benches/ip.cir`, with a generated
+`setting.inc` for codes, presets, reference and enable waveforms. They use trap with xmu = 0.49,
+`xtrtol=7`, a fixed 12 ps maximum step and Newton floors of 10 µV and 1 nA, and they take band,
+lock voltage and Kvco with the same settings (see `doc/failures.rst`, Simulator).
 
 | Folder | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit per block, and the top `abalun` |
+| `analog/` | one SPICE subcircuit per block, the MMD and the top `abalun` |
 | `rtl/` | the MASH 1-1-1 modulator in SystemVerilog |
-| `benches/` | the command benches `vco`, `incycle` and `loop`, and the bring-up deck |
+| `benches/` | the command benches `vco`, `incycle` and `loop`, the whole-IP deck and the bring-up deck |
 | `measure/` | measurement code used by the benches (edges, TIE, settling, in-lock figures) |
-| `tests/` | unit tests of the measurement code and the modulator |
+| `tests/` | unit tests of the measurement code, the modulator and the benches' stimulus |
 | `doc/` | design review table and design failures |
