@@ -128,7 +128,9 @@ def main():
     deviation = cosim.divider_deviation(spice.run_folder(), NINT, FRAC, SEED, ip.ALIGN_EDGE, 40) / ip.REFERENCE
     vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
     aligned = ip.divider_timing("timing", vlock, injection, codes, word)
-    vlock += ip.enable_shift(vlock, injection, aligned, offset, codes, word)
+    # Run the pump's enable once, and put the ten counted cycles on target
+    enable, references = ip.enable_run(vlock, injection, aligned, offset, codes, word)
+    vlock += window_shift(enable, references[COUNT_EDGE], target, tuned["kvco_local"], vdd)
     aligned = ip.divider_timing("timing_incycle", vlock, injection, codes, word)
     enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
     count_from = aligned + offset + COUNT_EDGE / ip.REFERENCE
@@ -175,15 +177,42 @@ def main():
     spice.figure("cpu_ms_per_point", seconds / points * 1e3)
 
 
+def window_error(oscillator, bounds, target):
+    """Oscillator frequency over the divider cycles that `bounds` enclose, in ppm of target."""
+    inside = oscillator[(oscillator > bounds[0]) & (oscillator <= bounds[-1])]
+    if inside.size < 2:
+        raise spice.SimulationError("fewer than two oscillator edges between the counted divider edges")
+    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    return (frequency / target - 1) * 1e6
+
+
+def window_shift(enable, count_from, target, kvco, vdd):
+    """Shift of the presets that puts the ten counted cycles on target.
+
+    The pump's enable kicks its reference line, and vctrl dips by some 10 mV for the first
+    100 ns (see the design failures). The enable run goes through the same dip, so the
+    presets are raised by its frequency error over the same ten divider cycles, through the
+    local Kvco.
+    """
+    oscillator = crossings(enable["time"], enable["v(lp)"] - enable["v(ln)"], 0.0, "rise")
+    divider = crossings(enable["time"], enable["v(div_clk)"], 0.5 * vdd, "rise")
+    bounds = divider[divider > count_from][:CYCLES + 1]
+    if bounds.size < CYCLES + 1:
+        raise spice.SimulationError(f"enable: only {bounds.size} divider edges after reference edge {COUNT_EDGE}")
+    error = window_error(oscillator, bounds, target)
+    shift = -error * 1e-6 * target / kvco
+    print(f"# enable run: {error:+.0f} ppm off target over the ten cycles, presets raised by {shift * 1e3:.2f} mV",
+          flush=True)
+    return shift
+
+
 def check_premise(name, oscillator, bounds, reference, target, expected):
     """Fail a run that does not start in lock: oscillator off target, or divider drifting from the reference.
 
     The divider's lag behind the reference less the modulator's own deviation (`expected`, one
     value for each bound) must not drift over the run.
     """
-    inside = oscillator[(oscillator > bounds[0]) & (oscillator <= bounds[-1])]
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    error = (frequency / target - 1) * 1e6
+    error = window_error(oscillator, bounds, target)
     lags = np.array([edge - reference[reference < edge][-1] for edge in bounds])
     drift = np.polyfit(np.arange(lags.size), lags - expected, 1)[0] * (lags.size - 1)
     print(f"# {name}: oscillator {error:+.0f} ppm off target over the ten cycles; divider lag "

@@ -46,7 +46,7 @@ FILTER_CAPS = {"v(xdut.xfilter.zero)": 123e-12, "v(xdut.vctrl)": 4.7e-12, "v(xdu
 # the bleed and DN outweigh UP, so C1 loses a few millivolts. The presets of the
 # measured runs are raised by that much.
 ENABLE_RUN = 16 / REFERENCE
-ENABLE_SAVED = ["v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(div_clk)"]
+ENABLE_SAVED = ["v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(xdut.vtune)", "v(div_clk)", "v(lp)", "v(ln)"]
 # Open-loop run that times the divider from the presets of the closed-loop runs
 # Divider edge ALIGN_EDGE came at 50 to 62 ns in every run so far.
 TIMING_RUN = 80e-9
@@ -157,17 +157,18 @@ def reference_edges(data):
     return found[1:]
 
 
+def window_mean(time, value, begin, finish):
+    """Time average of a node over the samples from begin to finish, over the span they cover."""
+    inside = (time >= begin) & (time <= finish)
+    if np.count_nonzero(inside) < 10:
+        raise spice.SimulationError(f"fewer than ten samples in {begin * 1e9:.1f}..{finish * 1e9:.1f} ns")
+    return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
+
+
 def window_drift(time, value, window):
     """Mean of a node over the last DRIFT_SPAN of a window less its mean over the first."""
     start, end = window
-
-    def mean(begin, finish):
-        inside = (time >= begin) & (time <= finish)
-        if np.count_nonzero(inside) < 10:
-            raise spice.SimulationError(f"fewer than ten samples in {begin * 1e9:.1f}..{finish * 1e9:.1f} ns")
-        return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
-
-    return mean(end - DRIFT_SPAN, end) - mean(start, start + DRIFT_SPAN)
+    return window_mean(time, value, end - DRIFT_SPAN, end) - window_mean(time, value, start, start + DRIFT_SPAN)
 
 
 def lock_voltage(target, vlock, kvco, codes, word):
@@ -189,9 +190,7 @@ def lock_voltage(target, vlock, kvco, codes, word):
     inside = oscillator[oscillator > window[0]]
     frequency = (inside.size - 1) / (inside[-1] - inside[0])
     error = (frequency / target - 1) * 1e6
-    inside = data["time"] >= window[0]
-    means = {node: np.trapezoid(data[node][inside], data["time"][inside]) / OPEN_LOOP_MEASURE
-             for node in FILTER_CAPS}
+    means = {node: window_mean(data["time"], data[node], *window) for node in FILTER_CAPS}
     charge = sum(capacitance * (means[node] - vlock) for node, capacitance in FILTER_CAPS.items())
     injection = charge / (FILTER_CAPS["v(xdut.vctrl)"] + FILTER_CAPS["v(xdut.vtune)"])
     tuned = means["v(xdut.vtune)"]
@@ -233,19 +232,26 @@ def check_alignment(name, time, divider, aligned):
                                     f"{(found - aligned) * 1e12:+.0f} ps from its timing run")
 
 
-def enable_shift(vlock, injection, aligned, offset, codes, word):
-    """Shift of the presets that makes up for the charge that the pump's enable takes from C1.
+def enable_run(vlock, injection, aligned, offset, codes, word):
+    """Closed loop from vlock with the pump enabled before reference edge 0, for ENABLE_RUN.
 
-    Runs the closed loop from vlock with the pump enabled before reference edge 0, and
-    returns vlock less C1's voltage over the last reference cycle.
+    Returns the saved vectors and the reference edges (the PWL times of the bench).
     """
     stop = aligned + offset + ENABLE_RUN
+    pulses = reference_pulses(aligned, offset, stop)
     folder, _ = run("enable", **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=ENABLE_SAVED,
-                    pulses=reference_pulses(aligned, offset, stop), enable_at=aligned + offset - ENABLE_LEAD)
+                    pulses=pulses, enable_at=aligned + offset - ENABLE_LEAD)
     data = read_raw(folder / "ip.raw", ENABLE_SAVED)
     check_alignment("enable", data["time"], data["v(div_clk)"], aligned)
-    last = data["time"] >= stop - 1 / REFERENCE
-    zero = np.trapezoid(data["v(xdut.xfilter.zero)"][last], data["time"][last]) / (1 / REFERENCE)
+    return data, np.array([rise for rise, _ in pulses[1:]])
+
+
+def enable_shift(data, vlock):
+    """Shift of the presets that makes up for the charge that the pump's enable takes from C1:
+    vlock less C1's voltage over the last reference cycle of the enable run.
+    """
+    end = data["time"][-1]
+    zero = window_mean(data["time"], data["v(xdut.xfilter.zero)"], end - 1 / REFERENCE, end)
     shift = vlock - zero
     print(f"# enable run: C1 at {zero:.5f} V after {ENABLE_RUN * 1e9:.0f} ns from {vlock:.5f} V; "
           f"presets raised by {shift * 1e3:.2f} mV", flush=True)

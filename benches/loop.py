@@ -42,7 +42,8 @@ def main():
     codes = {"band": tuned["band"], "trim": trim}
     vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
     aligned = ip.divider_timing("timing", vlock, injection, codes, word)
-    vlock += ip.enable_shift(vlock, injection, aligned, offset, codes, word)
+    enable, _ = ip.enable_run(vlock, injection, aligned, offset, codes, word)
+    vlock += ip.enable_shift(enable, vlock)
     aligned = ip.divider_timing("timing_loop", vlock, injection, codes, word)
 
     # Run the closed loop from the lock point with the step at reference edge STEP_EDGE

@@ -57,8 +57,11 @@ with the part of the project that will bring it.
      - The whole transistor loop for 3.5 µs takes 47 to 58 minutes and misses the 30-minute
        cap.
      - high
-     - The transistor run lasts 2.2 µs after the step and the ``loop`` bench has
-       minutes = 60. ``incycle`` prints its CPU time per time point.
+     - The transistor run lasts 2.2 µs after the step. The plan gave the ``loop`` bench
+       minutes = 60; the review of the first landing (R2) asked for the cap to be set from the
+       measured run, and the bench's passes (tuning, open loop, two timing runs, enable shift
+       and the measured run) took 75 to 80 minutes of CPU on this machine, so it has
+       minutes = 100. ``incycle`` prints its CPU time per time point.
      - ``loop`` bench in CI, with its CPU time recorded in the README.
    * - DR7
      - With Kvco in Hz/V an extra 2π in G(s) puts crossover at 120 kHz with 38° of margin.
@@ -73,9 +76,11 @@ with the part of the project that will bring it.
      - Count oscillator cycles between the div_clk edges that bound ten divider cycles, less
        four times the loaded moduli. Predict the vctrl difference from the filter network's
        response to the measured pump charge difference at the same instant.
-     - ``incycle`` bench at every corner, with the measurement's unit tests. At N = 32.1 it
-       counts 0 at tt and ss_hot, with ratios of 0.64 and 0.80. At ff_cold the run is open. The
-       planted UP/DN swap is not planted yet.
+     - ``incycle`` bench at every corner, with the measurement's unit tests. At N = 32.1 the
+       local runs of this landing (schematic) count 0 in all three runs at tt, ss_hot and
+       ff_cold, with ratios of 0.92, 0.89 and 0.97. The earlier 0.64 and 0.80 came from the
+       drifting oscillator of R1. The planted UP/DN swap is not planted yet; it comes with the
+       ``settle`` bench.
 
 Second reading of the plan
 --------------------------
@@ -189,8 +194,8 @@ run. Its findings and their state are below.
        co-simulation in the deck and the benches repeated open-loop runs.
      - high
      - ``xtrtol=7`` with one fixed maximum step of 12 ps, band, lock voltage and Kvco taken with
-       the same settings, one open-loop run that corrects the lock voltage and times the
-       divider, and fewer instances (monitor divider without register, detector drivers and MMD
+       the same settings, one open-loop run that corrects the lock voltage, short timing runs
+       of the divider from each measured run's own presets, and fewer instances (monitor divider without register, detector drivers and MMD
        register of own devices): 671 instead of 881 transistor instances in the IP and 4,190
        instead of 5,323 equations. Newton floors of 10 µV and 1 nA keep the run from stalling
        (see the design failures, Simulator).
@@ -201,7 +206,11 @@ run. Its findings and their state are below.
      - Each of its three runs fails when the oscillator is more than 300 ppm off the target over
        its ten cycles, or when the divider's lag behind the reference, less the modulator's own
        deviation, drifts by more than 100 ps. Both figures are printed. The ten cycles start
-       four reference cycles after the pump is enabled.
+       four reference cycles after the pump is enabled, inside the dip that the pump's enable
+       leaves on vctrl, so the presets are raised by the frequency error of one closed-loop
+       run over the same ten cycles. In the local runs of this landing the on-time runs were
+       −14, +7 and −3 ppm off target at tt, ss_hot and ff_cold, and the early and late runs
+       −196 to +182 ppm.
      - ``incycle`` at every corner.
    * - R4
      - The tank's differential ``.ic`` stopped the whole IP's operating point at ff_cold.

@@ -138,9 +138,11 @@ Reference line kicked by the pump enable
    16 mV. The cause is the pump's enable, which switches the cascodes of every trimmed cell at
    once: the UP sources' drains kick the reference line through their gate-drain capacitance,
    the bleed and DN copies follow the line at once, and UP can't, because its switch needs
-   about 0.45 V above vctrl. The benches enable the pump before reference edge 0, measure in a
-   closed-loop run of 160 ns how far C1 falls, raise the presets by that much, and count from
-   edge 4. In the product the pump is enabled once, at loop closing, so the transient costs a
+   about 0.45 V above vctrl. The benches enable the pump before reference edge 0 and run the
+   closed loop for 160 ns once. The ``loop`` bench raises the presets by how far C1 falls in
+   that run. The ``incycle`` bench counts from edge 4, while vctrl is still some 10 mV low
+   from the enable (see "Counted cycles in the enable's dip"), so it raises the presets by the
+   frequency error of that run over the same ten cycles. In the product the pump is enabled once, at loop closing, so the transient costs a
    few microseconds of settling there. Keeping the cells on and steering their currents into
    the dummy branch while the pump is disabled would remove it.
 
@@ -225,9 +227,58 @@ Output low after the pump starts
 Open-loop runs before every closed-loop run
    The first ``loop`` and ``incycle`` benches ran the whole IP open loop for 70 to 100 ns up to
    four times, to correct the lock voltage and to find the divider's phase, which cost 20 to 30
-   minutes before the measured runs. One open-loop run of 100 ns now corrects the lock voltage
-   and times the sixth divider edge, and the closed-loop runs place the reference from that
-   edge with the modulator's own mean deviation taken out.
+   minutes before the measured runs. One open-loop run of 100 ns now corrects the lock voltage,
+   and a short timing run of 80 ns from the measured run's own presets gives the divider edge
+   that the reference is placed from (see the next entry).
+
+Divider start depends on presets
+   With the reference placed from the divider edge of one open-loop run, the closed-loop runs
+   found their divider edges about 0.9 ns (three oscillator cycles) away from it, although their
+   presets differed by only a few millivolts. The TSPC divider's first cycles after the
+   operating point depend on where the tank starts, so its phase is not a smooth function of the
+   presets. The first whole-loop run at tt (attempt 1 below) started with that misalignment.
+   Every measured run now has a timing run of 80 ns from exactly its presets, and the run fails
+   when its divider edge lies more than 10 ps from the timed one.
+
+Tank start charge on the filter
+   The tank's start and the first divider cycles push about 60 fC into the filter through the
+   varactors and the pump's junctions before the pump is enabled. With vctrl and vtune preset
+   at C1's voltage, vctrl sat 8 mV above C1 when the pump started, the oscillator ran 350 to
+   390 ppm above its target in the in-lock runs (premise 300 ppm) and the loop needed more than
+   its window to bleed the charge off (attempt 2 below). The open-loop run now measures that
+   charge as the sum of C·(V − preset) over the filter's capacitors, and vctrl and vtune are
+   preset below C1 by that charge over C2 + C3.
+
+Window means over a nominal span
+   The open-loop run's filter voltages and the enable run's C1 were averaged by dividing the
+   integral over the samples inside a window by the window's nominal length. The samples of a
+   30 ns window span a few picoseconds less, so each mean read about 0.3 mV low at 0.76 V. On
+   C1's 123 pF that hid 37 fC of the tank's start charge at tt (25 fC read instead of 63 fC),
+   so vctrl still stood 5 mV above C1 when the pump started, and the enable run's C1 read
+   0.65 mV lower than it was, which raised the presets by that much too. Means are now taken
+   over the span that the samples cover.
+
+Counted cycles in the enable's dip
+   With the presets raised by C1's fall in the enable run, the in-lock runs at tt ran −218 ppm
+   (on time), −55 ppm (early) and −376 ppm (late) off target over the ten counted cycles, so
+   the late run failed the premise. The enable's kick pulls vctrl about 10 mV below C1 for
+   60 to 80 ns, and the counted cycles (reference edges 4 to 14) lie inside that dip, while C1
+   itself loses only 0.3 mV. The presets are now raised by the enable run's own frequency error
+   over the same ten cycles, through the local Kvco.
+
+Whole loop at tt: attempts
+   Attempt 1 (reference placed from one open-loop run, divider misaligned by about 0.9 ns):
+   4.45 ppm over the last microsecond, 6.15 ps peak to peak, settled in 0.567 µs, 3,750 s of
+   CPU at 18.8 ms a point. The rows were met, but the run did not start where the bench says
+   it starts, so it is not taken.
+   Attempt 2 (divider timed from the run's own presets): 31.1 ppm, 32.1 ps, 1.13 µs, 3,430 s of
+   CPU at 17.2 ms a point. The tank's start charge held vctrl above C1 and the frequency row
+   was missed.
+   Attempt 3 (presets below C1 by the measured start charge): 18.9 ppm, 18.9 ps, 0.465 µs,
+   1,460 s of CPU at 7.3 ms a point, all three rows met, but the start charge read 25 fC
+   instead of 63 fC and the enable shift 0.65 mV high (see "Window means over a nominal
+   span"). With the means corrected the same bench gave 10.4 ppm, 14.0 ps and 0.431 µs in
+   1,387 s of CPU at 7.0 ms a point (local ``signoff sim`` runs at tt, schematic).
 
 Tuning deck against the whole IP
    At the same vtune and time step the whole IP ran about 600 ppm slower than the tuning deck of
@@ -239,6 +290,9 @@ Correction ratio below one
    correct loop should give 0.9 to 1.1. The predicted response uses the loop filter alone, but
    vtune also carries about 1 pF of varactor and vctrl the junctions of the pump and the forcing
    switches. The ratio is inside the row. The network should be fitted on the loaded node.
+   Once the varactor bias was settled (see Oscillator) and the runs started on target, the
+   same measurement read 0.92, 0.89 and 0.97 at tt, ss_hot and ff_cold: the low ratios came
+   mostly from the drifting oscillator, and the loaded node accounts for the rest.
 
 Simulator
 ---------

@@ -108,3 +108,14 @@ def test_alignment_passes_in_place_and_fails_either_way(monkeypatch):
     for moved in (+30e-12, -30e-12, +311e-12):
         with pytest.raises(ip.spice.SimulationError, match="from its timing run"):
             ip.check_alignment("wave", time, level, edge + moved)
+
+
+def test_window_mean_over_the_samples_it_has():
+    # Samples every 1 ns: a constant averages to itself over a window that its samples
+    # do not fill, and a ramp to its value at the middle of the samples inside
+    time = np.arange(0.0, 12.5e-9, 1e-9)
+    assert ip.window_mean(time, np.full_like(time, 0.77), 0.5e-9, 11.5e-9) == pytest.approx(0.77, rel=1e-12)
+    ramp = 1.0 + time / 10e-9
+    assert ip.window_mean(time, ramp, 0.5e-9, 11.5e-9) == pytest.approx(1.0 + 6e-9 / 10e-9, rel=1e-12)
+    with pytest.raises(ip.spice.SimulationError, match="fewer than ten samples"):
+        ip.window_mean(time, ramp, 0.5e-9, 5e-9)

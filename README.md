@@ -34,8 +34,15 @@ landing's netlists.
 | Overlap of adjacent bands (%) | ≥ 30 | 52.4 to 60.0 | 44.3 to 48.9 | 58.0 to 69.1 | `vco`, transistors |
 | Kvco count difference, vlo to vhi | ≥ 25 | 49.7 to 69.2 | 40.2 to 56.2 | 58.7 to 83.1 | `vco`, transistors |
 | vvar settled within 2 mV (ns) | | 2.8 to 4.3 | 3.8 to 6.6 | 2.3 to 2.9 | `vco`, transistors |
-INCYCLE_ROWS
-LOOP_ROWS
+| Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.92 | 0.89 | 0.97 | `incycle`, transistors |
+| Supply power in lock (mW) | ≤ 45 (tt) | 22.8 | 20.8 | 26.4 | `incycle`, transistors |
+| In-lock premise: on-time run off target (ppm) | within ±300 | −14 | +7 | −3 | `incycle`, transistors |
+| CPU a time point, on-time run (ms) | | 6.6 | 7.8 | 6.9 | `incycle`, transistors |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 10.4 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 14.0 | | | `loop`, transistors |
+| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.43 | | | `loop`, transistors |
+| CPU of the measured loop run (s) | | 1,387 | | | `loop`, transistors |
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
@@ -45,11 +52,31 @@ The grey band is the specified range.
 
 Kvco at tt, from the `vco` bench, is 135 MHz/V (secant over vlo to vhi) in band 0 and falls
 smoothly to 97 MHz/V in band 15. The local Kvco at vmid is 140 to 102 MHz/V. Both lie above the
-planned 85 MHz/V, and the trim takes up the difference (code 12 at tt in band 6).
+planned 85 MHz/V, and the trim takes up the difference (code 12 at tt in band 6). The secant
+Kvco of bands 0 to 15 at tt is 135.1, 130.9, 128.0, 124.2, 122.6, 119.1, 116.7, 113.5, 112.9,
+109.9, 107.7, 104.9, 103.8, 101.2, 99.4 and 97.0 MHz/V.
 
-INCYCLE_TEXT
+The `incycle` figures come from local `signoff sim` runs of this landing's benches at each
+corner, four benches sharing the machine. Each corner runs three in-lock runs (reference on time,
+100 ps early and 100 ps late) of the whole IP on schematic transistors with the modulator in
+co-simulation, at N = 32.1 in the band and trim that the calibration equations choose (band 6,
+trim 12 at tt; band 2, trim 13 at ss_hot; band 11, trim 11 at ff_cold). Each run must start in
+lock: the early and late runs were −196 to +182 ppm off target over their ten cycles, inside
+the premise of 300 ppm, and no divider drifted by more than 20 ps.
 
-LOOP_TEXT
+![Lock transient at tt](doc/lock_tt.png)
+
+The `loop` figures come from a local `signoff sim signoff/abalun.toml loop --corner tt` run of
+this landing's bench (four benches sharing the machine): the whole IP on schematic transistors,
+the MASH 1-1-1 in co-simulation, from a preset lock point with a 200 ps reference step at
+reference edge 8 and 2.2 µs after it. The run had 199,065 time points at 7.0 ms of CPU each,
+and the whole bench (tuning, open loop, enable and timing runs, then the measured run) took
+about 31 minutes of wall time. Kvco at the lock point was 118.4 MHz/V (local). The plot, made
+by `tools/plot_lock.py` from that run's folder (generated, not drawn by hand), shows the time-
+interval error of clk_i against the exact target period, less its mean over the last
+microsecond (the grey band is the 25 ps settling band), and vtune averaged over each
+reference cycle. The model's response to the same step, and so the agreement row, is not
+built yet.
 
 The model, the logic, the settling, spur, quadrature and monitor benches and the drawn dividers
 are not built yet. `signoff/pending` lists each open row with its reason.
@@ -69,7 +96,8 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints. `make lock` refreshes the copies of the
 locked limits (`signoff/*.limits.toml`). `make loop` runs the whole transistor loop at tt by
-itself. CI_TEXT
+itself. CI runs `.ci/run` on a clean clone; on this landing it took CI_WALL on the 8 cores of this
+machine.
 
 The whole-IP runs (`loop`, `incycle`) use one plain deck, `benches/ip.cir`, with a generated
 `setting.inc` for codes, presets, reference and enable waveforms. They use trap with xmu = 0.49,
