@@ -10,6 +10,8 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import plots  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
@@ -44,14 +46,8 @@ def main(folder, output, title):
     upper.set(ylabel="TIE of clk_i (ps)", title=title)
     lower.plot((middles - step_at) * 1e6, np.array(vtune) * 1e3, lw=1)
     lower.set(xlabel="time after the 200 ps reference step (us)", ylabel="vtune, cycle mean (mV)")
-    for axes in (upper, lower):
-        axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    plots.finish(figure, (upper, lower), output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: plot_lock.py RUN_FOLDER OUTPUT.png TITLE")
-    main(*sys.argv[1:])
+    plots.command(main, "plot_lock.py")

@@ -9,6 +9,8 @@ import numpy as np
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+import plots  # noqa: E402
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import vco  # noqa: E402
 
@@ -43,13 +45,8 @@ def main(folder, output, title):
         axes.plot(tune, frequency / 1e9, lw=1)
     axes.axhspan(3.12, 3.28, color="0.9", zorder=0)
     axes.set(xlabel="vtune (V)", ylabel="frequency (GHz)", title=title)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
-    print(f"wrote {output}")
+    plots.finish(figure, (axes,), output)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 4:
-        raise SystemExit("usage: plot_tuning.py RUN_FOLDER OUTPUT.png TITLE")
-    main(*sys.argv[1:])
+    plots.command(main, "plot_tuning.py")

@@ -102,7 +102,7 @@ machine.
 The whole-IP runs (`loop`, `incycle`) use one plain deck, `benches/ip.cir`, with a generated
 `setting.inc` for codes, presets, reference and enable waveforms. They use trap with xmu = 0.49,
 `xtrtol=7`, a fixed 12 ps maximum step and Newton floors of 10 µV and 1 nA, and they take band,
-lock voltage and Kvco with the same settings (see `doc/failures.rst`, Simulator).
+lock voltage and Kvco with the same settings (see Design failures, Simulator).
 
 | Folder | Contents |
 |---|---|
@@ -111,4 +111,5 @@ lock voltage and Kvco with the same settings (see `doc/failures.rst`, Simulator)
 | `benches/` | the command benches `vco`, `incycle` and `loop`, the whole-IP deck and the bring-up deck |
 | `measure/` | measurement code used by the benches (edges, TIE, settling, in-lock figures) |
 | `tests/` | unit tests of the measurement code, the modulator and the benches' stimulus |
-| `doc/` | design review table and design failures |
+| `doc/` | design review table, design failures and the plots |
+| `tools/` | block netlist checks and the scripts that draw the plots from run folders |
