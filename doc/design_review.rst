@@ -59,9 +59,10 @@ with the part of the project that will bring it.
      - high
      - The transistor run lasts 2.2 µs after the step. The plan gave the ``loop`` bench
        minutes = 60; the review of the first landing (R2) asked for the cap to be set from the
-       measured run, and the bench's passes (tuning, open loop, two timing runs, enable shift
-       and the measured run) took 75 to 80 minutes of CPU on this machine, so it has
-       minutes = 100. ``incycle`` prints its CPU time per time point.
+       measured run. The bench's passes (tuning, open loop, two timing runs, enable run and
+       the measured run) took 75 to 80 minutes on the machine of the previous landing and
+       about 30 minutes in a local ``.ci/run`` of this one, where the measured run took
+       1,483 s of CPU, so it has minutes = 100 until CI's own figure is known. ``incycle`` prints its CPU time per time point.
      - ``loop`` bench in CI, with its CPU time recorded in the README.
    * - DR7
      - With Kvco in Hz/V an extra 2π in G(s) puts crossover at 120 kHz with 38° of margin.
