@@ -179,11 +179,7 @@ def main():
 
 def window_error(oscillator, bounds, target):
     """Oscillator frequency over the divider cycles that `bounds` enclose, in ppm of target."""
-    inside = oscillator[(oscillator > bounds[0]) & (oscillator <= bounds[-1])]
-    if inside.size < 2:
-        raise spice.SimulationError("fewer than two oscillator edges between the counted divider edges")
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
-    return (frequency / target - 1) * 1e6
+    return (ip.edge_frequency(oscillator, bounds[0], bounds[-1]) / target - 1) * 1e6
 
 
 def window_shift(enable, count_from, target, kvco, vdd):

@@ -38,15 +38,16 @@ OPEN_LOOP_SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(xdut.vvar)", "v(xdut.nbias
 BIAS_SAVED = OPEN_LOOP_SAVED[3:8]
 # Capacitors of the loop filter (analog/loop_filter.sp): C1, C2 on vctrl, C3 on vtune
 FILTER_CAPS = {"v(xdut.xfilter.zero)": 123e-12, "v(xdut.vctrl)": 4.7e-12, "v(xdut.vtune)": 1.33e-12}
-# When the tank starts, the varactors push about 60 fC into vtune. It reaches C2 through R3
-# within about 30 ns and C1 through R1 only over microseconds, so vctrl stands some 8 mV
-# above C1 when the pump starts and the loop then has to integrate C1 up by that much.
-# Closed-loop run that measures what the pump's enable takes from the filter
+# When the tank starts, the varactors push 40 to 100 fC into vtune. It reaches C2 through R3
+# within about 30 ns and C1 through R1 only over microseconds, so vctrl and vtune are preset
+# below C1 by that charge (lock_voltage measures it).
+# Closed-loop run that measures what the pump's enable does to the filter
 # Switching the trimmed cells on kicks the pump's reference line, and for some 40 ns
-# the bleed and DN outweigh UP, so C1 loses a few millivolts. The presets of the
-# measured runs are raised by that much.
+# the bleed and DN outweigh UP: vctrl dips by about 10 mV and C1 loses a fraction of a
+# millivolt. The loop bench raises its presets by C1's loss, the in-lock bench by the
+# frequency error over its counted cycles.
 ENABLE_RUN = 16 / REFERENCE
-ENABLE_SAVED = ["v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(xdut.vtune)", "v(div_clk)", "v(lp)", "v(ln)"]
+ENABLE_SAVED = ["v(xdut.xfilter.zero)", "v(div_clk)", "v(lp)", "v(ln)"]
 # Open-loop run that times the divider from the presets of the closed-loop runs
 # Divider edge ALIGN_EDGE came at 50 to 62 ns in every run so far.
 TIMING_RUN = 80e-9
@@ -165,6 +166,14 @@ def window_mean(time, value, begin, finish):
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
+def edge_frequency(edges, begin, end):
+    """Mean frequency of the edges inside (begin, end]: their count less one over their span."""
+    inside = edges[(edges > begin) & (edges <= end)]
+    if inside.size < 2:
+        raise spice.SimulationError(f"fewer than two edges in {begin * 1e9:.1f}..{end * 1e9:.1f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
 def window_drift(time, value, window):
     """Mean of a node over the last DRIFT_SPAN of a window less its mean over the first."""
     start, end = window
@@ -187,8 +196,7 @@ def lock_voltage(target, vlock, kvco, codes, word):
             raise spice.SimulationError(f"open loop: {node} moves {drift * 1e3:.1f} mV in its last "
                                         f"{OPEN_LOOP_MEASURE * 1e9:.0f} ns, so the oscillator is not settled")
     oscillator = crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0, "rise")
-    inside = oscillator[oscillator > window[0]]
-    frequency = (inside.size - 1) / (inside[-1] - inside[0])
+    frequency = edge_frequency(oscillator, *window)
     error = (frequency / target - 1) * 1e6
     means = {node: window_mean(data["time"], data[node], *window) for node in FILTER_CAPS}
     charge = sum(capacitance * (means[node] - vlock) for node, capacitance in FILTER_CAPS.items())

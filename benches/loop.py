@@ -10,6 +10,10 @@ import tuning
 from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
+RATIO = ip.PRESCALE * (NINT + FRAC / 2**20)
+TARGET = RATIO * ip.REFERENCE
+# Period of clk_i, a quarter of the oscillator's frequency
+PERIOD = ip.PRESCALE / TARGET
 STEP = 200e-12
 STEP_EDGE = 8
 ENABLE_EDGE = 0
@@ -23,15 +27,12 @@ BIAS_NODES = ["v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.xvco.gp)
 
 def main():
     vdd = spice.vdd()
-    ratio = ip.PRESCALE * (NINT + FRAC / 2**20)
-    target = ratio * ip.REFERENCE
-    period = 1 / (target / ip.PRESCALE)
     word = {"nint": NINT, "frac": FRAC, "seed": SEED}
-    print(f"# loop at {spice.corner()}: N = {ratio:.6f}, target {target / 1e9:.6f} GHz", flush=True)
+    print(f"# loop at {spice.corner()}: N = {RATIO:.6f}, target {TARGET / 1e9:.6f} GHz", flush=True)
 
     # Set band, trim and the lock voltage as the calibration would
-    tuned = tuning.tune(target, vdd)
-    trim = tuning.trim_code(ratio, tuned["dcount"])
+    tuned = tuning.tune(TARGET, vdd)
+    trim = tuning.trim_code(RATIO, tuned["dcount"])
     print(f"# band {tuned['band']}, trim {trim}, vlock {tuned['vlock']:.4f} V, "
           f"Kvco secant {tuned['kvco_secant'] / 1e6:.1f} MHz/V, local {tuned['kvco_local'] / 1e6:.1f} MHz/V",
           flush=True)
@@ -40,7 +41,7 @@ def main():
     # Correct the lock voltage on the whole IP with the pump off, make up for the pump's enable,
     # and time the divider from each run's presets
     codes = {"band": tuned["band"], "trim": trim}
-    vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
+    vlock, injection = ip.lock_voltage(TARGET, tuned["vlock"], tuned["kvco_local"], codes, word)
     aligned = ip.divider_timing("timing", vlock, injection, codes, word)
     enable, _ = ip.enable_run(vlock, injection, aligned, offset, codes, word)
     vlock += ip.enable_shift(enable, vlock)
@@ -60,15 +61,7 @@ def main():
     # Find the step on the reference as the IP sees it
     run = read_raw(folder / "ip.raw", SAVED)
     ip.check_alignment("loop", run["time"], run["v(div_clk)"], aligned)
-    reference = ip.reference_edges(run)
-    if reference.size <= STEP_EDGE + 2:
-        raise spice.SimulationError(f"only {reference.size} reference edges")
-    intervals = np.diff(reference) - 1 / ip.REFERENCE
-    moved = int(np.argmax(intervals))
-    if moved != STEP_EDGE - 1 or abs(intervals[moved] - STEP) > 20e-12:
-        raise spice.SimulationError(f"the reference step is {intervals[moved] * 1e12:.0f} ps before edge {moved + 1}, "
-                                    f"expected {STEP * 1e12:.0f} ps before edge {STEP_EDGE}")
-    step_at = reference[STEP_EDGE]
+    step_at = step_edge(run)
     last = (run["time"][-1] - WINDOW, run["time"][-1])
     print(f"# reference step at {step_at * 1e9:.2f} ns, run ends {(last[1] - step_at) * 1e6:.3f} us after it",
           flush=True)
@@ -83,7 +76,7 @@ def main():
     # Measure clk_i against the exact target period
     clock = crossings(run["time"], run["v(clk_i)"], 0.5 * vdd, "rise")
     after = clock[clock > step_at]
-    error = tie(after, period)
+    error = tie(after, PERIOD)
     in_window = error[after > last[0]]
     settled = settle_time(after, error, step_at, SETTLE_BAND, last)
     vctrl = run["v(xdut.vctrl)"][run["time"] > last[0]]
@@ -91,11 +84,11 @@ def main():
     print(f"# vctrl over the last microsecond {vctrl.mean():.4f} V, {np.ptp(vctrl) * 1e3:.1f} mV p-p; "
           f"vtune {vtune.mean():.4f} V, {np.ptp(vtune) * 1e3:.1f} mV p-p", flush=True)
     whole = clock[clock > step_at - 20e-9]
-    drift = tie(whole, period)
+    drift = tie(whole, PERIOD)
     moved = np.mean(drift[whole > last[0]]) - np.mean(drift[whole < step_at])
     print(f"# clk_i moved {moved * 1e12:.1f} ps from the 20 ns before the step to the last microsecond", flush=True)
     print(f"# transistor loop: {points} time points in {seconds:.0f} s of CPU", flush=True)
-    spice.figure("freq_error_ppm", freq_error_ppm(clock, period, last))
+    spice.figure("freq_error_ppm", freq_error_ppm(clock, PERIOD, last))
     spice.figure("tie_pp_ps", np.ptp(in_window) * 1e12)
     spice.figure("settle_us", settled * 1e6)
     spice.figure("cpu_s", seconds)
@@ -103,6 +96,19 @@ def main():
     spice.figure("band", tuned["band"])
     spice.figure("trim", trim)
     spice.figure("kvco_local_mhz_per_v", tuned["kvco_local"] / 1e6)
+
+
+def step_edge(run):
+    """Time of reference edge STEP_EDGE as the IP sees it, once the step is found before it."""
+    reference = ip.reference_edges(run)
+    if reference.size <= STEP_EDGE + 2:
+        raise spice.SimulationError(f"only {reference.size} reference edges")
+    intervals = np.diff(reference) - 1 / ip.REFERENCE
+    moved = int(np.argmax(intervals))
+    if moved != STEP_EDGE - 1 or abs(intervals[moved] - STEP) > 20e-12:
+        raise spice.SimulationError(f"the reference step is {intervals[moved] * 1e12:.0f} ps before edge {moved + 1}, "
+                                    f"expected {STEP * 1e12:.0f} ps before edge {STEP_EDGE}")
+    return reference[STEP_EDGE]
 
 
 if __name__ == "__main__":

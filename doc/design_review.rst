@@ -209,7 +209,7 @@ run. Its findings and their state are below.
        deviation, drifts by more than 100 ps. Both figures are printed. The ten cycles start
        four reference cycles after the pump is enabled, inside the dip that the pump's enable
        leaves on vctrl, so the presets are raised by the frequency error of one closed-loop
-       run over the same ten cycles. In the local runs of this landing the on-time runs were
+       run over the same ten cycles. In the local ``signoff sim`` runs of this landing (schematic) the on-time runs were
        −14, +7 and −3 ppm off target at tt, ss_hot and ff_cold, and the early and late runs
        −196 to +182 ppm.
      - ``incycle`` at every corner.

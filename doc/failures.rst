@@ -233,38 +233,49 @@ Open-loop runs before every closed-loop run
 
 Divider start depends on presets
    With the reference placed from the divider edge of one open-loop run, the closed-loop runs
-   found their divider edges about 0.9 ns (three oscillator cycles) away from it, although their
-   presets differed by only a few millivolts. The TSPC divider's first cycles after the
-   operating point depend on where the tank starts, so its phase is not a smooth function of the
-   presets. The first whole-loop run at tt (attempt 1 below) started with that misalignment.
-   Every measured run now has a timing run of 80 ns from exactly its presets, and the run fails
-   when its divider edge lies more than 10 ps from the timed one.
+   found their divider edges about 0.9 ns (three oscillator cycles) away from it, although
+   their presets differed by only a few millivolts (local ``loop`` and ``incycle`` runs,
+   schematic). The TSPC divider's first cycles after the operating point depend on where the
+   tank starts, so its phase is not a smooth function of the presets. The first whole-loop run
+   at tt (attempt 1 below) started with that misalignment. Every measured run now has a timing
+   run of 80 ns from exactly its presets, and the run fails when its divider edge lies more
+   than 10 ps from the timed one.
 
 Tank start charge on the filter
    The tank's start and the first divider cycles push about 60 fC into the filter through the
    varactors and the pump's junctions before the pump is enabled. With vctrl and vtune preset
-   at C1's voltage, vctrl sat 8 mV above C1 when the pump started, the oscillator ran 350 to
-   390 ppm above its target in the in-lock runs (premise 300 ppm) and the loop needed more than
-   its window to bleed the charge off (attempt 2 below). The open-loop run now measures that
-   charge as the sum of C·(V − preset) over the filter's capacitors, and vctrl and vtune are
-   preset below C1 by that charge over C2 + C3.
+   at C1's voltage, vctrl sat 8 mV above C1 when the pump started, and the loop needed more
+   than its window to bleed the charge off (attempt 2 below). The in-lock runs of the same
+   landing (local ``incycle`` runs, schematic) ran 350 to 390 ppm below their target (premise
+   300 ppm); the enable's dip (see "Counted cycles in the enable's dip") turned out to be the
+   larger part of that. The open-loop run now measures that charge as the sum of C·(V − preset)
+   over the filter's capacitors, and vctrl and vtune are preset below C1 by that charge over
+   C2 + C3.
 
 Window means over a nominal span
    The open-loop run's filter voltages and the enable run's C1 were averaged by dividing the
    integral over the samples inside a window by the window's nominal length. The samples of a
    30 ns window span a few picoseconds less, so each mean read about 0.3 mV low at 0.76 V. On
-   C1's 123 pF that hid 37 fC of the tank's start charge at tt (25 fC read instead of 63 fC),
-   so vctrl still stood 5 mV above C1 when the pump started, and the enable run's C1 read
-   0.65 mV lower than it was, which raised the presets by that much too. Means are now taken
+   C1's 123 pF that hid 37 fC of the tank's start charge at tt (25 fC read instead of 63 fC in
+   the open-loop run of a local ``incycle`` run, schematic), so vctrl still stood 5 mV above
+   C1 when the pump started, and the enable run's C1 read 0.65 mV lower than it was, which
+   raised the presets by that much too. Means are now taken
    over the span that the samples cover.
 
 Counted cycles in the enable's dip
-   With the presets raised by C1's fall in the enable run, the in-lock runs at tt ran −218 ppm
-   (on time), −55 ppm (early) and −376 ppm (late) off target over the ten counted cycles, so
-   the late run failed the premise. The enable's kick pulls vctrl about 10 mV below C1 for
-   60 to 80 ns, and the counted cycles (reference edges 4 to 14) lie inside that dip, while C1
-   itself loses only 0.3 mV. The presets are now raised by the enable run's own frequency error
+   With the presets raised by C1's fall in the enable run, the in-lock runs at tt (a local
+   ``signoff sim`` run of the ``incycle`` bench, schematic) ran −218 ppm (on time), −55 ppm
+   (early) and −376 ppm (late) off target over the ten counted cycles, so the late run failed
+   the premise. The enable's kick pulls vctrl about 10 mV below C1 for 60 to 80 ns, and the
+   counted cycles (reference edges 4 to 14) lie inside that dip, while C1 itself loses only
+   0.3 mV. The presets are now raised by the enable run's own frequency error
    over the same ten cycles, through the local Kvco.
+
+   A first try moved the reference instead, by the net charge per cycle that the enable run's
+   filter capacitors gained after the dip, over the pump current. Two such runs at tt whose
+   presets differed by 6 mV read −0.13 and −3.04 fC a cycle at nearly the same lag, so that
+   charge still held the loop's own transient and was no measure of the pump's balance. Used
+   together with the frequency shift it would have counted the dip twice, and it was dropped.
 
 Whole loop at tt: attempts
    Attempt 1 (reference placed from one open-loop run, divider misaligned by about 0.9 ns):

@@ -41,5 +41,5 @@ def test_window_shift_refuses_a_short_run():
     data = enable_vectors(TARGET, divider_edges=10)
     with pytest.raises(incycle.spice.SimulationError, match="divider edges"):
         incycle.window_shift(data, 40e-9, TARGET, 100e6, 1.8)
-    with pytest.raises(incycle.spice.SimulationError, match="oscillator edges"):
+    with pytest.raises(incycle.spice.SimulationError, match="fewer than two edges"):
         incycle.window_error(np.array([1e-9]), np.array([0.0, 2e-9]), TARGET)

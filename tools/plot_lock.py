@@ -27,14 +27,10 @@ os.environ.setdefault("SIGNOFF_VDD", str(VDD))
 def main(folder, output, title):
     run = read_raw(Path(folder) / "loop" / "ip.raw", loop.SAVED)
     time = run["time"]
-    period = ip.PRESCALE / (ip.PRESCALE * (loop.NINT + loop.FRAC / 2**20) * ip.REFERENCE)
-    reference = ip.reference_edges(run)
-    if reference.size <= loop.STEP_EDGE:
-        raise SystemExit(f"{folder}: only {reference.size} reference edges")
-    step_at = reference[loop.STEP_EDGE]
+    step_at = loop.step_edge(run)
     clock = crossings(time, run["v(clk_i)"], 0.5 * VDD, "rise")
     after = clock[clock > step_at]
-    error = tie(after, period)
+    error = tie(after, loop.PERIOD)
     error -= error[after > time[-1] - loop.WINDOW].mean()
     # vtune averaged over each reference cycle
     bounds = np.arange(step_at - 80e-9, time[-1], 1 / ip.REFERENCE)
