@@ -97,8 +97,8 @@ last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` m
 failure is listed in `signoff/pending`, which CI prints. `make lock` refreshes the copies of the
 locked limits (`signoff/*.limits.toml`). `make loop` runs the whole transistor loop at tt by
 itself. CI runs `.ci/run` on a clean clone. A local `.ci/run` of this landing on a clean clone
-with an empty HOME took 1,871 s (31 minutes) on the 8 cores of this machine, of which the
-sign-off run took 1,860 s, set by the `loop` bench (its measured run took 1,483 s of CPU there).
+with an empty HOME took 1,881 s (31 minutes) on the 8 cores of this machine, of which the
+sign-off run took 1,869 s, set by the `loop` bench (its measured run took 1,482 s of CPU there).
 
 The whole-IP runs (`loop`, `incycle`) use one plain deck, `benches/ip.cir`, with a generated
 `setting.inc` for codes, presets, reference and enable waveforms. They use trap with xmu = 0.49,
