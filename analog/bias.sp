@@ -29,11 +29,31 @@ XMN2 nbias nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=4 ad=0.725 as=0.72
 XMN3 nbias enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull low when disabled
 XCN nbias VSS sky130_fd_pr__cap_mim_m3_1 w=44 l=44 $ 3.9 pF decoupling
 
-* drive pbias, eight units out of an eight-unit diode
+* filter the core for the pbias mirror
+* XMP1 sees ncore through a 16 kHz low-pass, so the core's noise no longer reaches the tail
+* through pbias. The filter is not placed at the tail gate, because the tank's swing on that
+* gate makes a high-impedance node there drift in transient.
+XRF1 ncore ncore_filter VSS sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kOhm, half of the filter resistor
+XRF2 ncore_filter ncore_quiet VSS sky130_fd_pr__res_high_po_0p35 l=500 $ 500 kOhm, half of the filter resistor
+XCF ncore_quiet VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 9.8 pF, pole near 16 kHz
+
+* bypass the filter while the bias starts
+* The bypass opens on a ramp that begins only once the core conducts, so ncore_quiet
+* follows ncore through start-up and the slow filter never has to settle a large step.
+XMK1 release_stack pcore VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak copy of the core current
+XMK2 release pcore release_stack VDD sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ stacked, about 0.1 uA
+XCK release VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 1.9 pF, sets the ramp
+XMK3 release enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ rearms the bypass when disabled
+XMK4 release_b release VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static inverter
+XMK5 release_b release VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ static inverter
+XMK6 ncore_quiet release_b ncore VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, n side
+XMK7 ncore_quiet release ncore VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass, p side
+
+* drive pbias, 32 units out of a 32-unit diode
 * The tail's own gate capacitance decouples pbias. A MIM here slowed the recovery from the tank's
 * start-up, and each millivolt on pbias moves the oscillator by about 260 ppm.
-XMP1 pbias ncore VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=2 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ 8x core, 160 uA
-XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=8 ad=2.61 as=2.61 pd=20.61 ps=20.61 $ eight W=2 L=0.5 units, twice the gm of four for a faster pbias
+XMP1 pbias ncore_quiet VSS VSS sky130_fd_pr__nfet_01v8 W=128 L=2 nf=32 ad=20.88 as=20.88 pd=154.44 ps=154.44 $ 32x core, 640 uA, so the tail copies its noise only 9 times
+XMP2 pbias pbias VDD VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=32 ad=10.44 as=10.44 pd=82.44 ps=82.44 $ 32 W=2 L=0.5 units against the tail's 300
 XMP3 pbias en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ pull high when disabled
 
 * regulate vref across R_ref, output drain sinks iref_cp

@@ -5,8 +5,8 @@
 XMT tail pbias VDD VDD sky130_fd_pr__pfet_01v8 W=600 L=0.5 nf=60 ad=88.45 as=88.45 pd=627.7 ps=627.7 $ 300 units, 5 mA at 0.5 V headroom
 XMP1 outp outn tail VDD sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ low Vsg keeps the tail saturated
 XMP2 outn outp tail VDD sky130_fd_pr__pfet_01v8 W=400 L=0.15 nf=40 ad=59.45 as=59.45 pd=421.9 ps=421.9 $ matches XMP1
-XMN1 outp outn VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=36 ad=26.82 as=26.82 pd=195.7 ps=195.7 $ starts with margin at ss_hot
-XMN2 outn outp VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.15 nf=36 ad=26.82 as=26.82 pd=195.7 ps=195.7 $ matches XMN1
+XMN1 outp outn VSS VSS sky130_fd_pr__nfet_01v8_lvt W=180 L=0.15 nf=36 ad=26.82 as=26.82 pd=195.7 ps=195.7 $ low Vt, the standard pair left the tail 30 mV and too little gm to start at ss, 1.71 V, -40 C
+XMN2 outn outp VSS VSS sky130_fd_pr__nfet_01v8_lvt W=180 L=0.15 nf=36 ad=26.82 as=26.82 pd=195.7 ps=195.7 $ matches XMN1
 
 * Fixed tank capacitance
 XCF outp outn sky130_fd_pr__cap_mim_m3_1 W=24.3 L=24.3 $ 1.20 pF, places the top band

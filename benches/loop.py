@@ -8,6 +8,9 @@ import ip
 import spice
 import tuning
 from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
+from measure.agreement import agreement_pct, step_response
+from model import fit
+from model import loop as linear
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
 RATIO = ip.PRESCALE * (NINT + FRAC / 2**20)
@@ -36,6 +39,9 @@ def main():
     print(f"# band {tuned['band']}, trim {trim}, vlock {tuned['vlock']:.4f} V, "
           f"Kvco secant {tuned['kvco_secant'] / 1e6:.1f} MHz/V, local {tuned['kvco_local'] / 1e6:.1f} MHz/V",
           flush=True)
+    # Fit the pump, filter and tuning step at this corner and take the model's step response
+    model_time, model_response = model_step(tuned, trim)
+
     offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
     # Correct the lock voltage on the whole IP with the pump off, make up for the pump's enable,
@@ -88,14 +94,39 @@ def main():
     moved = np.mean(drift[whole > last[0]]) - np.mean(drift[whole < step_at])
     print(f"# clk_i moved {moved * 1e12:.1f} ps from the 20 ns before the step to the last microsecond", flush=True)
     print(f"# transistor loop: {points} time points in {seconds:.0f} s of CPU", flush=True)
+
+    # Compare the phase-step response with the model's
+    response_time, response = step_response(whole, drift, step_at, STEP)
+    agreement = agreement_pct(response_time, response, model_time, model_response)
+    for at in (0.1e-6, 0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6):
+        near = int(np.argmin(np.abs(response_time - at)))
+        print(f"# step response at {response_time[near] * 1e6:.2f} us: transistors {response[near]:.3f}, "
+              f"model {np.interp(response_time[near], model_time, model_response):.3f}", flush=True)
     spice.figure("freq_error_ppm", freq_error_ppm(clock, PERIOD, last))
     spice.figure("tie_pp_ps", np.ptp(in_window) * 1e12)
     spice.figure("settle_us", settled * 1e6)
+    spice.figure("agreement_pct", agreement)
     spice.figure("cpu_s", seconds)
     spice.figure("cpu_ms_per_point", seconds / points * 1e3)
     spice.figure("band", tuned["band"])
     spice.figure("trim", trim)
     spice.figure("kvco_local_mhz_per_v", tuned["kvco_local"] / 1e6)
+
+
+def model_step(tuned, trim):
+    """Linear model's response to the reference step, as a share of the step, over the run after it."""
+    folder = spice.run_folder()
+    taps = fit.taps(folder)
+    pump = fit.pump(folder, codes=[trim], taps_found=taps)
+    network = fit.filter_network(folder, taps_found=taps)
+    oscillator = fit.oscillator(folder, bands=[tuned["band"]], taps_found=taps)
+    setting = linear.Setting(ip=pump.up[0], kvco=tuned["kvco_local"], n=RATIO, filter=network,
+                             step=oscillator.step, fref=ip.REFERENCE)
+    print(f"# model: Ip {setting.ip * 1e6:.2f} uA, Kvco {setting.kvco / 1e6:.1f} MHz/V, "
+          f"crossover {linear.crossover(setting) / 1e3:.1f} kHz, margin {linear.phase_margin(setting):.1f} deg",
+          flush=True)
+    times = np.linspace(0.0, AFTER + 0.2e-6, 4001)
+    return times, linear.step_response(setting, 1.0, times)
 
 
 def step_edge(run):

@@ -20,8 +20,35 @@ FATAL = re.compile(
     re.IGNORECASE | re.MULTILINE)
 
 
+# The Icarus shim of d_cosim reports when ngspice rejects a step after the logic has run ahead of
+# it. A divider edge of the logic can then come late by that much. Up to REVERSAL_LIMIT this is
+# 2 % of the modulator's own +-2.5 ns steps of the divider edge, which the loop filters alike,
+# so only a larger reversal voids the run.
+REVERSAL = re.compile(r"^Error: time reversal \(([^)]*)->([^)]*)\) in Icarus Shim VPI!\s*$", re.MULTILINE)
+REVERSAL_LIMIT = 50e-12
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def time_reversals(log):
+    """Remove the shim's time-reversal reports from a log; return the rest, their count and the largest.
+
+    Raises when a report cannot be read or goes back by more than REVERSAL_LIMIT.
+    """
+    largest = 0.0
+    count = 0
+    for match in REVERSAL.finditer(log):
+        try:
+            back = float(match[1]) - float(match[2])
+        except ValueError:
+            raise SimulationError(f"unreadable time reversal: {match[0].strip()}") from None
+        if not back >= 0 or back > REVERSAL_LIMIT:
+            raise SimulationError(f"the logic ran {back * 1e12:.3g} ps ahead of ngspice: {match[0].strip()}")
+        largest = max(largest, back)
+        count += 1
+    return REVERSAL.sub("", log), count, largest
 
 
 def environment_file(name):
@@ -32,6 +59,17 @@ def environment_file(name):
     path = Path(value)
     if not path.exists():
         raise SimulationError(f"{name} names {path}, which does not exist")
+    return path
+
+
+def kit_settings():
+    """The sign-off tool's ngspice start-up file, which must set ngbehavior=hsa for the kit's models.
+
+    signoff points SPICE_USERINIT_DIR at it, and every ngspice that a bench starts inherits that.
+    """
+    path = environment_file("SPICE_USERINIT_DIR") / ".spiceinit"
+    if not path.is_file() or "ngbehavior=hsa" not in path.read_text().replace(" ", ""):
+        raise SimulationError(f"{path} is missing or does not set ngbehavior=hsa")
     return path
 
 
@@ -54,6 +92,21 @@ def deck_head(title, with_cells=True, parents=()):
         lines.append(f'.include "{environment_file("SIGNOFF_NETLIST")}"')
     lines += [f'.include "{ROOT / "analog" / (parent + ".sp")}"' for parent in parents]
     return "\n".join(lines) + "\n"
+
+
+def models():
+    """Include lines of the corner's models and of the cells under test."""
+    return [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{environment_file("SIGNOFF_NETLIST")}"']
+
+
+def run_plain(deck, setting, folder, minutes=60):
+    """Run a plain deck in its own folder beside the include it reads (its name with .inc); return the log."""
+    deck = Path(deck)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck.name).write_text(deck.read_text())
+    (folder / f"{deck.stem}.inc").write_text(setting)
+    return run_deck(folder, deck.name, minutes)
 
 
 def run(deck, name, minutes=60):
@@ -80,9 +133,13 @@ def run_deck(folder, deck, minutes=60):
     print(f"{folder.name}/{name}: ngspice finished in {time.time() - start:.0f} s", flush=True)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log_path}")
-    fatal = FATAL.search(log)
+    log_checked, reversals, largest = time_reversals(log)
+    if reversals:
+        print(f"{folder.name}/{name}: {reversals} time reversals of the co-simulation, "
+              f"at most {largest * 1e12:.2f} ps", flush=True)
+    fatal = FATAL.search(log_checked)
     if fatal:
-        line = log[log.rfind("\n", 0, fatal.start()) + 1:log.find("\n", fatal.end())]
+        line = log_checked[log_checked.rfind("\n", 0, fatal.start()) + 1:log_checked.find("\n", fatal.end())]
         raise SimulationError(f"{name}: {line.strip()}; see {log_path}")
     return log
 
@@ -95,6 +152,20 @@ def usage(log):
     if not seconds or not points:
         raise SimulationError("the log has no rusage figures")
     return float(seconds[1]), int(points[1])
+
+
+def printed(log, names):
+    """Values that ngspice's print wrote as 'name = value', each exactly once in the log."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", log, re.M | re.I)
+        if len(found) != 1:
+            raise SimulationError(f"{name}: {len(found)} printed values in the log, one expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise SimulationError(f"{name}: garbled value {found[0]!r}") from None
+    return values
 
 
 def figure(name, value):

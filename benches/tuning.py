@@ -33,45 +33,41 @@ def schedule(levels):
     return " ".join(points), windows, time
 
 
-def oscillator_deck(levels, bands, raw_prefix):
-    """Bias, oscillator, coil and first divider, one transient per band with vtune held at each level."""
-    pwl, _, stop = schedule(levels)
-    runs = []
+OSCILLATOR_DECK = spice.ROOT / "benches" / "oscillator.cir"
+# Integration of the whole-IP runs (ip.cir), for every value that feeds them
+WHOLE_IP_OPTIONS = ".options xmu=0.49 xtrtol=7 vntol=1e-5 abstol=1e-9"
+
+
+def oscillator_setting(pwl, bands, step, stop, save, control=(), options=()):
+    """Include of oscillator.cir: one transient a band with vtune on the PWL points.
+
+    step and stop are written as given; save(band) gives the line that keeps a band's vectors.
+    """
+    lines = ["* Setting of one oscillator run", *spice.models(), *options, ".param band=0",
+             f"vtune vtune 0 pwl({pwl})", ".control", *control]
     for band in bands:
-        runs += [f"alterparam b{bit}={band >> bit & 1}" for bit in range(4)]
-        runs += ["reset", f"tran {ip.TIME_STEP:.3g} {stop:.4e} 0 {ip.TIME_STEP:.3g}",
-                 f"write {raw_prefix}{band:02d}.raw {' '.join(PROBES)}", "destroy all"]
-    return spice.deck_head("oscillator tuning") + f"""
-.param b0=0 b1=0 b2=0 b3=0
-vdd_ip VDD 0 {{vdd}}
-xbias VDD 0 VDD nbias pbias iref_cp vlo vmid vhi vvar bias
-xiref iref_cp iref_cp VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xvco VDD 0 vtune band0 band1 band2 band3 outp outn pbias vvar vco
-xcoil outp outn 0 coil
-xdiv VDD 0 outp outn half_p half_n nbias cml_div2
-ikick outp outn pulse(0 200u 0.2n 50p 50p 0.3n 1)
-vband0 band0 0 {{b0*vdd}}
-vband1 band1 0 {{b1*vdd}}
-vband2 band2 0 {{b2*vdd}}
-vband3 band3 0 {{b3*vdd}}
-vtune vtune 0 pwl({pwl})
-.options method=trap xmu=0.49 xtrtol=7 vntol=1e-5 abstol=1e-9
-.control
-set filetype=binary
-{chr(10).join(runs)}
-quit
-.endc
-.end
-"""
+        lines += [f"echo running band {band}", f"alterparam band={band}", "reset",
+                  f"tran {step} {stop} 0 {step}", save(band), "destroy all"]
+    return "\n".join(lines + ["quit", ".endc"]) + "\n"
 
 
-def held_frequencies(path, levels):
+def run_oscillator(name, levels, bands, raw_prefix, probes=PROBES):
+    """Hold vtune at each level in every band; the raw files land in the run folder."""
+    pwl, _, stop = schedule(levels)
+    folder = spice.run_folder()
+    setting = oscillator_setting(pwl, bands, f"{ip.TIME_STEP:.3g}", f"{stop:.4e}",
+                                 lambda band: f"write {folder / f'{raw_prefix}{band:02d}.raw'} {' '.join(probes)}",
+                                 control=["set filetype=binary"], options=[WHOLE_IP_OPTIONS])
+    return spice.run_plain(OSCILLATOR_DECK, setting, folder / name)
+
+
+def held_frequencies(path, levels, probes=PROBES):
     """Oscillator frequency in the measurement window of each held level.
 
-    Fails when the cycle-averaged varactor bias (vvar and both gates) moves by more
-    than BIAS_DRIFT inside a window, because the frequency would then still be drifting.
+    Fails when the cycle-averaged bias (vvar, both gates and any further probes) moves by
+    more than BIAS_DRIFT inside a window, because the frequency would then still be drifting.
     """
-    run = read_raw(path, PROBES)
+    run = read_raw(path, probes)
     edges = crossings(run["time"], run["v(outp)"] - run["v(outn)"], 0.0, "rise")
     _, windows, _ = schedule(levels)
     result = []
@@ -79,7 +75,7 @@ def held_frequencies(path, levels):
         inside = edges[(edges > start) & (edges <= end)]
         if inside.size < 10:
             raise spice.SimulationError(f"{path}: only {inside.size} oscillator edges at level {index}")
-        for node in PROBES[2:]:
+        for node in probes[2:]:
             means = ip.cycle_means(run["time"], run[node], inside)
             drift = abs(np.mean(means[-4:]) - np.mean(means[:4]))
             if drift > BIAS_DRIFT:
@@ -95,14 +91,14 @@ def tune(target, vdd, label="tuning"):
     vmid = VMID * vdd
 
     # Search the bands at vmid
-    spice.run(oscillator_deck([vmid], range(BANDS), f"{label}_scan"), f"{label}_scan")
+    run_oscillator(f"{label}_scan", [vmid], range(BANDS), f"{label}_scan")
     at_vmid = np.array([held_frequencies(folder / f"{label}_scan{band:02d}.raw", [vmid])[0] for band in range(BANDS)])
     band = int(np.argmin(np.abs(at_vmid - target)))
     print(f"# {label}: f(vmid) by band, GHz: " + " ".join(f"{f / 1e9:.4f}" for f in at_vmid), flush=True)
 
     # Measure the chosen band over the pump's window and at the calibration taps
     levels = np.array([WINDOW_LOW, VLO * vdd, VMID * vdd, VHI * vdd, WINDOW_HIGH])
-    spice.run(oscillator_deck(levels, [band], f"{label}_band"), f"{label}_band")
+    run_oscillator(f"{label}_band", levels, [band], f"{label}_band")
     frequencies = held_frequencies(folder / f"{label}_band{band:02d}.raw", levels)
     if np.any(np.diff(frequencies) <= 0):
         raise spice.SimulationError(f"band {band}: frequency does not rise with vtune: {frequencies}")

@@ -2,11 +2,11 @@
 import os
 import re
 import sys
-from pathlib import Path
 
 import numpy as np
 
 import spice
+import tuning
 
 # Tuning points at 1.8 V, scaled with VDD like the bias ladder
 VLO, VMID, VHI = 0.65, 0.85, 1.05
@@ -25,18 +25,12 @@ MIN_CYCLES = 20
 # vvar must settle within this much of its held value before the first measurement window
 BIAS_BAND = 2e-3
 COUNT_PER_HZ = 4096 * 10e-9 / 32
+BIAS_DECK = spice.ROOT / "benches" / "fit" / "bias.cir"
 
 
 def fail(message):
     print(f"vco bench error: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
 
 
 def subcircuits(path):
@@ -70,90 +64,21 @@ def schedule():
     return windows, pwl, stop, times, volts
 
 
-def write_bias_deck(path, header, netlist):
-    lines = [
-        "* bias operating point for the vco bench",
-        f".include {header}",
-        f".include {netlist}",
-        "vaux VDDA 0 {vdd}",
-        "xbias VDDA 0 VDDA nbias pbias iref_cp vlo vmid vhi vvar bias",
-        "* iref_cp ends in a diode like the pump's",
-        "xiref iref_cp iref_cp VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-    ]
-    lines += [
-        ".control",
-        "op",
-        "let level_n = v(nbias)",
-        "let level_p = v(pbias)",
-        "let level_var = v(vvar)",
-        "echo bias_levels $&level_n $&level_p $&level_var",
-        "quit",
-        ".endc",
-        ".end",
-        "",
-    ]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
+def bias_levels():
+    """nbias, pbias and vvar at the bias block's operating point."""
+    setting = "\n".join(["* Bias operating point of the vco bench", *spice.models()]) + "\n"
+    log = spice.run_plain(BIAS_DECK, setting, spice.run_folder() / "vco_bias")
+    values = spice.printed(log, ["v(nbias)", "v(pbias)", "v(vvar)"])
+    return values["v(nbias)"], values["v(pbias)"], values["v(vvar)"]
 
 
-def write_deck(path, header, netlist, bias, pwl, stop, bands, outputs):
-    lines = [
-        "* vco bench",
-        f".include {header}",
-        f".include {netlist}",
-        ".options method=trap",
-        ".param b0=0 b1=0 b2=0 b3=0",
-        "",
-        "* supplies",
-        "vvco VDD 0 {vdd}",
-        "vaux VDDA 0 {vdd}",
-        "",
-    ]
-    lines += [
-        "* bias block, with a pump-like diode on iref_cp",
-        "xbias VDDA 0 VDDA nbias pbias iref_cp vlo vmid vhi vvar bias",
-        "xiref iref_cp iref_cp VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58",
-    ]
-    lines += [
-        "",
-        "* oscillator, coil and first divider",
-        "xvco VDD 0 vtune band0 band1 band2 band3 outp outn pbias vvar vco",
-        "xcoil outp outn 0 coil",
-        "xdiv VDDA 0 outp outn divp divn nbias cml_div2",
-        "",
-        "* band code and tuning",
-        "vband0 band0 0 {b0*vdd}",
-        "vband1 band1 0 {b1*vdd}",
-        "vband2 band2 0 {b2*vdd}",
-        "vband3 band3 0 {b3*vdd}",
-        f"vtune vtune 0 pwl({pwl})",
-        "ikick outp outn pulse(0 200u 0.2n 50p 50p 0.3n 1)",
-        "",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set noaskquit",
-    ]
-    for band in bands:
-        lines.append(f"echo running band {band}")
-        lines += [f"alterparam b{bit}={(band >> bit) & 1}" for bit in range(4)]
-        lines += [
-            "reset",
-            f"tran {TIME_STEP * 1e12:g}p {stop * 1e9:.4f}n 0 {TIME_STEP * 1e12:g}p",
-            f"wrdata {outputs[band]} v(outp) v(outn) i(vvco) v(vvar)",
-            "destroy all",
-        ]
-    lines += ["quit", ".endc", ".end", ""]
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines))
-
-
-def run_ngspice(deck, folder, name):
-    """Run a deck written in the run folder, failing the bench on any ngspice error."""
-    try:
-        return spice.run(Path(deck).read_text(), name)
-    except spice.SimulationError as error:
-        fail(str(error))
+def run_bands(pwl, stop, bands, outputs):
+    """Every band in one ngspice process, each band's vectors in its own text file."""
+    setting = tuning.oscillator_setting(
+        pwl, bands, f"{TIME_STEP * 1e12:g}p", f"{stop * 1e9:.4f}n",
+        lambda band: f"wrdata {outputs[band]} v(outp) v(outn) i(vvco) v(vvar)",
+        control=["set wr_singlescale", "set wr_vecnames", "set noaskquit"])
+    spice.run_plain(tuning.OSCILLATOR_DECK, setting, spice.run_folder() / "vco_bench")
 
 
 def read_columns(path, stop):
@@ -231,11 +156,14 @@ def ramp_fit(crossings, window, ramp_times, ramp_volts, centre):
 
 
 def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = environment("SIGNOFF_DIR")
+    try:
+        netlist = spice.environment_file("SIGNOFF_NETLIST")
+        spice.environment_file("SIGNOFF_HEADER")
+        folder = spice.run_folder()
+        vdd = spice.vdd()
+    except (spice.SimulationError, KeyError, ValueError) as error:
+        fail(f"the environment of a signoff run is missing: {error}")
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
-    vdd = float(environment("SIGNOFF_VDD"))
     bands = list(range(BANDS))
     if len(sys.argv) > 1:
         bands = [int(code) for code in sys.argv[1].split(",")]
@@ -247,33 +175,26 @@ def main():
             fail(f"subcircuit {cell} is not in {netlist}")
 
     # Find nbias, pbias and vvar at their operating point
-    deck = os.path.join(folder, "vco_bias.sp")
-    write_bias_deck(deck, header, netlist)
-    text = run_ngspice(deck, folder, "vco_bias")
-    match = re.search(r"^bias_levels\s+(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.M)
-    if not match:
-        fail("bias operating point not found in vco_bias.log")
     try:
-        bias = tuple(float(value) for value in match.groups())
-    except ValueError:
-        fail(f"garbled bias levels {match.groups()}")
+        bias = bias_levels()
+    except spice.SimulationError as error:
+        fail(str(error))
     print(f"# nbias {bias[0]:.4f} V, pbias {bias[1]:.4f} V, vvar {bias[2]:.4f} V ({bias[2] / vdd:.3f} VDD)")
     if not (0.3 < bias[0] < 1.2 and 0.5 < vdd - bias[1] < 1.6 and 0.5 * vdd < bias[2] < 0.9 * vdd):
         fail("bias levels out of range: the bias block may sit in its zero-current state")
     print(f"# corner {corner}, VDD {vdd:g} V")
 
-    # Build the tuning schedule and the deck
+    # Run every band in one ngspice process
     windows, pwl, stop, ramp_times, ramp_volts = schedule()
     outputs = {band: os.path.join(folder, f"vco_band{band:02d}.txt") for band in bands}
     for path in outputs.values():
         if os.path.exists(path):
             os.remove(path)
-    deck = os.path.join(folder, "vco_bench.sp")
-    write_deck(deck, header, netlist, bias, pwl, stop, bands, outputs)
-
-    # Run every band in one ngspice process
     print(f"# simulating {len(bands)} bands, {stop * 1e9:.0f} ns each", flush=True)
-    run_ngspice(deck, folder, "vco_bench")
+    try:
+        run_bands(pwl, stop, bands, outputs)
+    except spice.SimulationError as error:
+        fail(str(error))
 
     # Measure each band
     scale = vdd / 1.8

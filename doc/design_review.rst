@@ -30,16 +30,20 @@ with the part of the project that will bring it.
      - high
      - A bleed of 0.3·Ip from the trimmed unit current sinks from vctrl, so the detector stays
        on the UP side. UP and DN match within 1 % over vmid ± 0.25 V.
-     - Pump block bench (match and bleed). The edge-model test and the jitter sweep come with
-       the model, not built yet.
+     - Pump fit in every model run (UP/DN mismatch 0.13 to 0.25 % over vmid ± 0.25 V). The
+       edge model's known answer without bleed gives -101 to -102 dBc/Hz (met); with bleed it
+       gives -134 dBc/Hz against at most -140, an expected failure that stays listed.
+       ``model.jitter_ps`` at ss_hot takes the modulator's share from the edge model at each
+       swept word.
    * - DR3
      - The modulator alone moves the 100 ns average of vctrl by 4 to 5 mV, so millivolt hold
        and settle bands fail on the seed and the word.
      - high
      - Hold and settle are judged on the time-interval error of clk_i (50 ps peak to peak,
        25 ps settling band). An R3-C3 pole at 12 MHz sits before the varactors.
-     - ``loop`` bench at tt (freq_error_ppm, tie_pp_ps, settle_us). The ``settle`` bench at
-       each corner is not built yet.
+     - ``loop`` bench at tt (freq_error_ppm, tie_pp_ps, settle_us), and the ``settle`` bench
+       at every corner with one word and seed (N = 32.1) in ngspice. The sweep of words and
+       seeds in the edge model is not run.
    * - DR4
      - At the cap-high corner the bank step grows and the varactor swing shrinks, so the band
        overlap falls to about 19 %.
@@ -68,8 +72,9 @@ with the part of the project that will bring it.
      - With Kvco in Hz/V an extra 2π in G(s) puts crossover at 120 kHz with 38° of margin.
      - medium
      - Kvco is in Hz/V everywhere and G(s) = Ip·Kvco·Z(s)/(N·s).
-     - Unit test of the model's G(s), not built yet (comes with the model). The bring-up
-       deck uses the same G(s).
+     - ``tests/test_model_loop.py``: 500.2 kHz and 61.39° with the planned values (C1 82 pF
+       and the factored Z(s) in which R3-C3 does not load vctrl). The ``loop`` bench's
+       agreement row compares the fitted G(s) with the transistors.
    * - DR8
      - At N = 32.1 the count of 100 ns is never a multiple of 4, and the early/late difference
        is dominated by the R1 drop through C2, so the first definitions fail a correct loop.
@@ -106,19 +111,23 @@ more cases. Each was taken into the design or the plan as below.
      - The lock detector must also compare div_clk edges with reference cycles, which are equal
        in lock. It clears locked when their running difference moves by more than two, and sets
        it only after the difference has stayed still.
-     - Not built yet: comes with the logic and its bench, which must hold a 10 MHz error case.
+     - ``lock_detect`` declares lock after two 1,024-cycle windows whose divider-less-reference
+       counts span at most one and hold the same values, and drops it when a running distance
+       of 2 from them is reached. ``tests/test_rtl_lock.py`` and the ``logic`` cases with
+       errors of 10 MHz and 3 MHz at the oscillator, which lose lock at 1.5 slip periods.
    * - DR10
      - A band chosen at one temperature extreme must hold lock at the other without a new
        calibration, but each bench selects its band at its own corner.
      - high
-     - None yet, so the case stays open in the pending list. The case holds and is worse than
-       read: in a scratch run of the oscillator, bias and first divider (schematic, tt, 1.71 V)
-       the band chosen for 3.21 GHz at -40 °C spans only 3.081 to 3.134 GHz over the pump's
-       window at 125 °C, and the band chosen at 125 °C spans 3.287 to 3.356 GHz at -40 °C. The
-       tank drifts by about -190 ppm/K, while one band covers about 55 MHz. The tank's drift
-       must be compensated (for example vvar with a temperature slope) or the band tracked.
-     - Scratch oscillator run at -40 °C and 125 °C. A bench that selects the band at one
-       extreme and checks it at the other is not built yet.
+     - Open, and listed. About -125 of the -171 ppm/K comes from the bias core's current,
+       which rises 52 % over the range, because the oscillator runs about 0.4 % slower for each
+       10 % more tail current. The varactor's threshold gives only -31 ppm/K, so a slope on vvar
+       cannot hold the band. A tail share of Vsg/R from a low-threshold pfet holds every case at
+       tt in a scratch copy and overcorrects at ff, so it is not in the product yet.
+     - ``make temperature`` calibrates at -40, 27 or 125 °C and checks the lock voltage at the
+       others for 3.12, 3.21 and 3.28 GHz. At tt all cases fall outside the window with the
+       present bias. At ss_hot and ff_cold the run stops on its own 2 mV settling check at one
+       end of the range.
    * - DR11
      - Near-integer words with F of about 2^-20 put their fractional spur near 100 Hz, below the
        10 kHz integration band. The harmful words have F or 1 - F from 0.0001 to 0.005, with spurs
@@ -126,7 +135,9 @@ more cases. Each was taken into the design or the plan as below.
      - medium
      - The jitter sweep must take words on each side of 3.2 GHz with spur offsets spaced from
        10 kHz to 1 MHz, each run for enough beat periods to resolve its spur.
-     - Not built yet: comes with the model and its jitter sweep.
+     - ``model`` bench: the sweep takes Nint 8 with F of 0.0001, 0.001 and 0.01 and Nint 7 with
+       F of 0.9999 and 0.999, and both ends of the range. No tone stood above the noise at any
+       word, so ``frac_spur_dbc`` is the largest tone that could hide under it.
 
 Findings made while designing
 -----------------------------
@@ -159,6 +170,29 @@ Findings made while designing
        runs use ``xtrtol=7`` at a 12 ps step, and the open-loop runs before the measured run
        are one run of 100 ns.
      - ``loop`` bench in CI with its cpu_s, and ``incycle`` cpu_ms_per_point at every corner.
+   * - DR18
+     - At ss, 1.71 V and -40 °C the two pairs in series left the oscillator's tail 30 mV, so
+       bands 8 to 15 did not start and every bench that scans the bands stopped there.
+     - high
+     - The NMOS pair is nfet_01v8_lvt at the same size, which gives the tail 54 mV and 65 % more
+       gm there. The oscillator is 0.1 to 0.4 % slower at the sign-off corners.
+     - ``make crossings`` (``vco`` at four crossings, ``spur`` at ss_cold), recorded in
+       ``doc/crossings.rst``.
+   * - DR19
+     - The oscillator's phase noise estimate was -86 dBc/Hz at 1 MHz at ss_hot against the
+       budget of -108 dBc/Hz, because the bias core's noise reaches the tail through pbias,
+       and the jitter estimate was 9.3 to 9.6 ps against 2 ps.
+     - high
+     - The core reaches the pbias mirror through a 16 kHz low-pass that a ramp bypasses for the
+       first 10 to 15 µs after enable, and the pbias branch is four times wider. The estimate is
+       -108.7 dBc/Hz at 1 MHz and the oscillator's share 1.3 ps.
+     - ``model`` bench at ss_hot (jitter_ps with each source's share).
+   * - DR20
+     - The pump's output noise in lock, with the always-on bleed, adds 2.0 to 2.3 ps at ss_hot
+       against the 0.7 ps budget.
+     - high
+     - Open, and listed with the jitter row.
+     - ``model`` bench at ss_hot.
 
 Review of the first landing
 ---------------------------
@@ -186,7 +220,9 @@ run. Its findings and their state are below.
        tank starts, and the oscillator is within 100 ppm of its final frequency after about
        30 ns (scratch runs of bias, oscillator, coil and first divider at all three corners).
      - ``vco`` bench prints vvar_settle_ns for every band and fails a band whose vvar is not
-       settled before its first window. The tuning runs fail when vvar or a varactor gate moves
+       settled before its first window. The model's fit takes the tuning step response (fast
+       and slow parts) at each corner, and fails a hold whose vvar, nbias, pbias or gates move by
+       more than 2 mV. The ``spur`` and ``settle`` benches check nbias, pbias and iref_cp. The tuning runs fail when vvar or a varactor gate moves
        by more than 2 mV inside a measurement window, and the whole-IP runs when vvar, nbias,
        pbias or a gate moves by more than 2 mV over the open-loop window or the ``loop``
        bench's last microsecond.
@@ -229,18 +265,20 @@ run. Its findings and their state are below.
    * - R6
      - Benches wrote their decks as Python strings.
      - low
-     - The whole-IP runs use one plain deck, ``benches/ip.cir``, with a generated
-       ``setting.inc`` for the codes, presets, reference and enable waveforms and saved
-       vectors. The oscillator tuning, ``vco``, filter and pump decks are still written by
-       Python.
-     - Not a test. The rest comes with the model and corner benches.
+     - Every bench runs plain decks with a generated include: ``benches/ip.cir`` for the whole
+       IP, ``benches/oscillator.cir`` for the tuning runs and the ``vco`` bench,
+       ``benches/settle.cir``, ``benches/spur.cir`` and the fit and noise decks under
+       ``benches/fit/`` and ``benches/noise/``.
+     - The ``vco`` bench printed the same 209 figures at tt before and after the change.
    * - R7
      - The trim reads the secant Kvco while the loop runs on the local Kvco at its lock point,
        which can put the bandwidth near its lower limit.
      - medium
-     - Not taken up yet. It needs the model's bandwidth at every lock point the search can
-       choose.
-     - ``model`` bench, not built yet.
+     - Measured rather than changed. Over every lock point that the search can choose, the
+       local Kvco differs from the secant by at most 1.5 % at tt and ss_hot and about 3 % at
+       ff_cold, and the bandwidth stays within 455 to 523 kHz. The fit has five tuning levels,
+       so curvature between them is not seen.
+     - ``model`` bench at every corner prints the worst band and lock point.
    * - R8
      - On a settled oscillator band 7's lock point at tt lay above the pump's window, so the
        band choice taken on the drifting oscillator was wrong.
@@ -249,3 +287,44 @@ run. Its findings and their state are below.
        integration settings. At tt the search picks band 6, whose vmid frequency is within
        12 MHz of 3.21 GHz, and the lock point lies near 0.77 V.
      - ``loop`` and ``incycle`` print the band, trim and lock voltage.
+
+Review of the work orders after the first landing
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR14
+     - At the planned step the whole transistor loop needs 2.3 to 3.7 hours under CI's load.
+     - high
+     - Settled start, ``xtrtol=7`` at a fixed 12 ps step with band, lock voltage and Kvco taken
+       at the same step, 671 transistor instances, ``loop`` started first with minutes set
+       from the measured run.
+     - ``loop`` bench in CI: about 1,400 to 1,500 s of CPU for the measured run.
+   * - DR15
+     - Lock detection by ppm windows misses a loop that slips, and a monitor self-test would
+       then blame the monitor.
+     - high
+     - ``lock_detect`` compares divider and reference edges (see DR9). The monitor's self-test
+       is not built yet, so mon_fail stays low.
+     - ``logic`` cases with 10 MHz and 3 MHz errors. The stuck and edge-dropping monitor cases
+       come with the self-test.
+   * - DR16
+     - The calibration logic never meets a model fitted at ss_hot or ff_cold.
+     - medium
+     - The ``monitor`` bench fits the model at its corner and runs the whole ``abalun_ctrl``
+       against it for three words. The ``logic`` bench compares the trim with the model's in
+       every band for the nominal table and the three corner tables.
+     - ``monitor`` at every corner, with project rows on the band, the trim and cal_fail.
+   * - DR17
+     - No run sees the 20 mismatch samples together, so the spacing σ cannot be judged.
+     - medium
+     - A project row on the σ of quadrature.spacing_deg and a 200-sample make target.
+     - Comes with the drawn dividers and the ``quadrature`` bench.
+

@@ -74,6 +74,53 @@ A fast error amplifier on vvar
    about -109 dBc/Hz of phase noise from vvar alone. The fast path is now the follower alone,
    and the amplifier runs on 0.4 µA into 20 pF so that its loop crosses near 50 kHz.
 
+Band lost over temperature
+   A band chosen at one end of the temperature range misses the pump's window at the other. The
+   ``make temperature`` run at tt (schematic) put all six lock voltages outside 0.50 to 1.20 V,
+   from -0.22 to 2.27 V. Of the -171 ppm/K at vmid, about -125 ppm/K comes from the bias core's
+   current, which rises 52 % from -40 to 125 °C, because the oscillator runs about 0.4 % slower
+   for each 10 % more tail current. The tank alone drifts about -46 ppm/K, and the varactor's
+   threshold only -31 ppm/K, so a temperature slope on vvar cannot hold the band. A tail share of
+   Vsg/R from a low-threshold pfet in weak inversion brought band 7 to -14 ppm/K at tt and all 18
+   cases inside the window in a scratch copy of the bias block, and overcorrected at ff (+96 ppm/K
+   from -40 to 27 °C). A first share in moderate inversion (W = 16 µm, L = 2 µm at 10 µA) hardly
+   moved with temperature and hit its rail at -40 °C. Neither is in the product yet.
+
+No start-up in the high bands at slow and cold
+   At ss, 1.71 V and -40 °C bands 8 to 15 did not start within the ``vco`` bench's first window
+   (band 8 grew with a time constant of about 20 ns, bands 10 to 15 not at all), and vvar
+   settled only after 16 to 52 ns in bands 0 to 7 because the tank started slowly. The two
+   pairs in series needed all but 30 mV of the supply at 1 mA, so the tail sat in triode and
+   the pairs gave 7.6 mS of differential gm against about 160 Ω of coil loss in band 15. The
+   beta multiplier's current is 31 % low there, but it does not set the current, because the
+   tt crossing with cold and high resistance starts every band with the same bias current.
+   Widening the NMOS pair to 300 µm or the PMOS pair to 600 µm raised gm by only 16 to 19 %
+   (operating points). The NMOS pair is now nfet_01v8_lvt at the same size, which gives the
+   tail 54 mV and the pairs 12.6 mS there. At tt the oscillator is 0.2 to 0.3 % slower and
+   draws 1 % more (``vco`` bench, schematic, at the three corners and four crossings).
+
+Phase noise from the bias core
+   The first phase-noise estimate (``model`` bench at ss_hot, schematic fit) gave -86.0 dBc/Hz at
+   1 MHz against the budget of -108 dBc/Hz, and 9.3 to 9.6 ps of integrated jitter against 2 ps.
+   About 98 % of the oscillator's low-frequency part came from the beta-multiplier core, whose
+   noise reached the tail through pbias unfiltered. The tail carries about 37 times the pbias
+   branch current, and the frequency moves about 260 ppm per mV of pbias. The core now reaches
+   the pbias mirror through a 1 MΩ, 9.8 pF low-pass with its pole near 16 kHz. A transmission
+   gate bypasses it while the bias starts, and a ramp of about 0.1 µA from the core current into
+   1.9 pF opens the gate 10 to 15 µs after enable. With the filter alone the estimate became
+   -104.5 dBc/Hz at 1 MHz, and the mirror's own two devices then made 96 % of the low-frequency
+   part, so the pbias branch was widened four times to 640 µA and the tail copies it 9.4 times.
+   The ``model`` bench at ss_hot then gave -109.5 dBc/Hz at 1 MHz and 2.45 to 2.67 ps of jitter,
+   and with the low-threshold NMOS pair -108.7 dBc/Hz and 2.63 to 2.73 ps (runs on a copy of
+   the tree, schematic fit). The oscillator makes 1.2 to 1.4 ps of it and the pump 2.0 to 2.3 ps.
+   The ``vco`` rows moved by less than 0.1 % at the three corners (run with the standard pair).
+
+Filter at the tail gate drifted
+   A 1 MΩ, 9.8 pF low-pass placed directly at the tail gate drifted in transient. The tank's
+   swing drives about 0.3 mA rms through that gate's capacitance, and the solver left an average
+   of 0.2 to 0.6 µA on the node, so pbias fell 57 mV in the first 1.5 µs at ss_hot (schematic).
+   The filter sits at the gate of the pbias mirror, which sees no swing.
+
 CML dividers
 ------------
 
@@ -162,6 +209,11 @@ Detector drivers of kit inverters
    The reset delay of the two own stages is 342, 460 and 254 ps at tt, ss_hot and ff_cold. The
    charge curve keeps its slope and has no dead zone, but shifts by about -1 fC a cycle, which
    moves the lock point 11 to 19 ps later. The cause of that shift is not found.
+
+Pump noise at the jitter corner
+   The pump's output noise in lock, weighted by its duty, is 11 to 16 pA/√Hz at 100 kHz, and
+   the always-on bleed gives about 9.6 pA/√Hz of it at ss_hot. It adds 2.0 to 2.3 ps to the
+   integrated jitter (``model`` bench at ss_hot, schematic fit), more than the 0.7 ps budget.
 
 Bias
 ----
@@ -304,6 +356,53 @@ Correction ratio below one
    Once the varactor bias was settled (see Oscillator) and the runs started on target, the
    same measurement read 0.92, 0.89 and 0.97 at tt, ss_hot and ff_cold: the low ratios came
    mostly from the drifting oscillator, and the loaded node accounts for the rest.
+
+Model and logic
+---------------
+
+Lock detector missing slips
+   The first lock detector kept one base value of the difference between divider and reference
+   edges. When the difference dithered between two values it could not see one slip, and two
+   slips left lock set (``tests/test_rtl_lock.py``). Lock is now declared after two 1,024-cycle
+   windows whose differences span at most one count and hold the same set of values, and a
+   running distance of 2 from that set drops it.
+
+Unknown stopped clock domains
+   A testbench that set rst_n low in its declaration gave no reset edge, so the div_clk domain,
+   whose clock is stopped while the bias is off, stayed unknown and lock was never declared
+   (``tests/test_rtl_ctrl.py``). Reset is asserted by an event at time 0.
+
+Band at a near tie
+   At N = 34 the logic chose band 2 while the model, on whole counts, tied and kept band 1.
+   Band 2 is the nearer by exact frequency, so the test expects the nearest band by frequency.
+
+Divider fit at ff_cold
+   The 60 ns divider run held the divider's start-up period among its last three modulus-12
+   periods (8.001, 12 and 12 clock cycles), and the fit stopped. It now checks the last two.
+
+Slow fits
+   One DC sweep over four copies of the bias and pump needed dynamic gmin stepping at every
+   point and took 4 min 38 s at tt. One operating point for each of 97 points takes 57 s. The
+   divider fit took 179 s for 100 ns at a 5 ps step, and takes 61 s for 60 ns at 10 ps.
+
+Oscillator of the settling run
+   A B-source oscillator at a 100 ps maximum step gave 50 ps of spread in its time-interval
+   error at a constant vtune. The settling run uses an XSPICE oscillator whose edges are queued
+   at computed times, with 0.14 ps of spread. vtune moves 0.16 mV from its preset when the
+   operating point is released (+5.7 ppm), so the open-loop check compares the oscillator with
+   its commanded frequency.
+
+Spur run not in steady state
+   With 40 reference cycles the ``spur`` run at ss_hot ended with vtune still drifting
+   0.116 mV a cycle, against 0.1 mV, because the filter's slowest mode (about 126 ns) was still
+   relaxing from the tank's start-up charge. The run lasts 60 cycles and measures the last 10,
+   and the drift reads 0.020 mV a cycle.
+
+Edge model floor with the bleed
+   With the bleed the edge model's in-band floor at ss_hot-like values is -134 to -135 dBc/Hz,
+   not at most -140 dBc/Hz as the known answer of the design review asks. It does not move with
+   mismatch, a ten times larger C2, a shorter reset or a straight oscillator, and the cause is
+   not traced. The test stays in as an expected failure.
 
 Simulator
 ---------

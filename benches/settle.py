@@ -1,0 +1,302 @@
+#!/usr/bin/env python3
+"""Settling run with behavioural oscillator and dividers."""
+import shutil
+import sys
+
+import numpy as np
+
+import cosim
+import ip
+import spice
+from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
+
+NINT, FRAC, SEED = 8, 26214, 0xACE1
+RATIO = 4 * (NINT + FRAC / 2**20)
+PERIOD = 4 / (RATIO * ip.REFERENCE)
+DECK = spice.ROOT / "benches" / "settle.cir"
+LOGIC = [spice.ROOT / "benches" / "behavioural" / name for name in ("mmd_counter.sv", "settle_logic.sv")]
+
+OFFSET = 50e-3
+RUN = 12e-6
+WINDOW = 1e-6
+SETTLE_BAND = 25e-12
+TIME_STEP = 100e-12
+
+# Open-loop run that checks the oscillator and times the divider
+OPEN_RUN = 200e-9
+OPEN_SKIP = 20e-9
+# clk_i's crossings are interpolated between time points, the oscillator output's lie on straight ramps
+OPEN_TIE_LIMIT = 8e-12
+OPEN_SOURCE_LIMIT = 1e-12
+OPEN_FREQUENCY_LIMIT = 0.5
+# Counter delay of the open-loop run; the closed-loop run adds the rest of the fitted delay
+PROBE_DELAY = 1e-12
+ALIGN_TOLERANCE = 20e-12
+DELAY_TOLERANCE = 10e-12
+
+BIAS_LIMIT = 2e-3
+# Reference edge from which the bias is judged, after the pump's enable has moved iref_cp
+BIAS_FROM = 10
+BIAS_NODES = ["v(nbias)", "v(pbias)", "v(iref_cp)"]
+SAVED = ["v(clock_source)", "v(clk_i)", "v(div_clk)", "v(ref_clk)", "v(vctrl)", "v(vtune)", "v(xfilter.zero)", "v(osc_ghz)",
+         *BIAS_NODES]
+
+
+def lock_voltage(levels, frequencies, target):
+    """Tuning voltage at which a band of the clamped linear oscillator reaches the target."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.shape != frequencies.shape or levels.size < 2:
+        raise ValueError("levels and frequencies must be two or more values of one length")
+    if np.any(np.diff(levels) <= 0) or np.any(np.diff(frequencies) <= 0):
+        raise ValueError(f"frequency must rise with vtune: {frequencies}")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise ValueError(f"target {target / 1e9:.4f} GHz outside the band, "
+                         f"{frequencies[0] / 1e9:.4f}..{frequencies[-1] / 1e9:.4f} GHz")
+    return float(np.interp(target, frequencies, levels))
+
+
+def edge_delays(clock, divider):
+    """Delay of each divider edge from the nearest clock edge, either side."""
+    clock = np.asarray(clock, dtype=float)
+    divider = np.asarray(divider, dtype=float)
+    if clock.size < 2 or divider.size < 1:
+        raise ValueError("clock and divider edges are needed")
+    divider = divider[divider > clock[0]]
+    if divider.size == 0:
+        raise ValueError("no divider edge after the first clock edge")
+    divider = divider[divider < clock[-1]]
+    if divider.size == 0:
+        raise ValueError("no divider edge inside the clock's edges")
+    after = np.searchsorted(clock, divider, side="left")
+    early = divider - clock[after - 1]
+    late = divider - clock[after]
+    return np.where(np.abs(early) <= np.abs(late), early, late)
+
+
+def tie_spread(edges):
+    """Peak-to-peak time-interval error of edges against their own regression period."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise ValueError(f"{edges.size} edges, at least 3 needed")
+    index = np.arange(edges.size)
+    slope, intercept = np.polyfit(index, edges, 1)
+    return float(np.ptp(edges - (intercept + slope * index)))
+
+
+def cycle_spread(time, value, edges):
+    """Largest less smallest mean of a node over the periods between successive edges."""
+    if len(edges) < 3:
+        raise ValueError("at least three edges are needed")
+    means = ip.cycle_means(np.asarray(time), np.asarray(value), np.asarray(edges))
+    return float(np.ptp(means))
+
+
+def fitted(folder):
+    """Taps, oscillator and divider delay from the block benches at this corner."""
+    from model import fit
+    taps = fit.taps(folder)
+    oscillator = fit.oscillator(folder, taps_found=taps)
+    divider = fit.dividers(folder)
+    print(f"# oscillator table, step response and divider delay fitted by model/fit.py in this run at "
+          f"{spice.corner()}, schematic", flush=True)
+    return taps, oscillator, divider.delay
+
+
+def calibrate(taps, oscillator):
+    """Band and trim as the calibration sets them on the fitted table."""
+    from model import calibration
+
+    def counts(band, level):
+        return calibration.ideal_count(oscillator.band_frequency(band, taps[level]))
+
+    return calibration.calibrate(counts, NINT, FRAC)
+
+
+def table_lines(oscillator, band):
+    levels, frequencies = oscillator.levels, oscillator.frequency[band]
+    step = oscillator.step
+    # Give a dropped slow part the fast time constant, so that its node still has a finite one
+    tau_slow = step.tau_slow if step.slow_share > 0 and step.tau_slow > 0 else step.tau_fast
+    return [".param " + " ".join(f"l{index}={level:.6f}" for index, level in enumerate(levels)),
+            ".param " + " ".join(f"f{index}={value:.6e}" for index, value in enumerate(frequencies)),
+            f".param tau_fast={step.tau_fast:.4e} tau_slow={tau_slow:.4e} slow_share={step.slow_share:.5f}"]
+
+
+def setting(*, band, trim, preset, oscillator, image, delay, stop, pulses, enable_at):
+    """The include that settle.cir reads."""
+    enable = [(enable_at, 2 * stop)] if enable_at is not None else []
+    lines = ["* Setting of one settling run",
+             f'.include "{spice.environment_file("SIGNOFF_HEADER")}"',
+             f'.include "{spice.environment_file("SIGNOFF_NETLIST")}"',
+             *(f"rband{bit} band{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(ip.bits(band, 4))),
+             *(f"rtrim{bit} trim{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(ip.bits(trim, 5))),
+             *table_lines(oscillator, band),
+             f".param vctrl0={preset:.6f} vzero0={preset:.6f} vtune0={preset:.6f}",
+             f".param tstep={TIME_STEP:.4g} tstop={stop:.6g}",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={cosim.RTL_DELAY:g}',
+             f".model divider_delay d_buffer rise_delay={delay:.4e} fall_delay={delay:.4e}",
+             f"vref_source ref_source 0 pwl({ip.pulse_pwl(pulses, stop)})",
+             f"venable_source enable_source 0 pwl({ip.pulse_pwl(enable, stop)})",
+             ".save " + " ".join(SAVED)]
+    return "\n".join(lines) + "\n"
+
+
+
+
+def logic_image(folder):
+    """Compile the modulator's wrapper and the divider into one image."""
+    wrapper = cosim.build(folder, NINT, FRAC, SEED).with_suffix(".v")
+    return cosim._compile([cosim.RTL, wrapper, *LOGIC], folder / "settle_logic.vvp", "settle_logic")
+
+
+def run(name, *, stop, pulses=(), enable_at=None, delay, **codes):
+    """Run settle.cir in its own folder and return the folder and the log."""
+    folder = spice.run_folder() / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.kit_settings()
+    image = logic_image(folder)
+    (folder / "setting.inc").write_text(setting(image=image, delay=delay, stop=stop,
+                                                pulses=pulses, enable_at=enable_at, **codes))
+    shutil.copy(DECK, folder / "settle.cir")
+    return folder, spice.run_deck(folder, "settle.cir", minutes=25)
+
+
+def clock_edges(data):
+    return crossings(data["time"], data["v(clk_i)"], 0.5 * spice.vdd(), "rise")
+
+
+def source_edges(data):
+    return crossings(data["time"], data["v(clock_source)"], 0.5 * spice.vdd(), "rise")
+
+
+def divider_edges(data):
+    return crossings(data["time"], data["v(div_clk)"], 0.5 * spice.vdd(), "rise")
+
+
+def open_loop(codes, expected):
+    """Pump off at the presets: check the oscillator against its control and time the divider."""
+    folder, _ = run("open_loop", stop=OPEN_RUN, delay=PROBE_DELAY, **codes)
+    data = read_raw(folder / "settle.raw", SAVED)
+    clock = clock_edges(data)
+    clock = clock[clock > OPEN_SKIP]
+    source = source_edges(data)
+    source = source[source > OPEN_SKIP]
+    spread = tie_spread(clock)
+    source_spread = tie_spread(source)
+    commanded = 1e9 * ip.window_mean(data["time"], data["v(osc_ghz)"], OPEN_SKIP, OPEN_RUN)
+    error = freq_error_ppm(source, 4 / commanded)
+    vtune = ip.window_mean(data["time"], data["v(vtune)"], OPEN_SKIP, OPEN_RUN)
+    print(f"# open loop: vtune {(vtune - codes['preset']) * 1e3:+.3f} mV from its preset, oscillator "
+          f"{(commanded / expected - 1) * 1e6:+.2f} ppm from the table at the preset", flush=True)
+    divider = divider_edges(data)
+    chain = float(np.median(edge_delays(clock, divider[divider > OPEN_SKIP])))
+    print(f"# open loop: oscillator output {error:+.3f} ppm from its commanded f/4, TIE spread "
+          f"{source_spread * 1e12:.3f} ps; clk_i TIE spread {spread * 1e12:.2f} ps over {clock.size} edges; "
+          f"clk_i to div_clk {chain * 1e12:.1f} ps with the counter's buffer at {PROBE_DELAY * 1e12:.0f} ps",
+          flush=True)
+    if spread > OPEN_TIE_LIMIT or source_spread > OPEN_SOURCE_LIMIT:
+        raise spice.SimulationError("open loop: the TIE spreads at a constant vtune")
+    if abs(error) > OPEN_FREQUENCY_LIMIT:
+        raise spice.SimulationError(f"open loop: the oscillator is {error:+.1f} ppm from its commanded frequency")
+    if divider.size < ip.ALIGN_EDGE:
+        raise spice.SimulationError(f"open loop: only {divider.size} divider edges")
+    return spread, error, chain, divider[ip.ALIGN_EDGE - 1]
+
+
+def main(source=fitted):
+    folder = spice.run_folder()
+    target = RATIO * ip.REFERENCE
+    print(f"# settle at {spice.corner()}: one word and dither seed in ngspice, N = {RATIO:.6f} "
+          f"(Nint {NINT}, F {FRAC}, seed 0x{SEED:04X}), target {target / 1e9:.6f} GHz", flush=True)
+
+    # Fit the oscillator and dividers, then calibrate on the fitted table
+    taps, oscillator, fitted_delay = source(folder)
+    result = calibrate(taps, oscillator)
+    if result.cal_fail:
+        raise spice.SimulationError(f"calibration fails on the fitted table: band {result.band}, "
+                                    f"dcount {result.dcount}")
+    band, trim = result.band, result.trim
+    vlock = lock_voltage(oscillator.levels, oscillator.frequency[band], target)
+    kvco = oscillator.slope(band, vlock)
+    preset = vlock + OFFSET
+    expected = oscillator.band_frequency(band, preset)
+    print(f"# band {band}, trim {trim}, dcount {result.dcount}, lock at {vlock:.4f} V, local Kvco "
+          f"{kvco / 1e6:.1f} MHz/V; preset {preset:.4f} V, {(expected / target - 1) * 1e6:+.0f} ppm; "
+          f"taps {taps['vlo']:.4f} {taps['vmid']:.4f} {taps['vhi']:.4f} V; divider delay "
+          f"{fitted_delay * 1e12:.1f} ps", flush=True)
+    codes = {"band": band, "trim": trim, "preset": preset, "oscillator": oscillator}
+
+    # Check the behavioural oscillator and time the divider with the loop open
+    spread, error, chain, probe_edge = open_loop(codes, expected)
+    delay = fitted_delay - chain + PROBE_DELAY
+    if delay < PROBE_DELAY:
+        raise spice.SimulationError(f"fitted divider delay {fitted_delay * 1e12:.0f} ps is shorter than the "
+                                    f"bench's own {chain * 1e12:.0f} ps")
+    aligned = probe_edge + delay - PROBE_DELAY
+
+    # Close the loop with the reference placed as the bleed's lock point asks
+    offset = ip.reference_offset(NINT, FRAC, SEED, int(RUN * ip.REFERENCE) + 20, folder)
+    start = aligned + offset
+    stop = start + RUN
+    pulses = ip.reference_pulses(aligned, offset, stop)
+    enable_at = start - ip.ENABLE_LEAD
+    print(f"# reference edge 0 at {start * 1e9:.3f} ns, pump on at {enable_at * 1e9:.3f} ns, "
+          f"run to {stop * 1e6:.4f} us", flush=True)
+    run_folder, log = run("settle", stop=stop, pulses=pulses, enable_at=enable_at, delay=delay, **codes)
+    seconds, points = spice.usage(log)
+    data = read_raw(run_folder / "settle.raw", SAVED)
+
+    # Check the divider edge that placed the reference
+    divider = divider_edges(data)
+    if divider.size < ip.ALIGN_EDGE or abs(divider[ip.ALIGN_EDGE - 1] - aligned) > ALIGN_TOLERANCE:
+        raise spice.SimulationError("settle: the divider edge that places the reference moved from the "
+                                    "open-loop run")
+    clock = clock_edges(data)
+    measured_delay = float(np.median(edge_delays(clock, divider) % PERIOD))
+    if abs(measured_delay - fitted_delay) > DELAY_TOLERANCE:
+        raise spice.SimulationError(f"settle: clk_i to div_clk {measured_delay * 1e12:.1f} ps against the fitted "
+                                    f"{fitted_delay * 1e12:.1f} ps")
+
+    # Check the bias over the closed loop, cycle by cycle
+    reference = ip.reference_edges(data)
+    drift = {}
+    for node in BIAS_NODES:
+        drift[node] = cycle_spread(data["time"], data[node], reference[BIAS_FROM:])
+        print(f"# {node} spans {drift[node] * 1e3:.2f} mV from reference edge {BIAS_FROM} to the end, "
+              f"reference cycle means", flush=True)
+
+    # Measure the oscillator's output against the exact target period
+    last = (stop - WINDOW, stop)
+    output = source_edges(data)
+    after = output[output >= start]
+    spice.figure("freq_error_ppm", freq_error_ppm(output, PERIOD, last))
+    error_tie = tie(after, PERIOD)
+    settled = settle_time(after, error_tie, start, SETTLE_BAND, last)
+    vtune = data["v(vtune)"][data["time"] > last[0]]
+    print(f"# vtune over the last microsecond {vtune.mean():.4f} V, {np.ptp(vtune) * 1e3:.1f} mV p-p; "
+          f"clk_i to div_clk {measured_delay * 1e12:.1f} ps", flush=True)
+    print(f"# settling run: {points} time points in {seconds:.0f} s of CPU", flush=True)
+    spice.figure("settle_us", settled * 1e6)
+    spice.figure("band", band)
+    spice.figure("trim", trim)
+    spice.figure("lock_v", vlock)
+    spice.figure("kvco_local_mhz_per_v", kvco / 1e6)
+    spice.figure("open_tie_pp_ps", spread * 1e12)
+    spice.figure("open_error_ppm", error)
+    spice.figure("divider_delay_ps", measured_delay * 1e12)
+    for node in BIAS_NODES:
+        spice.figure(f"{node[2:-1]}_span_mv", drift[node] * 1e3)
+    spice.figure("cpu_s", seconds)
+    spice.figure("cpu_ms_per_point", seconds / points * 1e3)
+    for node in BIAS_NODES:
+        if drift[node] > BIAS_LIMIT:
+            raise spice.SimulationError(f"{node} moves {drift[node] * 1e3:.1f} mV over the run")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError, RuntimeError, ImportError) as error:
+        print(f"settle bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,358 @@
+Control logic and registers
+===========================
+
+The control logic ``abalun_ctrl`` runs the start-up sequence, the band search and the pump trim,
+detects lock and loss of lock, reads the frequency monitor and drives the MASH 1-1-1 modulator.
+It runs on three clocks: the 100 MHz reference (``ref_clk``), the loop divider output
+(``div_clk``) and the monitor divider output (``mon_clk``, f_osc/32). Every register is in the
+reference domain, on an APB-style port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Module
+     - Clock
+     - Function
+   * - ``regs``
+     - ref_clk
+     - Register block on the APB port
+   * - ``calibrator``
+     - ref_clk
+     - Bias settle, band search, Kvco counts, trim, loop closing and manual closing
+   * - ``freq_monitor``
+     - ref_clk, mon_clk
+     - Counts mon_clk edges over 1,024, 4,096 or 16,384 reference cycles
+   * - ``lock_detect``
+     - ref_clk, div_clk
+     - Compares div_clk edges with reference edges
+   * - ``mash111``
+     - div_clk
+     - Modulator that gives the divider its modulus ``m``
+   * - ``sync_bit``, ``reset_sync``, ``word_handshake``
+     - all
+     - Synchronisers, reset release in each domain, and the frequency word's handshake
+
+Reset
+-----
+
+``rst_n`` is asserted asynchronously and released in each clock domain on the second edge of
+that domain's clock. The div_clk and mon_clk domains stay in reset until their clocks run, which
+is after the bias is enabled. Every flip-flop has a reset value. After reset the outputs are
+``en`` = 0, ``band`` = 0, ``trim`` = 16, ``m`` = 8, ``cp_en`` = 0, ``vsel`` = 00 and every flag is 0.
+
+In a testbench, assert ``rst_n`` by an event (from 1 or X to 0). A ``rst_n`` that starts at 0
+by its declaration gives no falling edge, so the flops of a clock that is still stopped keep X.
+
+Register map
+------------
+
+Addresses are byte addresses of 32-bit registers. ``pready`` is always 1. ``pslverr`` is asserted
+for an address outside the map and for a write to a read-only register. Unused bits read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 10 10 14 30
+
+   * - Address
+     - Register
+     - Field
+     - Bits
+     - Access
+     - Reset
+     - Meaning
+   * - 0x00
+     - CTRL
+     - start
+     - 0
+     - W
+     - 0
+     - Writing 1 starts the sequence, reads 0
+   * -
+     -
+     - manual
+     - 1
+     - RW
+     - 0
+     - 1 closes the loop on the MANUAL codes without calibration
+   * -
+     -
+     - window
+     - 3:2
+     - RW
+     - 2
+     - Closed-loop monitor window: 0 is 1,024, 1 is 4,096, 2 (or 3) is 16,384 cycles
+   * - 0x04
+     - FREQ
+     - frac
+     - 19:0
+     - RW
+     - 0
+     - Fraction F in units of 2^-20
+   * -
+     -
+     - nint
+     - 23:20
+     - RW
+     - 8
+     - Integer part. N = 4·(Nint + F)
+   * - 0x08
+     - MANUAL
+     - band
+     - 3:0
+     - RW
+     - 0
+     - Band code for manual closing
+   * -
+     -
+     - trim
+     - 12:8
+     - RW
+     - 16
+     - Pump trim for manual closing
+   * - 0x0C
+     - STATUS
+     - locked
+     - 0
+     - R
+     - 0
+     - Lock detector output
+   * -
+     -
+     - cal_done
+     - 1
+     - R
+     - 0
+     - Calibration finished and the loop is closed
+   * -
+     -
+     - cal_fail
+     - 2
+     - R
+     - 0
+     - Calibration failed and the loop is open at vmid
+   * -
+     -
+     - mon_fail
+     - 3
+     - R
+     - 0
+     - Monitor self-test failed (always 0, see below)
+   * -
+     -
+     - busy
+     - 4
+     - R
+     - 0
+     - Sequence running
+   * -
+     -
+     - band
+     - 11:8
+     - R
+     - 0
+     - Band code driven to the oscillator
+   * -
+     -
+     - trim
+     - 20:16
+     - R
+     - 16
+     - Trim code driven to the pump
+   * -
+     -
+     - slips
+     - 31:24
+     - R
+     - 0
+     - Cycles slipped since lock was last declared
+   * - 0x10
+     - KVCO
+     - count_vlo
+     - 15:0
+     - R
+     - 0
+     - Monitor count at vlo in the chosen band
+   * -
+     -
+     - count_vhi
+     - 31:16
+     - R
+     - 0
+     - Monitor count at vhi in the chosen band
+   * - 0x14
+     - DCOUNT
+     - dcount
+     - 15:0
+     - R
+     - 0
+     - count_vhi less count_vlo, two's complement
+   * -
+     -
+     - count_band
+     - 31:16
+     - R
+     - 0
+     - Count at vmid in the chosen band
+   * - 0x18
+     - MONITOR
+     - count
+     - 15:0
+     - R
+     - 0
+     - Last closed-loop monitor count
+   * -
+     -
+     - window
+     - 17:16
+     - R
+     - 2
+     - Window of that count
+   * -
+     -
+     - valid
+     - 30
+     - R
+     - 0
+     - The count came back from the monitor domain
+   * -
+     -
+     - locked
+     - 31
+     - R
+     - 0
+     - Lock held for the whole window
+
+The oscillator frequency of a reading is count × 32 × 100 MHz / window. At the target, a
+16,384-cycle window counts 2048·(Nint + F).
+
+The monitor's self-test is not built yet, so ``mon_fail`` is tied to 0.
+
+Calibration
+-----------
+
+To calibrate, write the frequency word to FREQ and then write CTRL with start = 1 and
+manual = 0. The word is taken when the sequence starts. A later write to FREQ goes to the
+modulator but does not change the calibration's target. Writing start again at any time
+restarts the sequence from the bias settle.
+
+Each count is taken over 4,096 reference cycles, where the target count is 512·(Nint + F).
+The logic compares counts with the target in units of 1/2048 count, which is exactly the
+24-bit value of FREQ. A higher band code adds bank capacitance and so lowers the frequency.
+
+The steps below are counted in reference cycles from the cycle in which the sequence sees
+start. The times are those of the RTL with its default parameters in Icarus, for a monitor
+that answers in four cycles after its window.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 16 24
+
+   * - Step
+     - Action
+     - Outputs
+     - Cycles
+   * - 1
+     - Settle the bias with the loop open at vmid, band 8
+     - en = 1, vsel = 10, cp_en = 0
+     - 2,560 (BIAS_WAIT)
+   * - 2
+     - Search the band code from bit 3 to bit 0. Each trial sets its bit, waits, and counts
+       at vmid. The bit is kept when the count is at or above the target.
+     - vsel = 10
+     - 4 × (64 + 4,103)
+   * - 3
+     - Count the band found (b) again. If the count of b + 1 from its trial lies nearer the
+       target, b + 1 is chosen.
+     - vsel = 10
+     - 64 + 4,103
+   * - 4
+     - Force vlo, wait, count
+     - vsel = 01
+     - 2 + 2,048 + 4,102
+   * - 5
+     - Force vhi, wait, count
+     - vsel = 11
+     - 1 + 2,048 + 4,102
+   * - 6
+     - Check the failure rules, compute the trim and close the loop
+     - vsel = 00, cp_en = 1
+     - 9
+
+The whole sequence takes 35,707 cycles (357 µs). The band code changes on the cycle after each
+count is returned, and the monitor window opens two cycles after a wait ends.
+
+Calibration fails when the target lies outside the chosen band's counts at vlo and vhi, or
+when dcount is below 25. Then ``cal_fail`` is set, the loop stays open at vmid with the pump
+off, and the trim stays at 16. Otherwise the trim is
+
+  trim = round(21.76 · N / dcount), clamped to 1 to 31,
+
+where N = 4·(Nint + F) and a half is rounded up. The logic computes it exactly as
+round(17·FREQ / (25 · 2^13 · dcount)), so ``model/calibration.py`` gives the same code for
+every word and count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 62
+
+   * - Parameter
+     - Default
+     - Use
+   * - BIAS_WAIT
+     - 2,560
+     - Bias settle, at least 25 µs because the first 0.5 V step of vforce at ss_hot takes
+       about 20 µs (top-level parameter)
+   * - FORCE_WAIT
+     - 2,048
+     - Wait after each vforce change, 20.5 µs for steps of 0.2 V and 0.4 V
+   * - BAND_WAIT
+     - 64
+     - Wait after each band change
+   * - DCOUNT_FLOOR
+     - 25
+     - Smallest dcount that calibrates
+   * - TIMEOUT
+     - 64
+     - Cycles that the monitor waits for mon_clk to close a window
+
+The waits are not yet checked against the vforce and oscillator blocks at the corners.
+
+If mon_clk stops, the monitor returns a count of 0 with valid = 0 after TIMEOUT cycles, so the
+search runs to band 0 and calibration ends in ``cal_fail`` rather than hanging.
+
+Manual closing
+--------------
+
+To close the loop on codes of your own, write MANUAL, then write CTRL with start = 1 and
+manual = 1. The bias settles at vmid for BIAS_WAIT cycles with the manual band, then the loop
+closes. While closed by hand, band and trim follow MANUAL at once, and ``cal_done`` stays 0.
+
+Lock detection
+--------------
+
+The lock detector runs while the loop is closed (cp_en = 1, vsel = 00). It counts div_clk edges
+in Gray code, carries the count into the reference domain and subtracts the reference count. In
+lock this difference takes one value, or two neighbouring values when the divider edge lies near
+the sampling reference edge, because the modulator moves the divider edge by up to 2.5 ns.
+
+Lock is declared after two 1,024-cycle windows in which the difference spans at most one and
+the set of values is the same in both. A spread of two within a window restarts the count. In
+lock, the distance of the difference outside that set is the number of slipped cycles
+(STATUS.slips). Lock is lost when it reaches 2, and the detector starts again. A loop 3 MHz off
+at the oscillator slips a cycle about every 1,070 reference cycles, so no two windows in a row
+hold the same set and lock is never declared. The unit tests hold this at 3 MHz and 10 MHz.
+
+Closed-loop monitor reading
+---------------------------
+
+While the loop is closed and no sequence runs, the monitor counts continuously over the window
+in CTRL.window and each count replaces MONITOR. MONITOR.locked is set only when ``locked`` was 1
+from the start to the end of that window.
+
+Frequency word
+--------------
+
+The word reaches the modulator through a toggle handshake: a changed word is held still until
+the divider domain has taken it whole and acknowledged it. A word written while a transfer is
+in flight waits for it, and only the last of several quick writes is sent.

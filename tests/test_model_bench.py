@@ -1,0 +1,58 @@
+"""Model bench: words, lock points and the worst of each band."""
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+from model import params  # noqa: E402
+
+# Load the bench under its own name, since benches/model.py would hide the model package
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def test_word_of_target():
+    assert bench.word_of(3.21e9, 100e6) == (8, 26214)
+    assert bench.word_of(3.12e9, 100e6) == (7, 838861)
+    assert bench.word_of(3.2e9 - 1e-3, 100e6) == (8, 0)
+
+
+def test_lock_voltage_inside_and_outside():
+    nominal = params.nominal()
+    row = nominal.oscillator.frequency[7]
+    assert bench.lock_voltage(nominal, 7, row[2]) == pytest.approx(nominal.taps["vmid"])
+    assert bench.lock_voltage(nominal, 7, row[-1] + 1e6) is None
+
+
+def test_every_band_and_its_extremes(capsys):
+    rows = bench.dynamics(params.nominal())
+    printed = capsys.readouterr().out
+    assert len(rows) == 161
+    bandwidths = [float(line.split("=")[1]) for line in printed.splitlines() if line.startswith("bandwidth_khz")]
+    assert min(bandwidths) == pytest.approx(min(row["bandwidth"] for row in rows) / 1e3, rel=1e-5)
+    assert max(bandwidths) == pytest.approx(max(row["bandwidth"] for row in rows) / 1e3, rel=1e-5)
+    assert "# lowest bandwidth: band" in printed
+
+
+def test_half_current_trim_leaves_the_window(capsys):
+    # Half the current in every code must take each band out of 375..625 kHz
+    halved = params.nominal()
+    halved.pump.up = [current / 2 for current in halved.pump.up]
+    rows = bench.dynamics(halved)
+    capsys.readouterr()
+    assert max(row["bandwidth"] for row in rows) < 375e3
+
+
+def test_unreachable_target_prints_a_failing_figure(capsys):
+    narrow = params.nominal()
+    # Shift every band up by 200 MHz, so the low end of the range has no band
+    narrow.oscillator.frequency = [[value + 200e6 for value in row] for row in narrow.oscillator.frequency]
+    bench.dynamics(narrow)
+    printed = capsys.readouterr().out
+    assert "bandwidth_khz = 0" in printed and "# no lock point for 3.120 GHz" in printed

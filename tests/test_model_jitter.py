@@ -1,0 +1,65 @@
+"""Loop shaping of the jitter sources against known answers."""
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import jitter, loop, params  # noqa: E402
+
+OFFSETS = np.logspace(3, 8, 26)
+
+
+def sources(oscillator_dbc=-120.0, pump=1e-24, divider=1e-12, buffer=1e-12):
+    return SimpleNamespace(offsets=OFFSETS.tolist(), oscillator=[oscillator_dbc] * len(OFFSETS),
+                           pump=[pump] * len(OFFSETS), divider_jitter_s=divider, buffer_jitter_s=buffer)
+
+
+def setting():
+    nominal = params.nominal()
+    return loop.Setting(ip=75e-6, kvco=85e6, n=32, filter=nominal.filter)
+
+
+def test_reference_and_oscillator_shapes():
+    frequency = np.array([1e3, 1e8])
+    curves = jitter.shaped_sources(setting(), sources(), 27, frequency)
+
+    # In band the reference floor rises by N/4, far out the oscillator falls by 4
+    assert curves["reference"][0] == pytest.approx(-150 + 20 * np.log10(8), abs=0.05)
+    assert curves["oscillator"][1] == pytest.approx(-120 - 20 * np.log10(4), abs=0.1)
+    assert curves["oscillator"][0] < -170
+
+
+def test_pump_in_band():
+    # In band, pump current i reads as 2 pi i / Ip of phase at the detector, times N/4 at the output
+    curves = jitter.shaped_sources(setting(), sources(pump=1e-24), 27, np.array([1e3]))
+    expected = 10 * np.log10(1e-24 * (2 * np.pi / 75e-6 * 8) ** 2 / 2)
+    assert curves["pump"][0] == pytest.approx(expected, abs=0.05)
+
+
+def test_divider_in_band():
+    # White edge jitter s at 100 MHz gives (2 pi fref s)^2 / fref at the detector
+    curves = jitter.shaped_sources(setting(), sources(divider=2e-12), 27, np.array([1e3]))
+    expected = 10 * np.log10((2 * np.pi * 100e6 * 2e-12) ** 2 / 100e6 * 64)
+    assert curves["divider"][0] == pytest.approx(expected, abs=0.05)
+
+
+def test_a_larger_source_gives_more_jitter():
+    frequency = np.logspace(np.log10(jitter.LOW), np.log10(jitter.HIGH), 200)
+    quiet = jitter.shaped_sources(setting(), sources(oscillator_dbc=-130), 27, frequency)
+    loud = jitter.shaped_sources(setting(), sources(oscillator_dbc=-120), 27, frequency)
+    ratio = jitter.integrate(frequency, loud["oscillator"]) / jitter.integrate(frequency, quiet["oscillator"])
+    assert ratio == pytest.approx(10 ** 0.5, rel=1e-3)
+
+
+def test_detection_limit_tracks_the_noise():
+    rng = np.random.default_rng(5)
+    phase = 1e-5 * rng.standard_normal(1 << 15)
+    # White noise of variance s^2 in a Hann FFT holds about 2 s^2 * 1.5 / n per bin
+    limit = jitter.detection_limit(phase)
+    per_bin = 10 * np.log10(2 * 1e-10 * 1.5 / (1 << 15) / 2)
+    assert per_bin + 15 < limit < per_bin + 22
+    assert jitter.spurs(phase) == []
