@@ -164,8 +164,6 @@ def sweep(params, sources, folder):
     return worst_spur
 
 
-
-
 def main():
     start = time.time()
     folder = spice.run_folder()

@@ -204,6 +204,21 @@ def open_loop(codes, expected):
     return spread, error, chain, divider[ip.ALIGN_EDGE - 1]
 
 
+
+def settling(edges, error, start, last):
+    """Settling time, or the run's length after the start when the output is still outside the band at its end.
+
+    A loop that never settles (the UP/DN swap, for one) must still give a figure that fails its row,
+    so the run's length stands in as a lower bound.
+    """
+    final = error[(edges >= last[0]) & (edges <= last[1])]
+    if final.size and abs(error[-1] - final.mean()) > SETTLE_BAND:
+        print(f"# the output is {abs(error[-1] - final.mean()) * 1e12:.0f} ps from its final mean at the end of "
+              f"the run, so it never settled; settle_us is the run's length after the start, a lower bound",
+              flush=True)
+        return float(edges[-1] - start)
+    return settle_time(edges, error, start, SETTLE_BAND, last)
+
 def main(source=fitted):
     folder = spice.run_folder()
     target = RATIO * ip.REFERENCE
@@ -272,7 +287,7 @@ def main(source=fitted):
     after = output[output >= start]
     spice.figure("freq_error_ppm", freq_error_ppm(output, PERIOD, last))
     error_tie = tie(after, PERIOD)
-    settled = settle_time(after, error_tie, start, SETTLE_BAND, last)
+    settled = settling(after, error_tie, start, last)
     vtune = data["v(vtune)"][data["time"] > last[0]]
     print(f"# vtune over the last microsecond {vtune.mean():.4f} V, {np.ptp(vtune) * 1e3:.1f} mV p-p; "
           f"clk_i to div_clk {measured_delay * 1e12:.1f} ps", flush=True)

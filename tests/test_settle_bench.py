@@ -109,3 +109,31 @@ def test_cycle_spread_rejects_edges_outside_the_run():
         settle.cycle_spread(time, np.ones_like(time), [0, 50e-9, 150e-9])
     with pytest.raises(ValueError):
         settle.cycle_spread(time, np.ones_like(time), [0, 50e-9])
+
+
+# Settling time, and a loop that never settles
+
+def decaying(tau=1e-6, drift=0.0, size=100e-12):
+    """Output edges over 12 us whose TIE decays from `size` with `tau`, plus a linear drift in s/s."""
+    edges = np.arange(1, 9600) * CLOCK
+    error = size * np.exp(-edges / tau) + drift * edges
+    return edges, error
+
+
+def test_settling_known_answer():
+    edges, error = decaying()
+    settled = settle.settling(edges, error, 0.0, (edges[-1] - 1e-6, edges[-1]))
+    print(f"settled after {settled * 1e6:.3f} us")
+    assert settled == pytest.approx(1e-6 * np.log(100 / 25), rel=0.01)
+
+
+def test_a_loop_that_never_settles_gives_the_run_length():
+    edges, error = decaying(drift=-8e-3)
+    settled = settle.settling(edges, error, 0.5e-6, (edges[-1] - 1e-6, edges[-1]))
+    assert settled == pytest.approx(edges[-1] - 0.5e-6)
+
+
+def test_settling_of_a_garbled_record_fails():
+    edges, error = decaying()
+    with pytest.raises(ValueError):
+        settle.settling(edges, error * np.nan, 0.0, (edges[-1] - 1e-6, edges[-1]))
