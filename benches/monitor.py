@@ -13,6 +13,24 @@ from model import fit
 WORDS = (3.12e9, 3.21e9, 3.28e9)
 
 
+def band_error(params, frequency, band, model_band):
+    """The logic's band less the model's, or 0 where the two bands tie within one monitor count.
+
+    Each 4,096-cycle count is quantised to one count by the window's phase, so two bands whose
+    vmid counts lie equally far from the target within one count are both right choices.
+    """
+    bands = len(params.oscillator.frequency)
+    if not (0 <= band < bands and 0 <= model_band < bands):
+        raise ValueError(f"band {band} or model band {model_band} outside 0..{bands - 1}")
+    per_hz = 4096 / 32 / params.fref
+
+    def distance(code):
+        return abs(params.oscillator.band_frequency(code, params.taps["vmid"]) - frequency) * per_hz
+    if abs(distance(band) - distance(model_band)) <= 1.0:
+        return 0
+    return band - model_band
+
+
 def read_readings(path):
     if not path.exists():
         return []
@@ -66,7 +84,7 @@ def main():
                 raise BenchError(f"the run at {entry['frequency'] / 1e9:.2f} GHz ended before calibration")
             print(f"{name} = {entry[name]}", flush=True)
         print(f"model_trim = {entry['model_trim']}", flush=True)
-        print(f"band_error = {entry['band'] - entry['model_band']}", flush=True)
+        print(f"band_error = {band_error(params, entry['frequency'], entry['band'], entry['model_band'])}", flush=True)
         print(f"trim_error = {entry['trim'] - entry['model_trim']}", flush=True)
         print(f"cal_fail = {entry['cal_fail']}", flush=True)
     print(f"monitor: {time.time() - started:.0f} s in all", flush=True)
