@@ -11,8 +11,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import params  # noqa: E402
 
-# Load the bench under its own name, since benches/model.py would hide the model package
-spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+# Load the bench by its path
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
 bench = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(bench)
 

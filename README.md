@@ -23,94 +23,134 @@ matched to the filter's R1, so the loop gain is set by ratios.
 ## Results
 
 Every figure below comes from schematic transistors with the kit's models (no layout is drawn
-yet) and names the bench that made it. The sign-off runs of CI give the same benches again on
-every landing. The runs named here are `signoff sim signoff/abalun.toml BENCH --corner C` on this
-landing's netlists.
+yet), or from the model fitted to them, and names the bench that made it. Unless the text says
+otherwise, each is from the sign-off run of a local `.ci/run` of this landing on a clean clone
+(`signoff run signoff/abalun.toml`, every bench at every corner it runs).
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
+| Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.925 | 2.788 | 3.060 | `vco`, transistors |
-| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.494 | 3.352 | 3.630 | `vco`, transistors |
-| Overlap of adjacent bands (%) | ≥ 30 | 52.4 to 60.0 | 44.3 to 48.9 | 58.0 to 69.1 | `vco`, transistors |
-| Kvco count difference, vlo to vhi | ≥ 25 | 49.7 to 69.2 | 40.2 to 56.2 | 58.7 to 83.1 | `vco`, transistors |
-| vvar settled within 2 mV (ns) | | 2.8 to 4.3 | 3.8 to 6.6 | 2.3 to 2.9 | `vco`, transistors |
+| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.920 | 2.787 | 3.049 | `vco`, transistors |
+| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.486 | 3.349 | 3.615 | `vco`, transistors |
+| Overlap of adjacent bands (%) | ≥ 30 | 53.4 to 61.0 | 44.8 to 49.5 | 58.9 to 69.6 | `vco`, transistors |
+| Kvco count difference, vlo to vhi | ≥ 25 | 50.4 to 70.4 | 40.3 to 56.4 | 60.0 to 84.8 | `vco`, transistors |
+| vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.4 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
+| Bandwidth after trim, every lock point (kHz) | 375 to 625 | 460 to 513 | 454 to 484 | 469 to 528 | `model`, model fitted at the corner |
+| Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.4 to 59.0 | 63.3 to 63.5 | `model`, model fitted at the corner |
+| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.63 to 2.73** | | `model`, estimate from .noise and the ISF |
+| Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.6 | `model`, edge model (no tone above the noise) |
+| Reference spur at the oscillator (dBc) | ≤ −40 | −68.6 | −72.7 | −63.1 | `spur`, transistors |
+| Monitor reading against the model (ppm) | within ±200 | MONITOR_TT | MONITOR_SS | MONITOR_FF | `monitor`, logic against the model |
+| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.92 | 0.89 | 0.97 | `incycle`, transistors |
-| Supply power in lock (mW) | ≤ 45 (tt) | 22.8 | 20.8 | 26.4 | `incycle`, transistors |
-| In-lock premise: on-time run off target (ppm) | within ±300 | −14 | +7 | −3 | `incycle`, transistors |
-| CPU a time point, on-time run (ms) | | 6.6 | 7.8 | 6.9 | `incycle`, transistors |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 10.4 | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 14.0 | | | `loop`, transistors |
-| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.43 | | | `loop`, transistors |
-| CPU of the measured loop run (s) | | 1,387 | | | `loop`, transistors |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.92 | 0.89 | 0.94 | `incycle`, transistors |
+| Supply power in lock (mW) | ≤ 45 (tt) | 23.7 | 21.7 | 27.3 | `incycle`, transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | SETTLE_F_TT | SETTLE_F_SS | SETTLE_F_FF | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | SETTLE_T_TT | SETTLE_T_SS | SETTLE_T_FF | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | LOOP_F | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | LOOP_TIE | | | `loop`, transistors |
+| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | LOOP_SETTLE | | | `loop`, transistors |
+| Model against transistors on the step (%) | ≤ 20 (tt) | LOOP_AGREE | | | `loop`, model against transistors |
+| Logic bench: failures, cases | 0, ≥ 8 | 0, 16 | | | `logic`, logic against the model |
+| Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
+
+The jitter row is not met and stays in `signoff/pending`. Its estimate adds, at ss_hot, the
+pump with its always-on bleed (2.0 to 2.3 ps), the oscillator (1.3 ps, -108.7 dBc/Hz at 1 MHz
+free running), the buffers (0.4 ps), the modulator (0.6 ps) and the resistors (0.2 ps each).
+The pbias filter of the bias block was the first recorded attempt at it, and the pump's noise is
+next (see Design failures, Detector and pump). The monitor row's band comparison counts a band as
+right where its vmid count lies as far from the target as the model's band within one count,
+because each count is quantised by its window's phase. This happened once, at ss_hot for
+3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the target (a separate `signoff sim`
+run of the `monitor` bench at ss_hot after that change gave band_error = 0 for all three words).
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt on schematic transistors, plotted by
-`tools/plot_tuning.py` from the bench's run folder (the PNG is generated, not drawn by hand).
-The grey band is the specified range.
+The tuning curves come from the `vco` bench at tt, plotted by `tools/plot_tuning.py` from a run
+folder before the oscillator's NMOS pair became the kit's low-threshold device (the PNG is
+generated, not drawn by hand). The change moved the oscillator by 0.2 to 0.3 % at tt. The grey
+band is the specified range.
 
-Kvco at tt, from the `vco` bench, is 135 MHz/V (secant over vlo to vhi) in band 0 and falls
-smoothly to 97 MHz/V in band 15. The local Kvco at vmid is 140 to 102 MHz/V. Both lie above the
-planned 85 MHz/V, and the trim takes up the difference (code 12 at tt in band 6). The secant
-Kvco of bands 0 to 15 at tt is 135.1, 130.9, 128.0, 124.2, 122.6, 119.1, 116.7, 113.5, 112.9,
-109.9, 107.7, 104.9, 103.8, 101.2, 99.4 and 97.0 MHz/V.
+Kvco at tt, from the `vco` bench, falls smoothly from about 136 MHz/V (secant over vlo to vhi)
+in band 0 to 98 MHz/V in band 15, above the planned 85 MHz/V, and the trim takes up the
+difference (code 11 at tt in band 6). Over every lock point that the band search can choose,
+the local Kvco of the fitted table differs from the secant that the trim reads by at most 1.5 %
+at tt and ss_hot and about 3 % at ff_cold.
 
-The `incycle` figures come from local `signoff sim` runs of this landing's benches at each
-corner, four benches sharing the machine. Each corner runs three in-lock runs (reference on time,
-100 ps early and 100 ps late) of the whole IP on schematic transistors with the modulator in
-co-simulation, at N = 32.1 in the band and trim that the calibration equations choose (band 6,
-trim 12 at tt; band 2, trim 13 at ss_hot; band 11, trim 11 at ff_cold). Each run must start in
-lock: the early and late runs were −196 to +182 ppm off target over their ten cycles, inside
-the premise of 300 ppm, and no divider drifted by more than 20 ps.
+![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
+
+The phase-noise plot comes from the `model` bench at ss_hot in the same CI run, drawn by
+`tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
+estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
+the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
+`.noise` at 16 bias points of its cycle, and the pump's part is its `.noise` weighted by its duty
+in lock.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The `loop` figures come from a local `signoff sim signoff/abalun.toml loop --corner tt` run of
-this landing's bench (four benches sharing the machine): the whole IP on schematic transistors,
-the MASH 1-1-1 in co-simulation, from a preset lock point with a 200 ps reference step at
-reference edge 8 and 2.2 µs after it. The run had 199,065 time points at 7.0 ms of CPU each,
-and the whole bench (tuning, open loop, enable and timing runs, then the measured run) took
-about 31 minutes of wall time. Kvco at the lock point was 118.4 MHz/V (local). The plot, made
-by `tools/plot_lock.py` from that run's folder (generated, not drawn by hand), shows the time-
-interval error of clk_i against the exact target period, less its mean over the last
-microsecond (the grey band is the 25 ps settling band), and vtune averaged over each
-reference cycle. The model's response to the same step, and so the agreement row, is not
-built yet.
+The `loop` figures come from the whole IP on schematic transistors, the MASH 1-1-1 in
+co-simulation, from a preset lock point with a 200 ps reference step at reference edge 8 and
+2.2 µs after it (LOOP_RUN). The same bench fits the pump, the filter and the oscillator's tuning
+step at tt and compares the linear model's response to the same step (agreement_pct). The lock
+plot is from the previous landing's run, drawn by `tools/plot_lock.py` (generated).
 
-The model, the logic, the settling, spur, quadrature and monitor benches and the drawn dividers
-are not built yet. `signoff/pending` lists each open row with its reason.
+The `settle` figures come from the detector, pump, filter, bias and forcing switches on
+transistors with the MASH in co-simulation, and an oscillator and loop divider that are
+behavioural and fitted from their block decks at the same corner in the same run, 12 µs from
+vctrl, C1 and vtune preset 50 mV above the lock voltage (one word, N = 32.1, and one dither
+seed). The `incycle` figures are three in-lock runs of ten reference cycles of the whole IP at
+each corner (reference on time, 100 ps early and 100 ps late).
+
+The control logic (`rtl/`, registers and calibration sequence in `doc/registers.rst`) runs in
+the `logic` bench under cocotb around the edge model with the nominal table and the tables that
+the fit measured at each corner (`tests/cases/params_*.json`, each naming the run that made
+it). Its 16 cases cover calibration at both ends and the middle of the range, a target outside
+every band and a Kvco count below its floor (both ending in cal_fail with the loop parked at
+vmid), reset during calibration, loss of lock from 10 MHz and 3 MHz errors that slip cycles, a
+word change in lock, and the trim in every band against the model's. The monitor's self-test
+(mon_fail) is not built yet.
 
 ## Using the project
 
 You need the sign-off command `signoff`, installed on the project's machines, besides ngspice,
-Icarus Verilog, Python 3 and the SKY130 PDK under `$PDK_ROOT`. Two commands set up and check
-everything on a fresh machine:
+Icarus Verilog, Yosys, Python 3 (numpy, scipy, matplotlib, cocotb, pytest) and the SKY130 PDK
+under `$PDK_ROOT`. Two commands set up and check everything on a fresh machine:
 
 ```
-make          # compile the modulator RTL and check the block netlists
+make          # compile the modulator and the control logic, synthesise the logic, check the block netlists
 make test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
 `signoff run signoff/abalun.toml` judges every bench against the specification's rows, and its
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
-failure is listed in `signoff/pending`, which CI prints. `make lock` refreshes the copies of the
-locked limits (`signoff/*.limits.toml`). `make loop` runs the whole transistor loop at tt by
-itself. CI runs `.ci/run` on a clean clone. A local `.ci/run` of this landing on a clean clone
-with an empty HOME took 1,881 s (31 minutes) on the 8 cores of this machine, of which the
-sign-off run took 1,869 s, set by the `loop` bench (its measured run took 1,482 s of CPU there).
+failure is listed in `signoff/pending`, which CI prints. CI runs `.ci/run` on a clean clone.
+CI_SENTENCE
+
+Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
+
+| Target | What it runs |
+|---|---|
+| `make loop` | the whole transistor loop at tt by itself |
+| `make crossings` | each block's shortest bench at four corner crossings (`doc/crossings.rst`) |
+| `make temperature` | the band chosen at one end of the temperature range, checked at the other |
+| `make tables` | the model fitted at each corner into the logic bench's tables in `tests/cases/` |
+| `make phase-noise` | the model at ss_hot and the plot of phase noise by source |
+| `make lock` | refreshes the copies of the locked limits (`signoff/*.limits.toml`) |
 
 The whole-IP runs (`loop`, `incycle`) use one plain deck, `benches/ip.cir`, with a generated
 `setting.inc` for codes, presets, reference and enable waveforms. They use trap with xmu = 0.49,
 `xtrtol=7`, a fixed 12 ps maximum step and Newton floors of 10 µV and 1 nA, and they take band,
-lock voltage and Kvco with the same settings (see Design failures, Simulator).
+lock voltage and Kvco with the same settings (see Design failures, Simulator). Every other bench
+also runs plain decks with a small generated include (`benches/oscillator.cir`,
+`benches/settle.cir`, `benches/spur.cir`, and the fit and noise decks under `benches/fit/` and
+`benches/noise/`).
 
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, the MMD and the top `abalun` |
-| `rtl/` | the MASH 1-1-1 modulator in SystemVerilog |
-| `benches/` | the command benches `vco`, `incycle` and `loop`, the whole-IP deck and the bring-up deck |
-| `measure/` | measurement code used by the benches (edges, TIE, settling, in-lock figures) |
-| `tests/` | unit tests of the measurement code, the modulator and the benches' stimulus |
-| `doc/` | design review table, design failures and the plots |
-| `tools/` | block netlist checks and the scripts that draw the plots from run folders |
+| `rtl/` | the control logic `abalun_ctrl` and its modules, and the MASH 1-1-1 modulator |
+| `model/` | the loop model: parameters, the fit from block decks, G(s), the edge model, noise sources, jitter, the calibration |
+| `benches/` | the command benches, their plain decks, and the behavioural oscillator and divider of the settling run |
+| `measure/` | measurement code used by the benches (edges, TIE, settling, in-lock figures, phase-step agreement) |
+| `tests/` | unit tests, the logic's test cases, the corner tables and the planted faults |
+| `doc/` | registers, design review, design failures, crossings and the plots |
+| `tools/` | block netlist checks, the crossings and corner-table scripts, and the plot scripts |
