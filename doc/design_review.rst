@@ -321,7 +321,9 @@ Review of the work orders after the first landing
      - The ``monitor`` bench fits the model at its corner and runs the whole ``abalun_ctrl``
        against it for three words. The ``logic`` bench compares the trim with the model's in
        every band for the nominal table and the three corner tables.
-     - ``monitor`` at every corner, with project rows on the band, the trim and cal_fail.
+     - ``monitor`` at every corner, with project rows on the band (a band as far from the
+       target as the model's within one count counts as right), the trim (within one code)
+       and cal_fail.
    * - DR17
      - No run sees the 20 mismatch samples together, so the spacing σ cannot be judged.
      - medium

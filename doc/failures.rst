@@ -404,6 +404,26 @@ Edge model floor with the bleed
    mismatch, a ten times larger C2, a shorter reset or a straight oscillator, and the cause is
    not traced. The test stays in as an expected failure.
 
+Fault runs importing the bench
+   The three planted faults first ended with an import error in the copy of the project that
+   sign-off makes. There the benches' folder came ahead of the project's root on the module path,
+   so ``benches/model.py`` was imported in place of the ``model`` package, and no faulty run gave
+   a figure (local ``.ci/run``). The bench is ``benches/model_bench.py``.
+
+Swapped pump stopping the settling bench
+   With UP and DN swapped the ``settle`` bench stopped twice without a figure, so the fault was
+   not caught. The co-simulation's Icarus shim reported a time reversal of 1 to 6 ps when ngspice
+   rejected a step after the logic had run ahead, which the log check read as an error, and the
+   settling time raised because the output never settled. A reversal up to 50 ps, 2 % of the
+   modulator's own steps of the divider edge, is now counted and printed, and a loop that never
+   settles reports the run's length, which fails its row (fault run at tt: -8,218 ppm).
+
+Band at a near tie in the monitor bench
+   At ss_hot for 3.28 GHz the logic chose band 1 and the model band 0, whose vmid frequencies lie
+   20.4 and 20.5 MHz from the target, 0.05 counts apart, so the band row failed (local
+   ``.ci/run``). Each count is quantised by its window's phase, so a band that lies as far from
+   the target as the model's band within one count is now counted as right.
+
 Simulator
 ---------
 

@@ -39,17 +39,17 @@ otherwise, each is from the sign-off run of a local `.ci/run` of this landing on
 | Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.63 to 2.73** | | `model`, estimate from .noise and the ISF |
 | Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.6 | `model`, edge model (no tone above the noise) |
 | Reference spur at the oscillator (dBc) | ≤ −40 | −68.6 | −72.7 | −63.1 | `spur`, transistors |
-| Monitor reading against the model (ppm) | within ±200 | MONITOR_TT | MONITOR_SS | MONITOR_FF | `monitor`, logic against the model |
-| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
+| Monitor reading against the model (ppm) | within ±200 | −12.2 to +37.5 | −35.8 to +37.5 | −35.8 to +48.7 | `monitor`, logic against the model |
+| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | a tie at 3.28 GHz, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
 | Correction ratio, early less late | 0.5 to 2.0 | 0.92 | 0.89 | 0.94 | `incycle`, transistors |
 | Supply power in lock (mW) | ≤ 45 (tt) | 23.7 | 21.7 | 27.3 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | SETTLE_F_TT | SETTLE_F_SS | SETTLE_F_FF | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | SETTLE_T_TT | SETTLE_T_SS | SETTLE_T_FF | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | LOOP_F | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | LOOP_TIE | | | `loop`, transistors |
-| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | LOOP_SETTLE | | | `loop`, transistors |
-| Model against transistors on the step (%) | ≤ 20 (tt) | LOOP_AGREE | | | `loop`, model against transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −6.4 | −2.3 | +0.8 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.02 | 7.45 | 5.17 | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 17.0 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.1 | | | `loop`, transistors |
+| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.47 | | | `loop`, transistors |
+| Model against transistors on the step (%) | ≤ 20 (tt) | 16.8 | | | `loop`, model against transistors |
 | Logic bench: failures, cases | 0, ≥ 8 | 0, 16 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 
@@ -89,7 +89,7 @@ in lock.
 
 The `loop` figures come from the whole IP on schematic transistors, the MASH 1-1-1 in
 co-simulation, from a preset lock point with a 200 ps reference step at reference edge 8 and
-2.2 µs after it (LOOP_RUN). The same bench fits the pump, the filter and the oscillator's tuning
+2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; the measured run took 1,265 s of CPU at 6.4 ms a time point). The same bench fits the pump, the filter and the oscillator's tuning
 step at tt and compares the linear model's response to the same step (agreement_pct). The lock
 plot is from the previous landing's run, drawn by `tools/plot_lock.py` (generated).
 
@@ -123,7 +123,12 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 `signoff run signoff/abalun.toml` judges every bench against the specification's rows, and its
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints. CI runs `.ci/run` on a clean clone.
-CI_SENTENCE
+The local `.ci/run` of this landing's benches on a clean clone with an empty HOME took
+36 minutes on the 8 cores of this machine, of which the sign-off run took 2,088 s, set by the
+`loop` bench (28 minutes of wall time). That run stopped at the planted faults, which could not
+import the model package, and at the band comparison of the `monitor` bench. Both were mended
+after it (see Design failures, Model and logic), and the faults alone were run again on a
+clean clone (FAULTS_SENTENCE).
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
