@@ -125,10 +125,13 @@ last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` m
 failure is listed in `signoff/pending`, which CI prints. CI runs `.ci/run` on a clean clone.
 The local `.ci/run` of this landing's benches on a clean clone with an empty HOME took
 36 minutes on the 8 cores of this machine, of which the sign-off run took 2,088 s, set by the
-`loop` bench (28 minutes of wall time). That run stopped at the planted faults, which could not
-import the model package, and at the band comparison of the `monitor` bench. Both were mended
-after it (see Design failures, Model and logic), and the faults alone were run again on a
-clean clone (FAULTS_SENTENCE).
+`loop` bench (28 minutes of wall time). Its verdict was SIGNOFF FAIL: the three planted faults
+could not import the model package in sign-off's copy of the project, and the `monitor` bench's
+band row failed at a near tie at ss_hot. Both were mended after it (see Design failures, Model and logic), and the faults alone were run again on a
+clean clone with `signoff run signoff/abalun.toml --only faults`: the band search stepping the
+wrong way gave 13 failures of 16 logic cases, and a trim bit at half its weight put the bandwidth
+at 312 to 344 kHz at tt and ss_hot, each outside its row. That run had not finished its
+clean comparison runs when this landing was made, so no verdict of it is recorded.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
