@@ -130,7 +130,8 @@ could not import the model package in sign-off's copy of the project, and the `m
 band row failed at a near tie at ss_hot. Both were mended after it (see Design failures, Model and logic), and the faults alone were run again on a
 clean clone with `signoff run signoff/abalun.toml --only faults`: the band search stepping the
 wrong way gave 13 failures of 16 logic cases, and a trim bit at half its weight put the bandwidth
-at 312 to 344 kHz at tt and ss_hot, each outside its row. That run had not finished its
+at 312 to 344 kHz at tt and ss_hot, and UP and DN swapped at the pump put the settling run
+10,344 and 6,307 ppm off at tt and ss_hot (it never settled), each outside its row. That run had not finished its
 clean comparison runs when this landing was made, so no verdict of it is recorded.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
