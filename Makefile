@@ -5,9 +5,9 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(wildcard analog/*.sp)
 
-.PHONY: all rtl netlists test pytest signoff loop lock crossings tables phase-noise temperature clean
+.PHONY: all rtl netlists layout layout-plots test pytest signoff loop lock crossings tables phase-noise temperature quadrature-mc clean
 
-all: rtl netlists
+all: rtl netlists layout
 
 # Compile the modulator for the co-simulated benches, and the control logic
 rtl: build/rtl/mash111.vvp build/rtl/abalun_ctrl.vvp
@@ -21,6 +21,23 @@ build/rtl/abalun_ctrl.vvp: $(wildcard rtl/*.sv)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 	yosys -q -p "read_slang $^ --top abalun_ctrl; synth -top abalun_ctrl"
+
+# Draw the CML dividers with Magic
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DIVIDERS := cml_div2 cml_quad_div2
+
+layout: $(DIVIDERS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/cml_divider.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -n 20 build/layout/$*.log; exit 1)
+	@! grep "^Error" build/layout/$*.log
+	@test -f $@
+
+# Plot the drawn dividers into doc
+layout-plots: layout
+	$(or $(PYTHON_EXE),python3) tools/plot_layout.py $(DIVIDERS:%=build/layout/%.gds)
 
 # Check the blocks against the house netlist rules
 netlists: build/netlists.ok
@@ -36,14 +53,22 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole; only SIGNOFF PASS or OPEN lets this pass
+# The configurations run side by side, because the whole IP's loop bench holds one
+# core for most of its run while the others fall idle.
 signoff:
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
+		echo "signoff run $$config, log in build/signoff-$$name.log"; \
+		signoff run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & \
+	done; wait
+	@status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
-		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
-	done
+		cat build/signoff-$$name.log; \
+		tail -n 1 build/signoff-$$name.log | grep -Eq '^SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
 
 # Run the whole transistor loop at tt by itself, outside CI
 loop:
@@ -75,6 +100,12 @@ temperature:
 		signoff sim build/temperature.toml temperature --corner $$corner --out build/temperature-$$corner || exit 1; \
 		grep -q '^cases_outside_window = 0$$' build/temperature-$$corner/spec/temperature/$$corner/command.log || exit 1; \
 	done
+
+# Record the quadrature spread of 200 mismatch samples at tt
+QUADRATURE_SAMPLES ?= 200
+quadrature-mc:
+	signoff sim signoff/abalun.toml quadrature --corner tt --samples $(QUADRATURE_SAMPLES) -j $(JOBS) --out build/quadrature-mc
+	$(PYTHON) tools/quadrature_mc.py build/quadrature-mc $(QUADRATURE_SAMPLES) doc/quadrature_mc.rst
 
 # Refresh the copy of the locked files
 lock:

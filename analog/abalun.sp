@@ -40,10 +40,10 @@ xdummy_qb_p VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=0.15 nf=4 ad=0.5
 xdummy_qb_n VSS clk_qb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=6.32 ps=9.48 $ the four NMOS clock gates of div23, 4 um in all
 
 * Estimated wire loads between blocks
+* The drawn dividers abut with div2's outputs facing quad's inputs, so half_p and
+* half_n are wired inside their extracted cells and carry no estimate here.
 cw_lp lp VSS 15f
 cw_ln ln VSS 15f
-cw_half_p half_p VSS 8f
-cw_half_n half_n VSS 8f
 cw_ip ip VSS 10f
 cw_in in VSS 10f
 cw_qp qp VSS 10f

@@ -2,7 +2,7 @@
 * setting.inc is written for each run: models, cells, the band and trim codes
 * tied to the rails, the fitted oscillator table and step response, presets,
 * the modulator's and divider's images, the reference and enable waveforms,
-* the saved vectors and the time step.
+* the saved vectors, the time step and the runaway watch's levels.
 .include "setting.inc"
 
 * Supplies of the IP blocks and of the bench's own gates
@@ -127,7 +127,75 @@ xbuf_en enable_source 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_1
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
+* Arm the runaway watch on osc_ghz alone. A stop on time would add a
+* breakpoint and move every later time step of a clean run.
+stop when v(osc_ghz) gt $&watch_high
+stop when v(osc_ghz) lt $&watch_low
 run
+
+* Follow each excursion until it returns, or until it has stayed out for a
+* whole window, after watch_from, without pulling back
+let watch_state = 0
+let watch_side = 0
+let watch_level = 0
+let watch_end = 0
+let watch_time = time[length(time) - 1]
+let watch_ghz = v(osc_ghz)[length(time) - 1]
+let watch_outside = (watch_ghz gt watch_high) - (watch_ghz lt watch_low)
+let watch_paused = (watch_outside ne 0) and (watch_time lt tstop - 1e-12)
+while watch_paused
+  delete all
+  if watch_state eq 0
+    let watch_side = watch_outside
+  end
+  if watch_outside ne watch_side
+    let watch_state = 0
+  else
+    if watch_time lt watch_from
+      let watch_state = 1
+      let watch_end = watch_from
+    else
+      if watch_state eq 2
+        if watch_side * (watch_ghz - watch_level) ge 0
+          echo "runaway watch: stopped at $&watch_time s, osc_ghz $&watch_ghz GHz, $&watch_level GHz a window before"
+          break
+        end
+      end
+      let watch_state = 2
+      let watch_level = watch_ghz
+      let watch_end = watch_time + watch_window
+      * Round the end as the stop command below reads it
+      let watch_end = $&watch_end
+    end
+  end
+
+  * Rearm, or wait for the window's end or a return into the band
+  if watch_state eq 0
+    stop when v(osc_ghz) gt $&watch_high
+    stop when v(osc_ghz) lt $&watch_low
+  else
+    stop when time gt $&watch_end
+    if watch_side gt 0
+      stop when v(osc_ghz) le $&watch_high
+    else
+      stop when v(osc_ghz) ge $&watch_low
+    end
+  end
+  resume
+
+  * A finished run meets no stop condition, except at its last point
+  let watch_time = time[length(time) - 1]
+  let watch_ghz = v(osc_ghz)[length(time) - 1]
+  let watch_outside = (watch_ghz gt watch_high) - (watch_ghz lt watch_low)
+  if watch_state eq 0
+    let watch_paused = watch_outside ne 0
+  else
+    let watch_paused = (watch_time gt watch_end) or (watch_outside ne watch_side)
+  end
+  let watch_paused = watch_paused and (watch_time lt tstop - 1e-12)
+end
+unlet watch_state watch_side watch_level watch_end watch_time watch_ghz watch_outside watch_paused
+
 rusage all
 set filetype=binary
 write settle.raw

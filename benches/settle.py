@@ -12,7 +12,8 @@ from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
 RATIO = 4 * (NINT + FRAC / 2**20)
-PERIOD = 4 / (RATIO * ip.REFERENCE)
+TARGET = RATIO * ip.REFERENCE
+PERIOD = 4 / TARGET
 DECK = spice.ROOT / "benches" / "settle.cir"
 LOGIC = [spice.ROOT / "benches" / "behavioural" / name for name in ("mmd_counter.sv", "settle_logic.sv")]
 
@@ -33,6 +34,16 @@ OPEN_FREQUENCY_LIMIT = 0.5
 PROBE_DELAY = 1e-12
 ALIGN_TOLERANCE = 20e-12
 DELAY_TOLERANCE = 10e-12
+
+# Runaway watch of the closed-loop run, checked by the deck's control block
+# It arms at 250 times the +-20 ppm row, well above the 50 mV preset's own offset (about 1,900 ppm at
+# tt), so that a clean run is never paused: every pause and resume moves the later time steps.
+WATCH_LIMIT = 5000e-6
+# A correct loop is back within a few hundred ppm by then
+WATCH_FROM = 2e-6
+WATCH_WINDOW = 1e-6
+# A stop condition met at the run's last point does not pause it
+FINISHED = 1e-12
 
 BIAS_LIMIT = 2e-3
 # Reference edge from which the bias is judged, after the pump's enable has moved iref_cp
@@ -123,9 +134,66 @@ def table_lines(oscillator, band):
             f".param tau_fast={step.tau_fast:.4e} tau_slow={tau_slow:.4e} slow_share={step.slow_share:.5f}"]
 
 
-def setting(*, band, trim, preset, oscillator, image, delay, stop, pulses, enable_at):
+def spice_number(value):
+    """A value as the control block's $& substitution prints it, to six significant digits."""
+    return float(f"{value:.6g}")
+
+
+def watch_levels(target):
+    """Frequencies in GHz above and below which the runaway watch arms."""
+    if not target > 0:
+        raise ValueError(f"target must be positive, got {target}")
+    return spice_number(target * (1 + WATCH_LIMIT) * 1e-9), spice_number(target * (1 - WATCH_LIMIT) * 1e-9)
+
+
+def watch(time, ghz, *, high, low, since, stop, window=WATCH_WINDOW):
+    """Sample at which the deck's runaway watch ends the run, or None when it lets the run finish.
+
+    The watch arms when osc_ghz leaves the band between low and high, waits until `since`, and ends
+    the run when the frequency has stayed out on the same side for a whole window and is no nearer
+    the target at the window's end than at its start. A return into the band rearms it.
+    """
+    time = np.asarray(time, dtype=float)
+    ghz = np.asarray(ghz, dtype=float)
+    if time.ndim != 1 or time.shape != ghz.shape or time.size < 2:
+        raise ValueError(f"time and osc_ghz must be 1-D of one length, got {time.shape} and {ghz.shape}")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(ghz))):
+        raise ValueError("time or osc_ghz holds NaN or infinite values")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    if not (low < high and window > 0):
+        raise ValueError(f"watch band {low}..{high} GHz or window {window} s is not valid")
+    outside = (ghz > high).astype(int) - (ghz < low)
+
+    # Step from one pause of the control block to the next
+    state, side, level, end = 0, 0, 0.0, 0.0
+    found = np.flatnonzero(outside != 0)
+    while found.size:
+        pause = found[0]
+        if time[pause] >= stop - FINISHED:
+            return None
+        if state == 0:
+            side = outside[pause]
+        if outside[pause] != side:
+            state = 0
+        elif time[pause] < since:
+            state, end = 1, since
+        else:
+            if state == 2 and side * (ghz[pause] - level) >= 0:
+                return int(pause)
+            state, level, end = 2, ghz[pause], spice_number(time[pause] + window)
+        later = slice(pause + 1, None)
+        if state == 0:
+            found = pause + 1 + np.flatnonzero(outside[later] != 0)
+        else:
+            found = pause + 1 + np.flatnonzero((time[later] > end) | (outside[later] != side))
+    return None
+
+
+def setting(*, band, trim, preset, oscillator, image, delay, stop, pulses, enable_at, watch_from):
     """The include that settle.cir reads."""
     enable = [(enable_at, 2 * stop)] if enable_at is not None else []
+    high, low = watch_levels(TARGET)
     lines = ["* Setting of one settling run",
              f'.include "{spice.environment_file("SIGNOFF_HEADER")}"',
              f'.include "{spice.environment_file("SIGNOFF_NETLIST")}"',
@@ -134,6 +202,9 @@ def setting(*, band, trim, preset, oscillator, image, delay, stop, pulses, enabl
              *table_lines(oscillator, band),
              f".param vctrl0={preset:.6f} vzero0={preset:.6f} vtune0={preset:.6f}",
              f".param tstep={TIME_STEP:.4g} tstop={stop:.6g}",
+             ".csparam tstop={tstop}",
+             f".csparam watch_high={high:.6g} watch_low={low:.6g} watch_from={watch_from:.6g} "
+             f"watch_window={WATCH_WINDOW:.6g}",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{image}"] delay={cosim.RTL_DELAY:g}',
              f".model divider_delay d_buffer rise_delay={delay:.4e} fall_delay={delay:.4e}",
              f"vref_source ref_source 0 pwl({ip.pulse_pwl(pulses, stop)})",
@@ -150,14 +221,19 @@ def logic_image(folder):
     return cosim._compile([cosim.RTL, wrapper, *LOGIC], folder / "settle_logic.vvp", "settle_logic")
 
 
-def run(name, *, stop, pulses=(), enable_at=None, delay, **codes):
-    """Run settle.cir in its own folder and return the folder and the log."""
+def run(name, *, stop, pulses=(), enable_at=None, watch_from=None, delay, **codes):
+    """Run settle.cir in its own folder and return the folder and the log.
+
+    Without watch_from the runaway watch never ends the run.
+    """
     folder = spice.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_settings()
     image = logic_image(folder)
-    (folder / "setting.inc").write_text(setting(image=image, delay=delay, stop=stop,
-                                                pulses=pulses, enable_at=enable_at, **codes))
+    (folder / "setting.inc").write_text(setting(image=image, delay=delay, stop=stop, pulses=pulses,
+                                                enable_at=enable_at,
+                                                watch_from=stop if watch_from is None else watch_from,
+                                                **codes))
     shutil.copy(DECK, folder / "settle.cir")
     return folder, spice.run_deck(folder, "settle.cir", minutes=25)
 
@@ -219,9 +295,45 @@ def settling(edges, error, start, last):
         return float(edges[-1] - start)
     return settle_time(edges, error, start, SETTLE_BAND, last)
 
+
+def runaway_check(data, log, start, since, stop):
+    """Check the runaway watch's verdict against the run's own osc_ghz; return where it ended the run, or None.
+
+    The deck stops a run that has run away and says so in its log. The same rule is replayed here
+    on the saved samples, so that a run cut short for any other reason fails.
+    """
+    time, ghz = data["time"], data["v(osc_ghz)"]
+    high, low = watch_levels(TARGET)
+    stopped = watch(time, ghz, high=high, low=low, since=spice_number(since), stop=spice_number(stop))
+    said = "runaway watch: stopped" in log
+    short = time[-1] < stop - TIME_STEP
+
+    # Report what the watch saw
+    error = (ghz * 1e9 / TARGET - 1) * 1e6
+    held = time >= since
+    worst = int(np.argmax(np.abs(error[held])))
+    armed = np.flatnonzero((ghz > high) | (ghz < low))
+    print(f"# runaway watch at +-{WATCH_LIMIT * 1e6:.0f} ppm: osc_ghz {error[0]:+.0f} ppm at the start, "
+          f"{float(np.interp(since, time, error)):+.0f} ppm at {WATCH_FROM * 1e6:.0f} us after reference edge 0, "
+          f"at most {error[held][worst]:+.0f} ppm after it (at {(time[held][worst] - start) * 1e6:.3f} us); "
+          + (f"armed first at {(time[armed[0]] - start) * 1e6:.3f} us" if armed.size else "never armed"),
+          flush=True)
+
+    if stopped is None and not said and not short:
+        return None
+    if stopped is None or not said or not short or stopped != time.size - 1:
+        raise spice.SimulationError(f"settle: the run ends at {time[-1] * 1e6:.4f} us of {stop * 1e6:.4f} us, "
+                                    f"the log {'reports' if said else 'has no'} runaway, and the watch's rule "
+                                    f"{'stops at sample ' + str(stopped) if stopped is not None else 'never stops'}")
+    print(f"# the runaway watch ended the run early at {(time[-1] - start) * 1e6:.3f} us after reference edge 0: "
+          f"osc_ghz had stayed {error[-1]:+.0f} ppm off, beyond +-{WATCH_LIMIT * 1e6:.0f} ppm, for "
+          f"{WATCH_WINDOW * 1e6:.0f} us without pulling back", flush=True)
+    return float(time[-1])
+
+
 def main(source=fitted):
     folder = spice.run_folder()
-    target = RATIO * ip.REFERENCE
+    target = TARGET
     print(f"# settle at {spice.corner()}: one word and dither seed in ngspice, N = {RATIO:.6f} "
           f"(Nint {NINT}, F {FRAC}, seed 0x{SEED:04X}), target {target / 1e9:.6f} GHz", flush=True)
 
@@ -258,9 +370,13 @@ def main(source=fitted):
     enable_at = start - ip.ENABLE_LEAD
     print(f"# reference edge 0 at {start * 1e9:.3f} ns, pump on at {enable_at * 1e9:.3f} ns, "
           f"run to {stop * 1e6:.4f} us", flush=True)
-    run_folder, log = run("settle", stop=stop, pulses=pulses, enable_at=enable_at, delay=delay, **codes)
+    since = start + WATCH_FROM
+    run_folder, log = run("settle", stop=stop, pulses=pulses, enable_at=enable_at, watch_from=since,
+                          delay=delay, **codes)
     seconds, points = spice.usage(log)
     data = read_raw(run_folder / "settle.raw", SAVED)
+    ended = runaway_check(data, log, start, since, stop)
+    end = stop if ended is None else ended
 
     # Check the divider edge that placed the reference
     divider = divider_edges(data)
@@ -282,12 +398,16 @@ def main(source=fitted):
               f"reference cycle means", flush=True)
 
     # Measure the oscillator's output against the exact target period
-    last = (stop - WINDOW, stop)
+    last = (end - WINDOW, end)
     output = source_edges(data)
     after = output[output >= start]
     spice.figure("freq_error_ppm", freq_error_ppm(output, PERIOD, last))
-    error_tie = tie(after, PERIOD)
-    settled = settling(after, error_tie, start, last)
+    if ended is not None:
+        print(f"# freq_error_ppm is taken over the last microsecond simulated, to {(end - start) * 1e6:.3f} us; "
+              f"settle_us is the run's full length, {RUN * 1e6:.1f} us", flush=True)
+        settled = RUN
+    else:
+        settled = settling(after, tie(after, PERIOD), start, last)
     vtune = data["v(vtune)"][data["time"] > last[0]]
     print(f"# vtune over the last microsecond {vtune.mean():.4f} V, {np.ptp(vtune) * 1e3:.1f} mV p-p; "
           f"clk_i to div_clk {measured_delay * 1e12:.1f} ps", flush=True)

@@ -56,7 +56,8 @@ with the part of the project that will bring it.
      - high
      - Spacing error budget of 1.8 ps per phase (1.4 ps buffer, 1.1 ps dividers), sized from
        the kit's mismatch parameters.
-     - ``quadrature`` bench with 20 samples, not built yet (comes with the drawn dividers).
+     - ``quadrature`` bench on the extracted dividers with 20 samples at tt and once at every
+       corner, and the σ rows of DR17.
    * - DR6
      - The whole transistor loop for 3.5 µs takes 47 to 58 minutes and misses the 30-minute
        cap.
@@ -327,6 +328,11 @@ Review of the work orders after the first landing
    * - DR17
      - No run sees the 20 mismatch samples together, so the spacing σ cannot be judged.
      - medium
-     - A project row on the σ of quadrature.spacing_deg and a 200-sample make target.
-     - Comes with the drawn dividers and the ``quadrature`` bench.
+     - Sign-off's σ statistic takes one value a sample, and the bench prints four spacings a
+       run, so the ``quadrature`` bench also prints each spacing under its own name
+       (spacing_iq_deg, spacing_qib_deg, spacing_ibqb_deg, spacing_qbi_deg) and a project row
+       holds the σ of each over the 20 samples to 0.73°. The budget of DR5 is a spacing's own,
+       so this is the row's intended reading. ``make quadrature-mc`` runs 200 samples.
+     - Rows quadrature_sigma_iq, _qib, _ibqb and _qbi in CI. ``make quadrature-mc`` records
+       each spacing's σ in ``doc/quadrature_mc.rst``.
 

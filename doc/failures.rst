@@ -137,6 +137,19 @@ Buffer delay mismatch
    The buffer's delay σ was 1.6 to 1.8 ps. Longer and wider devices made it worse, because the
    edges slowed down. A 3 times wider input inverter brought it to 0.75 to 0.8 ps.
 
+MIM plates too close
+   The first drawing of the dividers put the two coupling capacitors 1.0 µm apart, and Magic's
+   full rules (capm.2b, capm.11) refused it in the first ``signoff run signoff/cml_div2.toml
+   --only drc``. XCCP was moved up to leave 1.6 µm.
+
+Output lines on metal 4
+   The two output lines left the cell 0.2 µm apart, under met4.2's spacing. They now run on a
+   1.0 µm pitch, still side by side and of equal length.
+
+Latch rows far from a tap
+   The data and regenerative rows lay more than 15 µm from a substrate tap (LU.2). A tap column
+   was added between the master and slave latches.
+
 Multi-modulus divider
 ---------------------
 

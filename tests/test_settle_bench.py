@@ -1,4 +1,4 @@
-"""The settling bench's own measurements: lock voltage, divider delay, TIE spread, bias span."""
+"""The settling bench's own measurements: lock voltage, divider delay, TIE spread, bias span, runaway watch."""
 import sys
 from pathlib import Path
 
@@ -137,3 +137,171 @@ def test_settling_of_a_garbled_record_fails():
     edges, error = decaying()
     with pytest.raises(ValueError):
         settle.settling(edges, error * np.nan, 0.0, (edges[-1] - 1e-6, edges[-1]))
+
+
+# Runaway watch: the Python replay of the deck's rule on sampled traces
+
+TARGET_GHZ = settle.TARGET * 1e-9
+HIGH, LOW = settle.watch_levels(settle.TARGET)
+SINCE, STOP = 2e-6, 12e-6
+
+
+def trace(points, step=10e-9):
+    """Samples every `step` of a piecewise-linear frequency in GHz given as (time, ppm) corners."""
+    time = np.arange(0, STOP + step / 2, step)
+    corners = np.array(points, dtype=float)
+    return time, TARGET_GHZ * (1 + 1e-6 * np.interp(time, corners[:, 0], corners[:, 1]))
+
+
+def watched(time, ghz):
+    return settle.watch(time, ghz, high=HIGH, low=LOW, since=SINCE, stop=STOP)
+
+
+def test_watch_levels_are_the_limit_either_side():
+    assert HIGH == pytest.approx(TARGET_GHZ * (1 + settle.WATCH_LIMIT), rel=1e-6)
+    assert LOW == pytest.approx(TARGET_GHZ * (1 - settle.WATCH_LIMIT), rel=1e-6)
+    with pytest.raises(ValueError):
+        settle.watch_levels(-settle.TARGET)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_watch_stops_a_runaway_either_side_one_window_after_it_arms(sign):
+    time, ghz = trace([(0, 1900 * sign), (1e-6, 0), (2e-6, -1000 * sign), (6e-6, -12000 * sign), (STOP, -12000 * sign)])
+    stopped = watched(time, ghz)
+    armed = 2e-6 + 4e-6 * 4000 / 11000
+    print(f"sign {sign:+d}: armed near {armed * 1e6:.3f} us, stopped at {time[stopped] * 1e6:.3f} us")
+    assert time[stopped] == pytest.approx(armed + settle.WATCH_WINDOW, abs=25e-9)
+
+
+def test_watch_waits_for_the_pump_before_judging_a_parked_loop():
+    time, ghz = trace([(0, 1900), (0.5e-6, 9300), (STOP, 9300)])
+    stopped = watched(time, ghz)
+    print(f"parked high from 0.5 us, stopped at {time[stopped] * 1e6:.3f} us")
+    assert time[stopped] == pytest.approx(SINCE + settle.WATCH_WINDOW, abs=25e-9)
+
+
+def test_watch_lets_a_loop_that_pulls_back_after_2_us_finish():
+    time, ghz = trace([(0, 1900), (0.5e-6, -9300), (2e-6, -9300), (5e-6, -5300), (6e-6, 0), (STOP, 0)])
+    assert watched(time, ghz) is None
+    time, ghz = trace([(0, -1900), (0.5e-6, 9300), (2e-6, 9300), (5e-6, 5300), (6e-6, 0), (STOP, 0)])
+    assert watched(time, ghz) is None
+
+
+def test_watch_lets_a_short_excursion_after_2_us_finish():
+    time, ghz = trace([(0, 1900), (2e-6, -1500), (2.6e-6, -6200), (3.2e-6, 0), (STOP, 0)])
+    assert watched(time, ghz) is None
+    time, ghz = trace([(0, -1900), (2e-6, 1500), (2.6e-6, 6200), (3.2e-6, 0), (STOP, 0)])
+    assert watched(time, ghz) is None
+
+
+def test_watch_never_arms_within_the_band():
+    time, ghz = trace([(0, 1900), (0.5e-6, -300), (1e-6, 300), (STOP, 20)])
+    assert watched(time, ghz) is None
+    assert not np.any((ghz > HIGH) | (ghz < LOW))
+
+
+def test_watch_ignores_a_pause_at_the_run_end():
+    time, ghz = trace([(0, 0), (STOP - 20e-9, 0), (STOP, 9300)])
+    assert watched(time, ghz) is None
+
+
+def test_watch_rejects_garbled_traces():
+    time, ghz = trace([(0, 1900), (STOP, 0)])
+    with pytest.raises(ValueError):
+        watched(time, ghz * np.nan)
+    with pytest.raises(ValueError):
+        watched(time[:-1], ghz)
+    with pytest.raises(ValueError):
+        watched(time[::-1], ghz)
+    with pytest.raises(ValueError):
+        settle.watch(time, ghz, high=LOW, low=HIGH, since=SINCE, stop=STOP)
+
+
+# Runaway watch: the deck's own control block on traces from tests/cases
+
+CASES = ROOT / "tests" / "cases" / "settle_watch"
+
+
+def control_block():
+    text = (ROOT / "benches" / "settle.cir").read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def run_case(folder, case, control=None, levels=True):
+    """Run one trace through the watch; return the saved time and osc_ghz, and the log."""
+    lines = [f"* Watch trial on {case}", ".param tstop=12u", ".csparam tstop={tstop}"]
+    if levels:
+        lines.append(f".csparam watch_high={HIGH:.6g} watch_low={LOW:.6g} watch_from={SINCE:.6g} "
+                     f"watch_window={settle.WATCH_WINDOW:.6g}")
+    lines += [(CASES / f"{case}.cir").read_text(), control or control_block(), ".end"]
+    (folder / "watch.cir").write_text("\n".join(lines) + "\n")
+    log = spice.run_deck(folder, "watch.cir", minutes=1)
+    data = settle.read_raw(folder / "settle.raw", ["v(osc_ghz)"])
+    return data["time"], data["v(osc_ghz)"], log
+
+
+@pytest.mark.parametrize("case, stop", [("runaway_low", 4.263e-6), ("runaway_high", 4.263e-6),
+                                        ("parked_high", 3.0e-6)])
+def test_deck_stops_a_runaway(tmp_path, case, stop):
+    time, ghz, log = run_case(tmp_path, case)
+    print(f"{case}: the deck stopped at {time[-1] * 1e6:.4f} us")
+    assert "runaway watch: stopped" in log
+    assert time[-1] == pytest.approx(stop, abs=25e-9)
+    assert watched(time, ghz) == time.size - 1
+
+
+@pytest.mark.parametrize("case", ["recover_low", "dip_low", "within"])
+def test_deck_lets_a_recovering_loop_finish(tmp_path, case):
+    time, ghz, log = run_case(tmp_path, case)
+    print(f"{case}: the deck ran to {time[-1] * 1e6:.4f} us")
+    assert "runaway watch: stopped" not in log
+    assert time[-1] == pytest.approx(STOP, abs=1e-12)
+    assert watched(time, ghz) is None
+
+
+def test_deck_leaves_a_run_that_never_arms_unchanged(tmp_path):
+    plain = ".control\nrun\nset filetype=binary\nwrite settle.raw\n.endc"
+    (tmp_path / "plain").mkdir()
+    (tmp_path / "watched").mkdir()
+    time, ghz, _ = run_case(tmp_path / "plain", "within", control=plain)
+    watched_time, watched_ghz, _ = run_case(tmp_path / "watched", "within")
+    assert np.array_equal(time, watched_time) and np.array_equal(ghz, watched_ghz)
+
+
+def test_deck_without_watch_levels_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        run_case(tmp_path, "runaway_low", levels=False)
+
+
+# Runaway watch: the bench's check of the deck's verdict
+
+def record(case):
+    time, ghz = case
+    return {"time": time, "v(osc_ghz)": ghz}
+
+
+def test_runaway_check_accepts_an_agreed_stop_and_a_full_run():
+    time, ghz = trace([(0, 1900), (2e-6, -1000), (6e-6, -12000), (STOP, -12000)])
+    stopped = watched(time, ghz)
+    short = record((time[:stopped + 1], ghz[:stopped + 1]))
+    ended = settle.runaway_check(short, "runaway watch: stopped at ...", 0.0, SINCE, STOP)
+    assert ended == pytest.approx(time[stopped])
+    assert settle.runaway_check(record(trace([(0, 1900), (1e-6, 0), (STOP, 0)])), "", 0.0, SINCE, STOP) is None
+
+
+def test_runaway_check_fails_a_run_cut_short_without_the_watch():
+    time, ghz = trace([(0, 1900), (1e-6, 0), (STOP, 0)])
+    with pytest.raises(spice.SimulationError):
+        settle.runaway_check(record((time[:600], ghz[:600])), "", 0.0, SINCE, STOP)
+    with pytest.raises(spice.SimulationError):
+        settle.runaway_check(record((time[:600], ghz[:600])), "runaway watch: stopped", 0.0, SINCE, STOP)
+    with pytest.raises(spice.SimulationError):
+        settle.runaway_check(record((time, ghz)), "runaway watch: stopped", 0.0, SINCE, STOP)
+
+
+def test_runaway_check_fails_a_stop_a_window_too_early():
+    time, ghz = trace([(0, 1900), (2e-6, -1000), (6e-6, -12000), (STOP, -12000)])
+    stopped = watched(time, ghz) - 30
+    with pytest.raises(spice.SimulationError):
+        settle.runaway_check(record((time[:stopped + 1], ghz[:stopped + 1])), "runaway watch: stopped", 0.0,
+                             SINCE, STOP)
