@@ -235,7 +235,9 @@ def run(name, *, stop, pulses=(), enable_at=None, watch_from=None, delay, **code
                                                 watch_from=stop if watch_from is None else watch_from,
                                                 **codes))
     shutil.copy(DECK, folder / "settle.cir")
-    return folder, spice.run_deck(folder, "settle.cir", minutes=25)
+    # The closed-loop run took 1,455 s of ngspice at tt under CI's full load, so the
+    # guard sits just under the bench's own 60 minutes.
+    return folder, spice.run_deck(folder, "settle.cir", minutes=50)
 
 
 def clock_edges(data):

@@ -336,3 +336,42 @@ Review of the work orders after the first landing
      - Rows quadrature_sigma_iq, _qib, _ibqb and _qbi in CI. ``make quadrature-mc`` records
        each spacing's σ in ``doc/quadrature_mc.rst``.
 
+
+Review of the second landing
+----------------------------
+
+A review of the second landing read the blocks, benches, model and documents, and ran CI on a
+clean clone and a few scratch decks. The findings closed so far are below; the others belong to
+the oscillator's tracker, the pump's noise and the logic's tracking control, which come later.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R17
+     - CI took 76 minutes, 39.5 of them in the faults group, set by the UP/DN swap rerunning
+       the 15-minute settling run at every corner although the swapped loop is thousands of
+       ppm off within a microsecond or two.
+     - medium
+     - The settling deck watches the behavioural oscillator's frequency and ends the run when,
+       from 2 µs after the first reference edge, it has stayed more than 5,000 ppm (250 times
+       the row) off on one side for a whole microsecond without pulling back. The bench then
+       prints the last simulated microsecond's error and the run's full length as its settling
+       time. A clean run never leaves that band (worst -262 ppm after 2 µs at tt), so it keeps
+       every step and figure.
+     - ``settle`` at tt gave the same figures and 278,347 time points before and after. The
+       swapped loop at tt ended at 3 µs, -10,344 ppm, in 317 s of ngspice instead of 1,238 s.
+   * - R18
+     - Without mismatch the four outputs ran 0.6 to 1.0 % above 50 % duty before any layout.
+     - medium
+     - The offset came from the buffers' self-biased input inverters (see Design failures,
+       Buffer duty 0.25 to 0.77 % high). Their PMOS went from 12 to 18 µm. The latches are
+       drawn symmetrically, the output lines of each latch are of equal length, and the
+       buffers keep one schematic for all four phases.
+     - ``quadrature`` on the extracted dividers at every corner and with 20 mismatch samples at
+       tt.

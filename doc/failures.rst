@@ -137,6 +137,16 @@ Buffer delay mismatch
    The buffer's delay σ was 1.6 to 1.8 ps. Longer and wider devices made it worse, because the
    edges slowed down. A 3 times wider input inverter brought it to 0.75 to 0.8 ps.
 
+Buffer duty 0.25 to 0.77 % high
+   With the extracted dividers and no mismatch the four outputs ran at 50.7 to 50.8 % duty at
+   tt, 50.5 % at ss_hot and 50.2 to 50.3 % at ff_cold (``signoff sim`` runs of the
+   ``quadrature`` bench). The dividers' own differential outputs were at 49.99 to 50.01 %. The
+   buffer's resistor holds its input at the mean of the first inverter's output, not at its trip
+   point, so that inverter's duty follows trip/VDD, and with P/N 2 (trip 0.838 V) it ran at
+   47.3 %. The later stages push the other way and only partly cancel it. The input inverters'
+   PMOS went from 12 to 18 µm (P/N 3), which gives 50.22 to 50.27 % at tt, 49.75 to 49.79 % at
+   ss_hot and 49.82 to 49.88 % at ff_cold. 24 µm put ss_hot at 49.25 %.
+
 MIM plates too close
    The first drawing of the dividers put the two coupling capacitors 1.0 µm apart, and Magic's
    full rules (capm.2b, capm.11) refused it in the first ``signoff run signoff/cml_div2.toml
@@ -512,3 +522,15 @@ Mismatch seeds
 Frequency of an AC raw file
    ngspice leaves the imaginary half of the frequency vector unset in an AC raw file. The reader
    takes its real part.
+
+Breakpoints of a stop on time
+   In a scratch RC deck, ``stop when time gt ...`` added a breakpoint when the transient started
+   (3,017 points against 3,014), and a pause and ``resume`` changed every later step (3,020
+   points). The settling run's watch for a runaway loop therefore stops only on the oscillator's
+   frequency leaving a wide band, which a clean run never does, so a clean run keeps its steps
+   exactly (278,347 points before and after at tt).
+
+Resume after the last point
+   The watch loop compared the last time point with the stop time, but the last point lies just
+   below it, so ``resume`` started a second run. A pause is now recognised by its own stop
+   condition, with a 1 ps guard before the stop time.

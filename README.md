@@ -22,10 +22,13 @@ matched to the filter's R1, so the loop gain is set by ratios.
 
 ## Results
 
-Every figure below comes from schematic transistors with the kit's models (no layout is drawn
-yet), or from the model fitted to them, and names the bench that made it. Unless the text says
+The two CML dividers are drawn (see CML dividers below), and every bench that holds them
+simulates their extracted netlists (capacitance only): `vco`, `quadrature`, `spur`, `incycle`,
+`loop`, and the block decks that `model`, `monitor` and `settle` fit, where the first divider
+loads the oscillator. Every other block is schematic transistors with the kit's models, and the
+model is fitted to them. Each figure names the bench that made it. Unless the text says
 otherwise, each is from the sign-off run of a local `.ci/run` of this landing on a clean clone
-(`signoff run signoff/abalun.toml`, every bench at every corner it runs).
+(`signoff run` on each configuration in `signoff/`, every bench at every corner it runs).
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
