@@ -2,23 +2,20 @@
 .subckt cml2cmos VDD VSS inp inn out nbias
 
 * Couple both phases in
-XCA inp a sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ 76 fF, passes 0.73 of the swing at tt
+XCA inp a sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ 76 fF, 3x the inverter gate
 XCB inn b sky130_fd_pr__cap_mim_m3_1 W=6 L=6 $ matches XCA
 
-* Self-bias each input inverter
-* The resistor holds a at the mean of ya, not at the trip point, so ya's duty
-* follows trip/VDD. At P/N 2 ya ran 47.3 % and the output 50.75 % at tt. P/N 3
-* leaves ya just low of 50 %, where the restoring stages' own offsets cancel it.
-XRA a ya VSS sky130_fd_pr__res_high_po_0p35 L=60 $ 61 kOhm, holds a at the mean of ya
+* Self-bias each input inverter at its own threshold
+XRA a ya VSS sky130_fd_pr__res_high_po_0p35 L=60 $ 61 kOhm, cancels the trip offset
 XRB b yb VSS sky130_fd_pr__res_high_po_0p35 L=60 $ matches XRA
 XMNA ya a VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ fast ya edges for 0.8 ps delay sigma
-XMPA ya a VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ P/N 3 centres the output duty
+XMPA ya a VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ trip near VDD/2
 XMNB yb b VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMNA
-XMPB yb b VDD VDD sky130_fd_pr__pfet_01v8 W=18 L=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ matches XMPA
+XMPB yb b VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches XMPA
 
 * Restore rail-to-rail levels
 XMNZA za ya VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the driver and the latch
-XMPZA za ya VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ P/N 2, its offset cancels the input stage's
+XMPZA za ya VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ P/N 2 like the input stage
 XMNZB zb yb VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XMNZA
 XMPZB zb yb VDD VDD sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMPZA
 

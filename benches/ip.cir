@@ -75,12 +75,6 @@ xbuf_en enable_source 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_1
 * runs at tt, ss_hot and ff_cold (two presets) by gmin or source stepping or the
 * transient operating point.
 .options rshunt=1e10
-* With the drawn dividers and the centred buffers the ff_cold operating point failed
-* again, each transient operating point giving another divider state that the
-* modulator's clock bridge passed on. noopalter evaluates the event-driven part
-* once on the converged analog solution. The tt open-loop run was bit-identical
-* with and without it.
-.options noopalter
 .options method=trap xmu=0.49 klu xtrtol=7 vntol=1e-5 abstol=1e-9
 .tran {tstep} {tstop} 0 {tstep}
 

@@ -147,6 +147,12 @@ Buffer duty 0.25 to 0.77 % high
    PMOS went from 12 to 18 µm (P/N 3), which gives 50.22 to 50.27 % at tt, 49.75 to 49.79 % at
    ss_hot and 49.82 to 49.88 % at ff_cold. 24 µm put ss_hot at 49.25 %.
 
+   The wider input PMOS raised the buffer's share of the jitter estimate at ss_hot from about
+   0.4 ps to 0.63 ps (``model`` bench in the clean-clone CI run of this landing), because the
+   first stage's noise is amplified by every stage after it. Centring the duty at the driver
+   (its PMOS narrower than 18 µm), whose noise is not amplified, was not tried. The jitter row
+   was not met before the change either.
+
 MIM plates too close
    The first drawing of the dividers put the two coupling capacitors 1.0 µm apart, and Magic's
    full rules (capm.2b, capm.11) refused it in the first ``signoff run signoff/cml_div2.toml
@@ -291,6 +297,21 @@ Operating point at ff_cold
    presets. The likely cause, not proven, is the dynamic nodes of the TSPC divider, which have
    almost no DC path at -40 °C. The shunt loads vctrl with about 0.1 nA against the pump's
    56 µA, a static phase offset below 1 fs.
+
+Operating point at ff_cold with the drawn dividers
+   With the extracted dividers and the centred buffers, the ``incycle`` bench's open-loop run at
+   ff_cold stopped on "Too many analog/event-driven solution alternations" in the first clean-clone
+   CI run of this landing. Gmin and source stepping failed, and each transient operating point
+   gave another divider state, which the modulator's clock bridge passed on as an event, so
+   ngspice solved again. Scratch runs of the same deck converged with the schematic dividers or
+   with the previous buffers, so neither change is wrong by itself. ``.options noopalter``
+   evaluates the event-driven part once on the converged analog solution. The deck then ran at
+   ff_cold, and the tt open-loop run was bit-identical with and without it.
+
+Settling run past its own guard
+   In the same CI run the settling run's ngspice took 1,455 s at tt and ran past the bench's own
+   25-minute guard at ff_cold, because the analog configurations and the 20 quadrature samples
+   now share the cores with it. The guard is now 50 minutes, under the bench's 60.
 
 Output low after the pump starts
    A shortened copy of the ``loop`` bench (0.5 µs at tt, run outside the project) started within

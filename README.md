@@ -112,14 +112,33 @@ vmid), reset during calibration, loss of lock from 10 MHz and 3 MHz errors that 
 word change in lock, and the trim in every band against the model's. The monitor's self-test
 (mon_fail) is not built yet.
 
+## CML dividers
+
+`cml_div2` and `cml_quad_div2` are drawn by Magic scripts (`layout/`) that place the PDK's own
+devices from Magic's sky130 generators, with common-centroid clock, data and regenerative pairs
+and each latch's tail and loads beside it. `make layout` writes their GDS into `build/layout/`.
+Their own configurations (`signoff/cml_div2.toml`, `signoff/cml_quad_div2.toml`) check DRC and
+LVS and simulate the extracted netlist (capacitance only) in the `div2` and `quad` benches, which
+drive each divider from its real previous stage and load it with its next. `doc/dividers.rst`
+describes the floorplan and gives the extracted wiring of every net beside the estimates it
+replaced.
+
+![cml_div2 layout](doc/layout_cml_div2.png)
+
+The `quadrature` bench runs the oscillator with its coil and bias in the band nearest 3.2 GHz,
+both extracted dividers and the four schematic buffers wired and loaded as in the IP, and
+measures the four adjacent spacings and duty cycles over about 24 output cycles after 20 ns.
+Each spacing is also printed under its own name, so that a σ row can hold each one over the 20
+mismatch samples to its budget of 0.73° (2.55 ps). `make quadrature-mc` runs 200 samples.
+
 ## Using the project
 
 You need the sign-off command `signoff`, installed on the project's machines, besides ngspice,
-Icarus Verilog, Yosys, Python 3 (numpy, scipy, matplotlib, cocotb, pytest) and the SKY130 PDK
+Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (for the layout plots), Python 3 (numpy, scipy, matplotlib, cocotb, pytest) and the SKY130 PDK
 under `$PDK_ROOT`. Two commands set up and check everything on a fresh machine:
 
 ```
-make          # compile the modulator and the control logic, synthesise the logic, check the block netlists
+make          # compile the modulator and the control logic, synthesise the logic, check the block netlists, draw the dividers
 make test     # unit tests, then signoff run on each configuration in signoff/
 ```
 
@@ -146,6 +165,8 @@ Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 | `make temperature` | the band chosen at one end of the temperature range, checked at the other |
 | `make tables` | the model fitted at each corner into the logic bench's tables in `tests/cases/` |
 | `make phase-noise` | the model at ss_hot and the plot of phase noise by source |
+| `make quadrature-mc` | the `quadrature` bench at tt with 200 mismatch samples (`doc/quadrature_mc.rst`) |
+| `make layout-plots` | the PNGs of the two drawn dividers in `doc/` |
 | `make lock` | refreshes the copies of the locked limits (`signoff/*.limits.toml`) |
 
 The whole-IP runs (`loop`, `incycle`) use one plain deck, `benches/ip.cir`, with a generated
@@ -159,10 +180,11 @@ also runs plain decks with a small generated include (`benches/oscillator.cir`,
 | Folder | Contents |
 |---|---|
 | `analog/` | one SPICE subcircuit per block, the MMD and the top `abalun` |
+| `layout/` | the Magic scripts that draw `cml_div2` and `cml_quad_div2` from the PDK's device generators |
 | `rtl/` | the control logic `abalun_ctrl` and its modules, and the MASH 1-1-1 modulator |
 | `model/` | the loop model: parameters, the fit from block decks, G(s), the edge model, noise sources, jitter, the calibration |
 | `benches/` | the command benches, their plain decks, and the behavioural oscillator and divider of the settling run |
 | `measure/` | measurement code used by the benches (edges, TIE, settling, in-lock figures, phase-step agreement) |
 | `tests/` | unit tests, the logic's test cases, the corner tables and the planted faults |
-| `doc/` | registers, design review, design failures, crossings and the plots |
-| `tools/` | block netlist checks, the crossings and corner-table scripts, and the plot scripts |
+| `doc/` | registers, the drawn dividers, design review, design failures, crossings, the quadrature samples and the plots |
+| `tools/` | block netlist checks, the crossings, corner-table and quadrature-summary scripts, and the plot scripts |
