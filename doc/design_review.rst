@@ -341,8 +341,9 @@ Review of the second landing
 ----------------------------
 
 A review of the second landing read the blocks, benches, model and documents, and ran CI on a
-clean clone and a few scratch decks. The findings closed so far are below; the others belong to
-the oscillator's tracker, the pump's noise and the logic's tracking control, which come later.
+clean clone and a few scratch decks. The findings taken up so far are below. The others belong
+to the oscillator's tracker, the pump's noise and the logic's tracking control, which come
+later.
 
 .. list-table::
    :header-rows: 1
@@ -369,9 +370,9 @@ the oscillator's tracker, the pump's noise and the logic's tracking control, whi
    * - R18
      - Without mismatch the four outputs ran 0.6 to 1.0 % above 50 % duty before any layout.
      - medium
-     - The offset came from the buffers' self-biased input inverters (see Design failures,
-       Buffer duty 0.25 to 0.77 % high). Their PMOS went from 12 to 18 µm. The latches are
-       drawn symmetrically, the output lines of each latch are of equal length, and the
-       buffers keep one schematic for all four phases.
+     - Open. The offset comes from the buffers' self-biased input inverters, not from the
+       dividers (see Design failures, Buffer duty 0.25 to 0.77 % high). Centring it there cost
+       jitter and the ff_cold operating point, so the buffers kept their sizes. The latches are
+       drawn symmetrically and the output lines of each latch are of equal length.
      - ``quadrature`` on the extracted dividers at every corner and with 20 mismatch samples at
        tt.

@@ -143,15 +143,16 @@ Buffer duty 0.25 to 0.77 % high
    ``quadrature`` bench). The dividers' own differential outputs were at 49.99 to 50.01 %. The
    buffer's resistor holds its input at the mean of the first inverter's output, not at its trip
    point, so that inverter's duty follows trip/VDD, and with P/N 2 (trip 0.838 V) it ran at
-   47.3 %. The later stages push the other way and only partly cancel it. The input inverters'
-   PMOS went from 12 to 18 µm (P/N 3), which gives 50.22 to 50.27 % at tt, 49.75 to 49.79 % at
-   ss_hot and 49.82 to 49.88 % at ff_cold. 24 µm put ss_hot at 49.25 %.
+   47.3 %. The later stages push the other way and only partly cancel it.
 
-   The wider input PMOS raised the buffer's share of the jitter estimate at ss_hot from about
-   0.4 ps to 0.63 ps (``model`` bench in the clean-clone CI run of this landing), because the
-   first stage's noise is amplified by every stage after it. Centring the duty at the driver
-   (its PMOS narrower than 18 µm), whose noise is not amplified, was not tried. The jitter row
-   was not met before the change either.
+   Widening the input inverters' PMOS from 12 to 18 µm (P/N 3) centred the duty (50.22 to
+   50.27 % at tt, 49.75 to 49.79 % at ss_hot, 49.82 to 49.88 % at ff_cold), but in the first
+   clean-clone CI run of this landing it raised the buffer's share of the jitter estimate at
+   ss_hot from 0.37 ps to 0.63 ps, because the first stage's noise is amplified by every
+   stage after it, and together with the extracted dividers it broke the whole IP's operating
+   point at ff_cold (see Whole IP, Operating point at ff_cold with the drawn dividers). The
+   buffers went back to P/N 2. The offset is inside the duty row, and centring it at the
+   driver, whose noise is not amplified, was not tried.
 
 MIM plates too close
    The first drawing of the dividers put the two coupling capacitors 1.0 µm apart, and Magic's
@@ -299,14 +300,16 @@ Operating point at ff_cold
    56 µA, a static phase offset below 1 fs.
 
 Operating point at ff_cold with the drawn dividers
-   With the extracted dividers and the centred buffers, the ``incycle`` bench's open-loop run at
-   ff_cold stopped on "Too many analog/event-driven solution alternations" in the first clean-clone
-   CI run of this landing. Gmin and source stepping failed, and each transient operating point
-   gave another divider state, which the modulator's clock bridge passed on as an event, so
-   ngspice solved again. Scratch runs of the same deck converged with the schematic dividers or
-   with the previous buffers, so neither change is wrong by itself. ``.options noopalter``
-   evaluates the event-driven part once on the converged analog solution. The deck then ran at
-   ff_cold, and the tt open-loop run was bit-identical with and without it.
+   With the extracted dividers and the buffers at P/N 3, the ``incycle`` bench's open-loop run at
+   ff_cold stopped on "Too many analog/event-driven solution alternations" in the first
+   clean-clone CI run of this landing. Gmin and source stepping failed, and each transient
+   operating point gave another divider state, which the modulator's clock bridge passed on as
+   an event, so ngspice solved again. Scratch runs of the same deck converged by source stepping
+   with the schematic dividers, or with the extracted dividers and the buffers at P/N 2.
+   ``.options noopalter`` let the transient operating point finish, but that operating point
+   ignores the ``.ic`` on the filter, which started at 0.26 V instead of 0.84 V, and the bench's
+   presets then ran away (13 V). More gmin or source steps and more iterations did not help.
+   The buffers went back to P/N 2 and the deck to its previous options.
 
 Settling run past its own guard
    In the same CI run the settling run's ngspice took 1,455 s at tt and ran past the bench's own

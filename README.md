@@ -32,18 +32,25 @@ otherwise, each is from the sign-off run of a local `.ci/run` of this landing on
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
-| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.920 | 2.787 | 3.049 | `vco`, transistors |
-| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.486 | 3.349 | 3.615 | `vco`, transistors |
-| Overlap of adjacent bands (%) | ≥ 30 | 53.4 to 61.0 | 44.8 to 49.5 | 58.9 to 69.6 | `vco`, transistors |
-| Kvco count difference, vlo to vhi | ≥ 25 | 50.4 to 70.4 | 40.3 to 56.4 | 60.0 to 84.8 | `vco`, transistors |
-| vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.4 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
-| Bandwidth after trim, every lock point (kHz) | 375 to 625 | 460 to 513 | 454 to 484 | 469 to 528 | `model`, model fitted at the corner |
-| Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.4 to 59.0 | 63.3 to 63.5 | `model`, model fitted at the corner |
-| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.63 to 2.73** | | `model`, estimate from .noise and the ISF |
-| Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.6 | `model`, edge model (no tone above the noise) |
-| Reference spur at the oscillator (dBc) | ≤ −40 | −68.6 | −72.7 | −63.1 | `spur`, transistors |
-| Monitor reading against the model (ppm) | within ±200 | −12.2 to +37.5 | −35.8 to +37.5 | −35.8 to +48.7 | `monitor`, logic against the model |
-| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | a tie at 3.28 GHz, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
+| Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.916 | 2.783 | 3.044 | `vco`, transistors |
+| Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.479 | 3.343 | 3.607 | `vco`, transistors |
+| Overlap of adjacent bands (%) | ≥ 30 | 53.5 to 61.0 | 44.8 to 49.5 | 58.9 to 69.6 | `vco`, transistors |
+| Kvco count difference, vlo to vhi | ≥ 25 | 50.2 to 70.1 | 40.2 to 56.2 | 59.8 to 84.4 | `vco`, transistors |
+| vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.5 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
+| Bandwidth after trim, every lock point (kHz) | 375 to 625 | 458 to 511 | 444 to 494 | 475 to 526 | `model`, model fitted at the corner |
+| Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.1 to 58.8 | 63.3 to 63.5 | `model`, model fitted at the corner |
+| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.52 to 2.74** | | `model`, estimate from .noise and the ISF |
+| Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.5 | `model`, edge model (no tone above the noise) |
+| Reference spur at the oscillator (dBc) | ≤ −40 | −67.7 | −72.5 | −63.0 | `spur`, transistors |
+| Quadrature spacing, no mismatch (°) | 87 to 93 | 89.51 to 90.58 | 89.37 to 90.70 | 89.61 to 90.48 | `quadrature`, extracted dividers, schematic buffers |
+| Duty cycle, no mismatch (%) | 48 to 52 | 50.71 to 50.76 | 50.47 to 50.52 | 50.22 to 50.27 | `quadrature`, extracted dividers, schematic buffers |
+| Quadrature spacing, 20 mismatch samples (°) | 87 to 93 (tt) | 88.38 to 91.53 | | | `quadrature`, extracted dividers, schematic buffers |
+| Duty cycle, 20 mismatch samples (%) | 48 to 52 (tt) | 50.45 to 50.98 | | | `quadrature`, extracted dividers, schematic buffers |
+| σ of each spacing over the 20 samples (°) | ≤ 0.73 (tt) | 0.43 to 0.53 | | | `quadrature`, extracted dividers, schematic buffers |
+| Highest input the divide-by-2 follows (GHz) | ≥ 3.28 | ≥ 5.00 | ≥ 5.00 | ≥ 5.00 | `div2`, extracted `cml_div2` |
+| Highest input the quadrature divider follows (GHz) | ≥ 1.64 | ≥ 2.50 | ≥ 2.50 | ≥ 2.50 | `quad`, extracted `cml_quad_div2` |
+| Monitor reading against the model (ppm) | within ±200 | −35.8 to −12.2 | −25.1 to +48.7 | −35.8 to −12.2 | `monitor`, logic against the model |
+| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
 | Correction ratio, early less late | 0.5 to 2.0 | 0.92 | 0.89 | 0.94 | `incycle`, transistors |
 | Supply power in lock (mW) | ≤ 45 (tt) | 23.7 | 21.7 | 27.3 | `incycle`, transistors |
@@ -57,21 +64,20 @@ otherwise, each is from the sign-off run of a local `.ci/run` of this landing on
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 
 The jitter row is not met and stays in `signoff/pending`. Its estimate adds, at ss_hot, the
-pump with its always-on bleed (2.0 to 2.3 ps), the oscillator (1.3 ps, -108.7 dBc/Hz at 1 MHz
+pump with its always-on bleed (2.0 to 2.3 ps), the oscillator (1.3 ps, -108.6 dBc/Hz at 1 MHz
 free running), the buffers (0.4 ps), the modulator (0.6 ps) and the resistors (0.2 ps each).
 The pbias filter of the bias block was the first recorded attempt at it, and the pump's noise is
 next (see Design failures, Detector and pump). The monitor row's band comparison counts a band as
 right where its vmid count lies as far from the target as the model's band within one count,
-because each count is quantised by its window's phase. This happened once, at ss_hot for
-3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the target (a separate `signoff sim`
-run of the `monitor` bench at ss_hot after that change gave band_error = 0 for all three words).
+because each count is quantised by its window's phase. In the previous landing's CI run this
+happened once, at ss_hot for 3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the
+target. In this landing's run the logic chose the model's band for every word at every corner.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt, plotted by `tools/plot_tuning.py` from a run
-folder before the oscillator's NMOS pair became the kit's low-threshold device (the PNG is
-generated, not drawn by hand). The change moved the oscillator by 0.2 to 0.3 % at tt. The grey
-band is the specified range.
+The tuning curves come from the `vco` bench at tt in the local sign-off run of this landing,
+plotted by `tools/plot_tuning.py` from that run's folder (the PNG is generated, not drawn by
+hand). The grey band is the specified range.
 
 Kvco at tt, from the `vco` bench, falls smoothly from about 136 MHz/V (secant over vlo to vhi)
 in band 0 to 98 MHz/V in band 15, above the planned 85 MHz/V, and the trim takes up the
@@ -81,7 +87,7 @@ at tt and ss_hot and about 3 % at ff_cold.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 
-The phase-noise plot comes from the `model` bench at ss_hot in the same CI run, drawn by
+The phase-noise plot comes from the `model` bench at ss_hot in the same run, drawn by
 `tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
 estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
