@@ -27,8 +27,11 @@ simulates their extracted netlists (capacitance only): `vco`, `quadrature`, `spu
 `loop`, and the block decks that `model`, `monitor` and `settle` fit, where the first divider
 loads the oscillator. Every other block is schematic transistors with the kit's models, and the
 model is fitted to them. Each figure names the bench that made it. Unless the text says
-otherwise, each is from the sign-off run of a local `.ci/run` of this landing on a clean clone
-(`signoff run` on each configuration in `signoff/`, every bench at every corner it runs).
+otherwise, each is from the local `signoff run signoff/abalun.toml` of this landing on a clean
+clone (every bench at every corner it runs). The two divider rows come from
+`signoff run signoff/cml_div2.toml` and `signoff run signoff/cml_quad_div2.toml` on the same
+clone, both SIGNOFF PASS with zero DRC errors, an LVS match and the crossed-clock fault caught.
+Every point of each sweep was followed, so those figures are lower bounds.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -52,10 +55,10 @@ otherwise, each is from the sign-off run of a local `.ci/run` of this landing on
 | Monitor reading against the model (ppm) | within ±200 | −35.8 to −12.2 | −25.1 to +48.7 | −35.8 to −12.2 | `monitor`, logic against the model |
 | Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.92 | 0.89 | 0.94 | `incycle`, transistors |
-| Supply power in lock (mW) | ≤ 45 (tt) | 23.7 | 21.7 | 27.3 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | −6.4 | −2.3 | +0.8 | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.02 | 7.45 | 5.17 | `settle`, transistors with a fitted oscillator and dividers |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.94 | 0.90 | 0.92 | `incycle`, transistors |
+| Supply power in lock (mW) | ≤ 45 (tt) | 23.8 | 21.8 | 27.5 | `incycle`, transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −6.8 | −1.9 | +1.6 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.05 | 7.34 | 4.66 | `settle`, transistors with a fitted oscillator and dividers |
 | Frequency error over the last µs (ppm) | within ±20 (tt) | 17.0 | | | `loop`, transistors |
 | Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.1 | | | `loop`, transistors |
 | Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.47 | | | `loop`, transistors |
@@ -151,16 +154,17 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 `signoff run signoff/abalun.toml` judges every bench against the specification's rows, and its
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints. CI runs `.ci/run` on a clean clone.
-The local `.ci/run` of this landing's benches on a clean clone with an empty HOME took
-36 minutes on the 8 cores of this machine, of which the sign-off run took 2,088 s, set by the
-`loop` bench (28 minutes of wall time). Its verdict was SIGNOFF FAIL: the three planted faults
-could not import the model package in sign-off's copy of the project, and the `monitor` bench's
-band row failed at a near tie at ss_hot. Both were mended after it (see Design failures, Model and logic), and the faults alone were run again on a
-clean clone with `signoff run signoff/abalun.toml --only faults`: the band search stepping the
-wrong way gave 13 failures of 16 logic cases, and a trim bit at half its weight put the bandwidth
-at 312 to 344 kHz at tt and ss_hot, and UP and DN swapped at the pump put the settling run
-10,344 and 6,307 ppm off at tt and ss_hot (it never settled), each outside its row. That run had not finished its
-clean comparison runs when this landing was made, so no verdict of it is recorded.
+`make test` runs the three configurations side by side, because the whole IP's `loop` bench
+holds one core for most of its run. The figures of this landing come from
+`signoff run signoff/abalun.toml -j 8` on a clean clone of its benches and circuits, with the
+locked files beside it. Sign-off starts the benches in the order of the specification's
+rows, so the `loop` bench starts after the `vco`, `model`, `spur`, `quadrature`, `monitor` and
+`incycle` runs have taken the cores, about 25 minutes into the run. Two earlier local `.ci/run`
+passes on clean clones were stopped once they had shown a failure (see Design failures,
+Operating point at ff_cold with the drawn dividers), and no whole `.ci/run` of the final commit
+was made on this machine, so CI's wall time for this landing is not measured here. In those
+passes the tests took under 1.5 minutes. The settling run now ends a loop that has run
+away (see Design review, R17), which took the UP/DN swap at tt from 1,238 s of ngspice to 317 s.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
