@@ -59,10 +59,10 @@ Every point of each sweep was followed, so those figures are lower bounds.
 | Supply power in lock (mW) | ≤ 45 (tt) | 23.8 | 21.8 | 27.5 | `incycle`, transistors |
 | Frequency error at the end of the settling run (ppm) | within ±20 | −6.8 | −1.9 | +1.6 | `settle`, transistors with a fitted oscillator and dividers |
 | Settling time from 50 mV off lock (µs) | ≤ 8 | 5.05 | 7.34 | 4.66 | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 17.0 | | | `loop`, transistors, previous landing (schematic dividers) |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.1 | | | `loop`, transistors, previous landing (schematic dividers) |
-| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.47 | | | `loop`, transistors, previous landing (schematic dividers) |
-| Model against transistors on the step (%) | ≤ 20 (tt) | 16.8 | | | `loop`, previous landing (schematic dividers) |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 16.2 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.4 | | | `loop`, transistors |
+| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.45 | | | `loop`, transistors |
+| Model against transistors on the step (%) | ≤ 20 (tt) | 13.6 | | | `loop`, model against transistors |
 | Logic bench: failures, cases | 0, ≥ 8 | 0, 16 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 
@@ -99,12 +99,9 @@ in lock.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
-The `loop` run at tt on the extracted dividers had not finished when this landing was made: its
-measured run had taken more than 2,760 s of ngspice, about twice the previous landing's, so the
-four `loop` rows above are still the previous landing's. CI runs it again. Those `loop` figures
-come from the whole IP on schematic transistors, the MASH 1-1-1 in
+The `loop` figures come from the whole IP on transistors with the extracted dividers, the MASH 1-1-1 in
 co-simulation, from a preset lock point with a 200 ps reference step at reference edge 8 and
-2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; the measured run took 1,265 s of CPU at 6.4 ms a time point). The same bench fits the pump, the filter and the oscillator's tuning
+2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; the measured run took 3,027 s of CPU for 199,065 time points, 15.2 ms a point, against 6.4 ms in the previous landing's CI with schematic dividers). The same bench fits the pump, the filter and the oscillator's tuning
 step at tt and compares the linear model's response to the same step (agreement_pct). The lock
 plot is from the previous landing's run, drawn by `tools/plot_lock.py` (generated).
 
