@@ -167,6 +167,22 @@ Latch rows far from a tap
    The data and regenerative rows lay more than 15 µm from a substrate tap (LU.2). A tap column
    was added between the master and slave latches.
 
+Tracker
+-------
+
+Tracker drifted while frozen
+   The first hold switch (PMOS 1.68 µm) leaked at 125 °C through the parking resistor into
+   vtrack, 0.22 mV/ms while frozen (``track`` bench, ss_hot). A minimum switch gives 0.018 mV/ms.
+
+Comparator hysteresis too large
+   A 0.6/2 µm sink in the window comparator gave 13 to 16 mV of hysteresis. A 0.42/3 µm sink
+   gives 8.7 to 12.7 mV.
+
+Parking slower than planned
+   The parking path uses 750 kΩ, not 500 kΩ, to keep the noise on vtrack under 3 nV/√Hz above
+   500 kHz at 125 °C (2.2 to 2.4 nV/√Hz). A 0.5 V step then takes about 150 µs to settle to
+   0.1 mV, and vpark itself needs 70 to 90 µs after enable, which the calibration must wait.
+
 Multi-modulus divider
 ---------------------
 

@@ -8,6 +8,7 @@ PORTS = {
     "bias": "VDD VSS en nbias pbias iref_cp vlo vmid vhi vvar",
     "coil": "a b sub",
     "vco": "VDD VSS vtune band0 band1 band2 band3 outp outn pbias vvar",
+    "track": "VDD VSS vctrl vmid vpark vtrack hold freeze range",
     "cml_div2": "VDD VSS inp inn outp outn nbias",
     "cml_quad_div2": "VDD VSS inp inn ip in qp qn nbias",
     "cml2cmos": "VDD VSS inp inn out nbias",

@@ -140,6 +140,27 @@ measures the four adjacent spacings and duty cycles over about 24 output cycles 
 Each spacing is also printed under its own name, so that a σ row can hold each one over the 20
 mismatch samples to its budget of 0.73° (2.55 ps). `make quadrature-mc` runs 200 samples.
 
+## Tracking integrator
+
+`track` (`analog/track.sp`) is the slow integrator of the oscillator's temperature tracking. A
+weak-inversion transconductor compares vctrl with vmid and charges 20 pF on vtrack, so that the
+tracking path's unity gain lies near 1 to 4 kHz. `hold` parks vtrack on vpark through a
+transmission gate and 750 kΩ, `freeze` opens the transconductor's output and keeps the charge,
+and a window comparator on a 100-unit ladder raises `range` outside 0.35 to 0.62 of VDD. The block
+runs on its own weak-inversion reference and draws 3.6 to 5.7 µW. It is not yet wired into the
+oscillator or `abalun`; the tracking varactors, the flat tail, vpark and the `temperature` bench
+follow (see `signoff/pending`).
+
+| Figure (`track` bench, schematic) | Row | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| gm (µS) | 0.05 to 0.2 | 0.103 | 0.074 | 0.152 |
+| Offset, vctrl − vmid (mV) | within ±10 | −0.14 | −0.91 | +0.29 |
+| vtrack range (V) | from ≤ 0.30 to ≥ VDD − 0.35 | 0.10 to 1.80 | 0.19 to 1.71 | 0.04 to 1.89 |
+| Step as hold falls, step at freeze (mV) | within ±2 | +0.003, −0.005 | +0.002, −0.004 | +0.001, −0.007 |
+| Drift while frozen (mV/ms) | within ±0.1 | −0.001 | +0.018 | −0.001 |
+| Noise on vtrack above 500 kHz, parked (nV/√Hz) | ≤ 3 | 2.27 | 2.22 | 2.40 |
+| Power (µW) | ≤ 50 (tt) | 4.43 | 3.59 | 5.66 |
+
 ## Using the project
 
 You need the sign-off command `signoff`, installed on the project's machines, besides ngspice,
