@@ -151,6 +151,9 @@ runs on its own weak-inversion reference and draws 3.6 to 5.7 µW. It is not yet
 oscillator or `abalun`; the tracking varactors, the flat tail, vpark and the `temperature` bench
 follow (see `signoff/pending`).
 
+The figures below are from the `track` bench in the local `.ci/run` of cc1b5fe on a clean clone
+(schematic, 91 minutes in all, SIGNOFF OPEN for the same three rows as before).
+
 | Figure (`track` bench, schematic) | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | gm (µS) | 0.05 to 0.2 | 0.103 | 0.074 | 0.152 |
