@@ -167,6 +167,14 @@ Latch rows far from a tap
    The data and regenerative rows lay more than 15 µm from a substrate tap (LU.2). A tap column
    was added between the master and slave latches.
 
+Buffer resize broke the ff_cold operating point again
+   A buffer with 1.5 times the input and restore stages and a doubled driver cut the buffer's
+   share of the spacing σ from 0.44 to 0.37° (one-device sensitivity runs at tt, extracted
+   dividers), but the ``incycle`` open-loop deck at ff_cold lost its operating point (gmin and
+   source stepping failed), as the P/N 3 input stage did before. The buffer was reverted. The
+   quadrature divider's clock pairs give at least 0.44° of the σ by themselves, so the row's
+   true σ is near 0.6°, and a larger pair needs new layout.
+
 Tracker
 -------
 
@@ -182,6 +190,20 @@ Parking slower than planned
    The parking path uses 750 kΩ, not 500 kΩ, to keep the noise on vtrack under 3 nV/√Hz above
    500 kHz at 125 °C (2.2 to 2.4 nV/√Hz). A 0.5 V step then takes about 150 µs to settle to
    0.1 mV, and vpark itself needs 70 to 90 µs after enable, which the calibration must wait.
+
+Parked vtrack moved by the tank's start-up
+   With the tracking varactors in the oscillator (work branch, not on main), the tank's start-up
+   moved the parked vtrack by 14 mV in 160 ns, the change of the varactors' channel charge into
+   20 pF, which then recovers through the 750 kΩ park path with a 15 µs time constant (scratch
+   rerun of the ``incycle`` tuning deck at ff_cold, schematic). Short oscillator runs then start
+   unsettled, and at ff_cold the band scan and the band run disagreed by about 1 %. Not fixed
+   yet: vtrack needs a settled start and a place among the premise probes.
+
+Tracking span sized for a drift the flat tail did not reach
+   The first tracking pair (5 pF, 300 µm a side) spans 4.6 to 5.1 % in band 7. With the flat
+   tail the fixed-band drift from -40 to 125 °C is still 1.6 to 2.5 %, not the 1.3 % expected,
+   and ss at 1.71 V needs 6.3 % with the band step. The pair was enlarged 1.5 times and the
+   fixed MIM cut to 0.68 pF (scratch runs, schematic, work branch).
 
 Multi-modulus divider
 ---------------------

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from .edges import crossings
+from .edges import _vectors, crossings
 
 
 class Line(NamedTuple):
@@ -138,18 +138,6 @@ def average_power(time, supply, current, start, stop):
     time, supply = _vectors(time, supply)
     _, current = _vectors(time, current)
     return float(window_means(time, supply * current, [(start, stop)])[0])
-
-
-def _vectors(time, value):
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise ValueError("time and value must be 1-D vectors of the same length, two points or more")
-    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
-        raise ValueError("time or value holds NaN or infinite values")
-    if np.any(np.diff(time) <= 0):
-        raise ValueError("time must increase strictly")
-    return time, value
 
 
 def _inside(time, start, stop, least):
