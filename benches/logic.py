@@ -12,6 +12,7 @@ for path in (ROOT, BENCHES):
     if str(path) not in sys.path:
         sys.path.insert(0, str(path))
 
+import spice  # noqa: E402,F401  (prints the bench's CPU time)
 from logic_tb import CASES  # noqa: E402
 
 RTL = ROOT / "rtl"

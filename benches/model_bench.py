@@ -13,7 +13,6 @@ from model import calibration, jitter, loop
 LOWEST, HIGHEST = 3.12e9, 3.28e9
 TARGET_STEP = 1e6
 JITTER_CORNER = "ss_hot"
-TEMPERATURE = {"tt": 27, "ss_hot": 125, "ff_cold": -40}
 
 
 def word_of(frequency, fref):
@@ -146,7 +145,7 @@ def sweep(params, sources, folder):
 
         # Shape the analog sources by the loop at this lock point
         shares = {"modulator": jitter.integrate(offsets, modulator)}
-        curves = jitter.shaped_sources(setting, sources, TEMPERATURE[spice.corner()], offsets)
+        curves = jitter.shaped_sources(setting, sources, spice.temperature(), offsets)
         for name, curve in curves.items():
             shares[name] = jitter.integrate(offsets, curve)
         shares["buffer"] = sources.buffer_jitter_s

@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import spice  # noqa: E402,F401  (prints the bench's CPU time)
+
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
 MODULES = ("sync", "regs", "freq_monitor", "calibrator", "lock_detect", "mash111", "abalun_ctrl")
 

@@ -1,6 +1,8 @@
 """ngspice runs for the command benches."""
+import atexit
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -30,6 +32,24 @@ REVERSAL_LIMIT = 50e-12
 
 class SimulationError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this process and of the simulators it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
+
+
+def report_usage(started=time.monotonic()):
+    own, children = cpu_seconds()
+    print(f"# bench CPU time {own + children:.1f} s (script {own:.1f} s, simulators {children:.1f} s), "
+          f"wall time {time.monotonic() - started:.1f} s", flush=True)
+
+
+# Print the CPU time of every bench that sign-off runs, as it ends
+if "SIGNOFF_DIR" in os.environ:
+    atexit.register(report_usage)
 
 
 def time_reversals(log):
@@ -83,6 +103,10 @@ def vdd():
 
 def corner():
     return os.environ["SIGNOFF_CORNER"]
+
+
+def temperature():
+    return float(os.environ["SIGNOFF_TEMP"])
 
 
 def deck_head(title, with_cells=True, parents=()):

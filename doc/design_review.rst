@@ -376,3 +376,77 @@ later.
        drawn symmetrically and the output lines of each latch are of equal length.
      - ``quadrature`` on the extracted dividers at every corner and with 20 mismatch samples at
        tt.
+
+
+Review of the third landing and of the plan after it
+----------------------------------------------------
+
+A review of the third landing read the drawn dividers, their benches and sign-off files, ran CI
+on a clean clone, and drove the divider chain from an ideal tank swing with the schematic, the
+finger-by-finger and two merged forms of the extracted dividers. A review of the changed plan
+then worked its cases by calculation. R13 and R14 come from the review of the second landing.
+The rows below give the state of each finding in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R13
+     - The oscillator's benches (``oscillator.cir``, ``noise/isf.cir``, ``noise/tank.cir``)
+       leave out the tank's wire loads and the quadrature divider on the first divider's
+       outputs, and ``spur.cir`` leaves out the quadrature divider.
+     - medium
+     - Open (``case_oscillator_loads`` in ``signoff/pending``).
+     - ``vco`` rows at every corner once the loads are in.
+   * - R14
+     - Figures and runs: the model bench's noise temperature came from a table of corner
+       names, two tests compared a figure with itself, the monitor's band rule changed after
+       it failed, ``benches/bringup/`` had drifted, ``.ci/run`` stopped before printing the
+       open items when ``make`` failed, the correction ratio's charge is the detector's time
+       times one current, and the jitter figures named no run.
+     - medium
+     - The model bench takes its noise temperature from ``SIGNOFF_TEMP``. ``.ci/run`` prints
+       ``signoff/pending`` after a failed build. ``benches/bringup/`` is removed, because
+       the whole-IP benches replace it. The monitor's band rule is in the next row. The known
+       answers of the two tests, the pump's charge in the correction ratio and the jitter
+       figures' runs are open (``case_r14_rest`` in ``signoff/pending``).
+     - ``model`` at every corner (same temperatures as the table it replaces).
+   * - R14, monitor
+     - ``monitor.band_error`` counted a band as wrong when its vmid count lay as far from the
+       target as the model's band, within one count.
+     - low
+     - Change of the row's definition: a band whose vmid count ties with the model's within
+       one count is no error. Each count is quantised by the phase of its 4,096-cycle window,
+       so two bands within one count of each other are equally near the target as far as
+       the logic can tell, and either choice locks inside the bandwidth row.
+     - ``monitor`` at every corner (band error 0).
+   * - R19
+     - The drawn dividers are simulated finger by finger (82 devices against 14), which
+       doubles the cost of every bench that holds them, and their spacing σ reads about 30 %
+       above the merged netlist's.
+     - high
+     - Open (``case_merged_extraction``). The locked rows now stand longest bench first, so
+       sign-off starts ``loop`` first.
+     - ``quadrature`` σ rows on both netlists, CI's wall time.
+   * - R20
+     - The output chain is written three times (``abalun.sp``, ``quadrature.cir``,
+       ``divider_range.cir``), and ``quadrature.py`` takes its band from a fixed table.
+     - medium
+     - Open (``case_output_chain_once``).
+     - ``quadrature`` and ``vco`` rows.
+   * - DR26
+     - A device merged as ``M=n`` carries one finger's mismatch.
+     - high
+     - Open with R19: a merged device must carry ``mult=n`` beside ``M=n``.
+     - ``quadrature`` σ rows on the merged and finger-by-finger netlists at tt.
+   * - DR29
+     - Merging alone may not bring the whole loop under its budget, and the ``loop`` bench
+       runs its block benches and fit before its transistor run.
+     - high
+     - Open (``case_loop_fit_beside``). Every bench now prints its CPU time as it ends.
+     - ``loop`` bench's CPU time and ms a point in a clean-clone CI run.

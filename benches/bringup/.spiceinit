@@ -1,2 +1,0 @@
-set ngbehavior=hsa
-set num_threads=1

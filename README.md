@@ -179,16 +179,15 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints. CI runs `.ci/run` on a clean clone.
 `make test` runs the three configurations side by side, because the whole IP's `loop` bench
-holds one core for most of its run. The figures of this landing come from
-`signoff run signoff/abalun.toml -j 8` on a clean clone of its benches and circuits, with the
-locked files beside it. Sign-off starts the benches in the order of the specification's
-rows, so the `loop` bench starts after the `vco`, `model`, `spur`, `quadrature`, `monitor` and
-`incycle` runs have taken the cores, about 25 minutes into the run. Two earlier local `.ci/run`
-passes on clean clones were stopped once they had shown a failure (see Design failures,
-Operating point at ff_cold with the drawn dividers), and no whole `.ci/run` of the final commit
-was made on this machine, so CI's wall time for this landing is not measured here. In those
-passes the tests took under 1.5 minutes. The settling run now ends a loop that has run
-away (see Design review, R17), which took the UP/DN swap at tt from 1,238 s of ngspice to 317 s.
+holds one core for most of its run. Sign-off starts the benches in the order of the
+specification's rows, which stand longest bench first, so the `loop` bench starts first and the
+shorter benches fill the other cores around it. Every bench prints its CPU time (its own and
+its simulators') and its wall time as its last line, and `incycle` and `loop` also print
+ngspice's analysis time per time point (`cpu_ms_per_point`, from ngspice's reported
+transient analysis time, which follows elapsed time under load). The figures above come from
+the sign-off runs named with each table; CI's wall time of a clean-clone `.ci/run` is given in the closing notes of the
+landings. The settling run ends a loop that has run away (see Design review, R17), which took
+the UP/DN swap at tt from 1,238 s of ngspice to 317 s.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
