@@ -412,10 +412,14 @@ The rows below give the state of each finding in this landing.
      - medium
      - The model bench takes its noise temperature from ``SIGNOFF_TEMP``. ``.ci/run`` prints
        ``signoff/pending`` after a failed build. ``benches/bringup/`` is removed, because
-       the whole-IP benches replace it. The monitor's band rule is in the next row. The known
-       answers of the two tests, the pump's charge in the correction ratio and the jitter
-       figures' runs are open (``case_r14_rest`` in ``signoff/pending``).
-     - ``model`` at every corner (same temperatures as the table it replaces).
+       the whole-IP benches replace it. The monitor's band rule is in the next row. The
+       resistors' noise transfers are held to their low-frequency values (2π·N·ω·C1/Ip for
+       R1, 2π·N·ω·(C1+C2)/Ip for R3, opposite signs), and one lock point's bandwidth (3.2 GHz,
+       band 8, trim 12) to a hand crossover of the R1-C1 loop (496.7 kHz, the full network
+       0.93 to 0.98 of it). The pump's charge in the correction ratio and the jitter figures'
+       runs are open (``case_r14_rest`` in ``signoff/pending``).
+     - ``model`` at every corner (same temperatures as the table it replaces), the unit tests
+       of the model's loop and bench.
    * - R14, monitor
      - ``monitor.band_error`` counted a band as wrong when its vmid count lay as far from the
        target as the model's band, within one count.

@@ -56,3 +56,17 @@ def test_unreachable_target_prints_a_failing_figure(capsys):
     bench.dynamics(narrow)
     printed = capsys.readouterr().out
     assert "bandwidth_khz = 0" in printed and "# no lock point for 3.120 GHz" in printed
+
+
+def test_one_lock_point_against_a_hand_crossover():
+    # At 3.2 GHz the nominal table calibrates to band 8 and trim 12: Ip 56.4 uA, local Kvco
+    # 108.8 MHz/V, N = 32. The R1-C1 loop alone, |G| = Ip Kvco sqrt(1 + (w R1 C1)^2) / (N w^2 (C1 + C2))
+    # with R1 16.7 kOhm, C1 123 pF and C2 4.7 pF, crosses 1 at 496.7 kHz. C2's pole, R3-C3 and
+    # the varactors' slow step each take a little phase and gain above the zero, so the whole
+    # network must cross a few percent lower, never above.
+    rows = bench.dynamics(params.nominal())
+    point = next(row for row in rows if row["target"] == 3.2e9)
+    assert (point["band"], point["trim"]) == (8, 12)
+    ratio = point["bandwidth"] / 496.7e3
+    print(f"3.2 GHz: {point['bandwidth'] / 1e3:.1f} kHz, {ratio:.3f} of the R1-C1 loop alone")
+    assert 0.93 < ratio < 0.98

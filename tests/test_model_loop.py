@@ -62,9 +62,29 @@ def test_noise_transfers():
     # Pump current in band reads as a phase error of i * 2 pi / Ip at the detector
     assert abs(loop.pump_transfer(setting, low)) == pytest.approx(32 * 2 * np.pi / 75e-6, rel=1e-3)
 
-    # A source in series with R1 looks like i = v / R1 at low frequency only through C1
-    r1, r3 = loop.resistor_transfers(setting, np.array([1e5, 1e6]))
-    assert np.all(np.abs(r1) > 0) and np.all(np.abs(r3) > 0)
+
+
+def test_resistor_transfers_at_low_frequency():
+    # Far below the loop, a source v in series with R1 moves the charge C1 v, which the pump
+    # must return, so the phase is 2 pi N (2 pi f) C1 v / Ip. In series with R3 it moves
+    # (C1 + C2) v the other way, because vtune must stay at the lock voltage.
+    setting = loop.Setting(ip=75e-6, kvco=85e6, n=32, filter=PLANNED)
+    f = PLANNED
+    low = 100.0
+    r1, r3 = loop.resistor_transfers(setting, np.array([low]))
+    omega = 2 * np.pi * low
+    expected_r1 = 2 * np.pi * 32 * omega * f.c1 / 75e-6
+    expected_r3 = 2 * np.pi * 32 * omega * (f.c1 + f.c2) / 75e-6
+    print(f"R1 {abs(r1[0]):.4g} rad/V (expected {expected_r1:.4g}), R3 {abs(r3[0]):.4g} (expected {expected_r3:.4g})")
+    assert abs(r1[0]) == pytest.approx(expected_r1, rel=0.01)
+    assert abs(r3[0]) == pytest.approx(expected_r3, rel=0.01)
+
+    # Opposite signs: R1's source pushes charge into vctrl, R3's holds vtune against vctrl
+    assert np.real(r1[0] / r3[0]) < 0
+
+    # Both pass the loop's bandwidth and then fall as the loop opens
+    high = loop.resistor_transfers(setting, np.array([50e6]))
+    assert abs(high[0][0]) < abs(loop.resistor_transfers(setting, np.array([500e3]))[0][0])
 
 
 def test_step_response_settles_to_the_step():
