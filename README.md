@@ -27,8 +27,9 @@ simulates their extracted netlists (capacitance only): `vco`, `quadrature`, `spu
 `loop`, and the block decks that `model`, `monitor` and `settle` fit, where the first divider
 loads the oscillator. Every other block is schematic transistors with the kit's models, and the
 model is fitted to them. Each figure names the bench that made it. Unless the text says
-otherwise, each is from the local `signoff run signoff/abalun.toml` of this landing on a clean
-clone (every bench at every corner it runs). The two divider rows come from
+otherwise, each is from the local `signoff run signoff/abalun.toml` on a clean clone of the
+landing that put the drawn dividers into the benches (every bench at every corner it runs). No
+circuit, deck or fit has changed since. The two divider rows come from
 `signoff run signoff/cml_div2.toml` and `signoff run signoff/cml_quad_div2.toml` on the same
 clone, both SIGNOFF PASS with zero DRC errors, an LVS match and the crossed-clock fault caught.
 Every point of each sweep was followed, so those figures are lower bounds.
@@ -74,11 +75,11 @@ next (see Design failures, Detector and pump). The monitor row's band comparison
 right where its vmid count lies as far from the target as the model's band within one count,
 because each count is quantised by its window's phase. In the previous landing's CI run this
 happened once, at ss_hot for 3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the
-target. In this landing's run the logic chose the model's band for every word at every corner.
+target. In the run of the table above the logic chose the model's band for every word at every corner.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt in the local sign-off run of this landing,
+The tuning curves come from the `vco` bench at tt in the local sign-off run of the table above,
 plotted by `tools/plot_tuning.py` from that run's folder (the PNG is generated, not drawn by
 hand). The grey band is the specified range.
 
