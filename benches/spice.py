@@ -41,10 +41,13 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime, children.ru_utime + children.ru_stime
 
 
-def report_usage(started=time.monotonic()):
+STARTED = time.monotonic()
+
+
+def report_usage():
     own, children = cpu_seconds()
     print(f"# bench CPU time {own + children:.1f} s (script {own:.1f} s, simulators {children:.1f} s), "
-          f"wall time {time.monotonic() - started:.1f} s", flush=True)
+          f"wall time {time.monotonic() - STARTED:.1f} s", flush=True)
 
 
 # Print the CPU time of every bench that sign-off runs, as it ends
