@@ -53,17 +53,25 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole; only SIGNOFF PASS or OPEN lets this pass
-# The configurations run side by side, because the whole IP's loop bench holds one
-# core for most of its run while the others fall idle.
+# The whole IP starts first on all cores but one, and the divider configurations run one after
+# another on the last core, so that no more benches run at once than there are cores.
+IP_CONFIG := signoff/abalun.toml
+SIDE_CONFIGS := $(filter-out $(IP_CONFIG),$(CONFIGS))
+
 signoff:
 	@mkdir -p build
-	@for config in $(CONFIGS); do \
+	@if [ $(JOBS) -gt 1 ]; then ip_jobs=$$(( $(JOBS) - 1 )); else ip_jobs=1; fi; \
+	echo "signoff run $(IP_CONFIG) -j $$ip_jobs, log in build/signoff-abalun.log"; \
+	signoff run $(IP_CONFIG) -j $$ip_jobs > build/signoff-abalun.log 2>&1 & \
+	ip=$$!; \
+	if [ $(JOBS) -le 1 ]; then wait $$ip; fi; \
+	for config in $(SIDE_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		echo "signoff run $$config, log in build/signoff-$$name.log"; \
-		signoff run $$config -j $(JOBS) > build/signoff-$$name.log 2>&1 & \
+		echo "signoff run $$config -j 1, log in build/signoff-$$name.log"; \
+		signoff run $$config -j 1 > build/signoff-$$name.log 2>&1; \
 	done; wait
 	@status=0; \
-	for config in $(CONFIGS); do \
+	for config in $(IP_CONFIG) $(SIDE_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
 		cat build/signoff-$$name.log; \

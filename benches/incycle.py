@@ -11,6 +11,7 @@ import ip
 import spice
 import tuning
 from measure import common_grid, correction_ratio, count_error, crossings, read_ac, read_raw
+from measure.incycle import pump_output
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
 SHIFT = 100e-12
@@ -23,8 +24,19 @@ COUNT_EDGE = 4
 PREMISE_PPM = 300
 PREMISE_DRIFT = 100e-12
 NOMINAL = {"R1": 16.65e3, "C1": 123e-12, "C2": 4.7e-12, "R3": 10e3, "C3": 1.33e-12}
+
+# Drain currents of the pump's devices on vctrl, with the sign that makes each a current into vctrl
+# The kit's PMOS reports [id] out of its drain and its NMOS into it.
+PUMP_SWITCHES = {"xmsu": ("pfet", 1), "xmsd": ("nfet", -1), **{f"xmbc{bit}": ("nfet", -1) for bit in range(5)}}
+
+
+def pump_devices(instance):
+    return {f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8[id]": sign
+            for name, (kind, sign) in PUMP_SWITCHES.items()}
+
+
 SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(ref_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
-         "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
+         "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)", *pump_devices("xdut.xcp")]
 
 
 def impedance(network, frequency):
@@ -69,6 +81,7 @@ quit
 def pump_current(trim, vctrl):
     """Current that UP adds into vctrl at this corner, with the bias block as reference."""
     trim_nodes = " ".join("VDD" if level else "0" for level in ip.bits(trim, 5))
+    probes = [*pump_devices("xpump_on"), *pump_devices("xpump_off")]
     deck = spice.deck_head("pump current") + f"""
 vdd_ip VDD 0 {{vdd}}
 xbias_on VDD 0 VDD nbias_on pbias_on iref_on vlo_on vmid_on vhi_on vvar_on bias
@@ -78,9 +91,10 @@ xbias_off VDD 0 VDD nbias_off pbias_off iref_off vlo_off vmid_off vhi_off vvar_o
 xpump_off VDD 0 0 VDD 0 VDD iref_off {trim_nodes} VDD out_off cp
 voff out_off 0 {vctrl:.5f}
 .control
+save all {" ".join(probes)}
 op
 print i(von) i(voff)
-quit
+{"".join(f"print {name}{chr(10)}" for name in probes)}quit
 .endc
 .end
 """
@@ -88,6 +102,16 @@ quit
     values = {name: float(value) for name, value in re.findall(r"^i\((von|voff)\)\s*=\s*(\S+)", log, flags=re.M)}
     if set(values) != {"von", "voff"}:
         raise spice.SimulationError("the pump operating point printed no currents")
+
+    # Check the device probes that the in-lock runs read against the sources' currents
+    currents = spice.printed(log, probes)
+    for state, source in (("on", "von"), ("off", "voff")):
+        summed = sum(sign * currents[name] for name, sign in pump_devices(f"xpump_{state}").items())
+        if abs(summed - values[source]) > 0.01 * abs(values[source]):
+            raise spice.SimulationError(f"pump {state}: its output devices carry {summed * 1e6:.3f} uA into vctrl, "
+                                        f"its source {values[source] * 1e6:.3f} uA")
+    print(f"# pump output devices match their sources: {values['von'] * 1e6:.3f} and {values['voff'] * 1e6:.3f} uA",
+          flush=True)
     # A source's current is taken through it from its positive node, so current the pump pushes out reads positive
     return values["von"] - values["voff"]
 
@@ -98,12 +122,14 @@ def moduli(run, div_edges, vdd):
     return [int(word[np.searchsorted(run["time"], edge - 1e-9)]) for edge in div_edges]
 
 
-def detector_charge(run, start, current, vdd):
-    """vctrl and the pump current that the detector asks for, Ip*(UP - DN), from `start` on."""
+def pump_charge(run, start, current, vdd):
+    """vctrl, the pump's measured output current and the current the detector asks for, Ip*(UP - DN),
+    from `start` on."""
     keep = run["time"] >= start
     up = (run["v(xdut.up)"][keep] > 0.5 * vdd).astype(float)
     down = (run["v(xdut.dn)"][keep] > 0.5 * vdd).astype(float)
-    return {"time": run["time"][keep], "vctrl": run["v(xdut.vctrl)"][keep], "pump": current * (up - down)}
+    return {"time": run["time"][keep], "vctrl": run["v(xdut.vctrl)"][keep],
+            "pump": pump_output(run, pump_devices("xdut.xcp"))[keep], "detector": current * (up - down)}
 
 
 def main():
@@ -165,13 +191,16 @@ def main():
             inside = (run["time"] >= bounds[0]) & (run["time"] <= bounds[-1])
             power = -np.trapezoid(run["i(vip)"][inside], run["time"][inside]) / (bounds[-1] - bounds[0]) * vdd
 
-    # Compare the vctrl difference with the filter's response to the detector's charge difference
-    time, early, late = common_grid(detector_charge(runs["early"], enable_at, current, vdd),
-                                    detector_charge(runs["late"], enable_at, current, vdd))
+    # Compare the vctrl difference with the filter's response to the measured pump charge difference
+    time, early, late = common_grid(pump_charge(runs["early"], enable_at, current, vdd),
+                                    pump_charge(runs["late"], enable_at, current, vdd))
     at = tenth + 2e-9
     ratio_found = correction_ratio(time, early["vctrl"], late["vctrl"], early["pump"], late["pump"], network, at)
+    ratio_detector = correction_ratio(time, early["vctrl"], late["vctrl"], early["detector"], late["detector"],
+                                      network, at)
     difference = np.interp(at, time, early["vctrl"]) - np.interp(at, time, late["vctrl"])
-    print(f"# vctrl early less late at {at * 1e9:.2f} ns: {difference * 1e3:.3f} mV", flush=True)
+    print(f"# vctrl early less late at {at * 1e9:.2f} ns: {difference * 1e3:.3f} mV; ratio to the detector's "
+          f"time times the DC current {ratio_detector:.4f}", flush=True)
     spice.figure("correction_ratio", ratio_found)
     spice.figure("power_mw", power * 1e3)
     spice.figure("cpu_ms_per_point", seconds / points * 1e3)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole transistor IP: lock, hold and settling after a 200 ps reference step."""
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -30,7 +31,6 @@ BIAS_NODES = ["v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)", "v(xdut.xvco.gp)
 
 def main():
     vdd = spice.vdd()
-    word = {"nint": NINT, "frac": FRAC, "seed": SEED}
     print(f"# loop at {spice.corner()}: N = {RATIO:.6f}, target {TARGET / 1e9:.6f} GHz", flush=True)
 
     # Set band, trim and the lock voltage as the calibration would
@@ -39,9 +39,18 @@ def main():
     print(f"# band {tuned['band']}, trim {trim}, vlock {tuned['vlock']:.4f} V, "
           f"Kvco secant {tuned['kvco_secant'] / 1e6:.1f} MHz/V, local {tuned['kvco_local'] / 1e6:.1f} MHz/V",
           flush=True)
-    # Fit the pump, filter and tuning step at this corner and take the model's step response
-    model_time, model_response = model_step(tuned, trim)
+    # Fit the pump, filter and tuning step at this corner beside the transistor runs
+    # The fit's decks run in their own folders and only the comparison at the end waits for them.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        modelled = pool.submit(model_step, tuned, trim)
+        run, step_at, last, seconds, points = transistor_run(tuned, trim)
+        model_time, model_response = modelled.result()
+    compare(run, step_at, last, seconds, points, tuned, trim, model_time, model_response)
 
+
+def transistor_run(tuned, trim):
+    """Closed loop from the lock point with the step at reference edge STEP_EDGE, checked for a settled bias."""
+    word = {"nint": NINT, "frac": FRAC, "seed": SEED}
     offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
     # Correct the lock voltage on the whole IP with the pump off, make up for the pump's enable,
@@ -78,6 +87,13 @@ def main():
         print(f"# {node} moves {drift * 1e3:.2f} mV over the last microsecond", flush=True)
         if abs(drift) > ip.BIAS_DRIFT:
             raise spice.SimulationError(f"{node} moves {drift * 1e3:.1f} mV over the last microsecond")
+
+    return run, step_at, last, seconds, points
+
+
+def compare(run, step_at, last, seconds, points, tuned, trim, model_time, model_response):
+    """Lock, hold and settling figures of the transistor run, and its step response against the model's."""
+    vdd = spice.vdd()
 
     # Measure clk_i against the exact target period
     clock = crossings(run["time"], run["v(clk_i)"], 0.5 * vdd, "rise")

@@ -156,3 +156,24 @@ def _aligned(time, *vectors):
     if np.any(np.diff(time) <= 0):
         raise ValueError("time is not strictly increasing")
     return (time, *arrays)
+
+
+def pump_output(run, devices):
+    """Current into vctrl from the pump's output devices, each listed with the sign of its [id].
+
+    `devices` maps a saved drain-current vector to +1 where a positive [id] flows into vctrl
+    (a PMOS switch) or -1 where it flows out (an NMOS sink).
+    """
+    if not devices:
+        raise ValueError("no pump output devices given")
+    total = None
+    for name, sign in devices.items():
+        if sign not in (1, -1):
+            raise ValueError(f"{name}: sign must be +1 or -1, got {sign}")
+        if name not in run:
+            raise ValueError(f"{name}: not in the run")
+        values = sign * np.asarray(run[name], dtype=float)
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"{name}: holds values that are not finite")
+        total = values if total is None else total + values
+    return total

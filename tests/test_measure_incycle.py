@@ -14,6 +14,7 @@ from measure.incycle import (  # noqa: E402
     correction_ratio,
     count_error,
     filter_response,
+    pump_output,
 )
 
 NETWORK = {"R1": 16.7e3, "C1": 82e-12, "C2": 4.7e-12, "R3": 10e3, "C3": 1.33e-12}
@@ -157,3 +158,24 @@ def test_ratio_raises(runs):
         correction_ratio(time, early["v"], late["v"], early["i"], late["i"], NETWORK, 1e-6)
     with pytest.raises(ValueError, match="C2"):
         correction_ratio(time, early["v"], late["v"], early["i"], late["i"], {**NETWORK, "C2": 0}, at)
+
+
+def test_pump_output_signs_and_sum():
+    run = {"source": np.array([10e-6, 0.0]), "sink": np.array([0.0, 7e-6]), "bleed": np.array([3e-6, 3e-6])}
+    devices = {"source": 1, "sink": -1, "bleed": -1}
+    assert np.allclose(pump_output(run, devices), [7e-6, -10e-6], rtol=0, atol=1e-15)
+
+    # Swapping the sink's sign changes the answer
+    swapped = dict(devices, sink=1)
+    assert np.allclose(pump_output(run, swapped), [7e-6, 4e-6], rtol=0, atol=1e-15)
+
+
+@pytest.mark.parametrize("run, devices", [
+    ({"source": np.ones(2)}, {}),
+    ({"source": np.ones(2)}, {"sink": -1}),
+    ({"source": np.ones(2)}, {"source": 2}),
+    ({"source": np.array([1.0, np.nan])}, {"source": 1}),
+])
+def test_pump_output_refuses(run, devices):
+    with pytest.raises(ValueError):
+        pump_output(run, devices)
