@@ -1,12 +1,13 @@
 # Divider range bench: highest input frequency that a CML divider follows
-import os
+import math
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 import spice
 from measure import read_ac, read_raw
-from measure.division import division, highest_followed
+from measure.division import division
 
 DECK = spice.ROOT / "benches" / "divider_range.cir"
 ANALOG = spice.ROOT / "analog"
@@ -28,6 +29,12 @@ BENCHES = {
              "divided": 2, "bottom": 1.25e9, "points": 36},
 }
 STEP = 0.02
+
+# The oscillator's specified range at the tank. Every grid point inside it is run whatever the
+# search finds, so the row's own range is measured point by point, not inferred.
+OSCILLATOR = (3.12e9, 3.28e9)
+# ngspice processes at once, one point each
+WORKERS = 2
 
 # Transient per point: settling in tank cycles, window and margin in input cycles of the cell under test
 # The tank rings up with a time constant of Q/pi cycles, under 5 cycles at 5 GHz, so 30 cycles
@@ -91,21 +98,110 @@ def tank_tuning(bench, frequencies, common, folder):
     return capacitance, conductance
 
 
-def run_sweep(bench, frequencies, capacitance, drive, common, folder):
-    """Every point of the sweep in one ngspice process, one raw file a point."""
-    lines = ["* Sweep of the divider range bench", *includes(bench),
-             f".param frequency={frequencies[0]:.6e} tank_c={capacitance[0]:.6e} drive={drive[0]:.6e} "
-             f"tank_common={common:.4f}", ".control", "set filetype=binary"]
-    for index, frequency in enumerate(frequencies):
-        step = 1 / (frequency * POINTS_PER_CYCLE)
-        stop = stop_time(bench, frequency)
-        lines += [f"echo point {index} at {frequency / 1e9:.4f} GHz",
-                  f"alterparam frequency={frequency:.6e}", f"alterparam tank_c={capacitance[index]:.6e}",
-                  f"alterparam drive={drive[index]:.6e}", "reset",
-                  f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                  f"write {folder / f'point{index:02d}.raw'} {' '.join(PROBES)}", "destroy all"]
-    lines += ["quit", ".endc"]
-    spice.run_plain(DECK, "\n".join(lines) + "\n", folder / "sweep")
+def point_setting(bench, index, frequency, capacitance, drive, common, folder):
+    """The include of one point's deck: the sweep's transient of that point, alone in its process."""
+    step = 1 / (frequency * POINTS_PER_CYCLE)
+    stop = stop_time(bench, frequency)
+    lines = [f"* Point {index} of the divider range bench at {frequency / 1e9:.4f} GHz", *includes(bench),
+             f".param frequency={frequency:.6e} tank_c={capacitance:.6e} drive={drive:.6e} "
+             f"tank_common={common:.4f}", ".control", "set filetype=binary",
+             f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+             f"write {folder / point_name(index)}.raw {' '.join(PROBES)}", "quit", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def point_name(index):
+    return f"point{index:02d}"
+
+
+def run_points(bench, indices, frequencies, capacitance, drive, common, folder):
+    """Run the given points of the grid, one ngspice process each and at most WORKERS at once."""
+    if not 1 <= len(indices) <= WORKERS:
+        raise ValueError(f"{len(indices)} points at once, at most {WORKERS}")
+
+    def one(index):
+        setting = point_setting(bench, index, frequencies[index], capacitance[index], drive[index], common, folder)
+        spice.run_plain(DECK, setting, folder / point_name(index))
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for done in [pool.submit(one, index) for index in indices]:
+            done.result()
+
+
+class SearchError(ValueError):
+    pass
+
+
+def required_points(frequencies):
+    """Grid points run before the search: the bottom, every tank frequency in the oscillator's range, the top."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    inside = np.flatnonzero((frequencies >= OSCILLATOR[0]) & (frequencies <= OSCILLATOR[1]))
+    return sorted({0, *inside.tolist(), frequencies.size - 1})
+
+
+def search_top(count, required, evaluate, workers=WORKERS):
+    """Top of the run of followed points from the bottom of a grid of `count` points, by bisection.
+
+    Premise: the followed points form one run from index 0, so every point up to some index is
+    followed and every point above it missed. The `required` points (index 0 among them) are
+    run first, `workers` at a time; a missed point below a followed one contradicts the premise
+    and raises SearchError, as does a missed bottom point (nothing followed). Bisection then
+    halves the unknown span between the highest followed and the lowest missed point, one point a
+    run. evaluate(indices) runs those grid points and returns their verdicts in order.
+
+    Returns (top, whole, verdicts): the top index, whether the whole grid is followed (the top is
+    then only a lower bound), and the verdict of each point run, by index, in the order run.
+    """
+    if count < 1 or int(count) != count:
+        raise ValueError(f"a grid needs a whole number of points, got {count}")
+    required = sorted(set(int(index) for index in required))
+    if not required or required[0] != 0 or required[-1] >= count:
+        raise ValueError(f"the required points {required} must start at 0 and lie below {count}")
+    if workers < 1:
+        raise ValueError(f"need at least one worker, got {workers}")
+    verdicts = {}
+
+    def run(indices):
+        results = evaluate(list(indices))
+        if len(results) != len(indices):
+            raise ValueError(f"{len(indices)} points run but {len(results)} verdicts")
+        for index, result in zip(indices, results):
+            if not isinstance(result, (bool, np.bool_)):
+                raise ValueError(f"verdict {result!r} of point {index} is not a boolean")
+            verdicts[index] = bool(result)
+
+    def check():
+        followed = [index for index, result in verdicts.items() if result]
+        missed = [index for index, result in verdicts.items() if not result]
+        if 0 in missed:
+            raise SearchError("the lowest point of the grid is missed")
+        if followed and missed and min(missed) < max(followed):
+            raise SearchError(f"point {min(missed)} is missed below point {max(followed)}, which is followed, "
+                              "so the followed points are no single run from the bottom")
+
+    # The required points, checked after each batch
+    for first in range(0, len(required), workers):
+        run(required[first:first + workers])
+        check()
+
+    # Bisection between the highest followed and the lowest missed point
+    low = max(index for index, result in verdicts.items() if result)
+    high = min([index for index, result in verdicts.items() if not result], default=count)
+    while high - low > 1:
+        middle = (low + high) // 2
+        run([middle])
+        if verdicts[middle]:
+            low = middle
+        else:
+            high = middle
+    return low, high == count, verdicts
+
+
+def most_runs(count, required):
+    """The most runs that search_top can take: the required points and a full bisection after them."""
+    required = sorted(set(required))
+    spans = [high - low for low, high in zip(required, [*required[1:], count])]
+    return len(required) + math.ceil(math.log2(max(spans)))
 
 
 def stop_time(bench, frequency):
@@ -158,43 +254,55 @@ def main():
     print(f"# {name} at {corner}: {bench['cell']} under test, tank {swing:.3f} V peak differential "
           f"at {common:.3f} V, {frequencies.size} points from {frequencies[0] / 1e9:.3f} GHz", flush=True)
 
-    # Tune the tank, then run the sweep
+    # Tune the tank over the whole grid
     try:
         capacitance, conductance = tank_tuning(bench, frequencies, common, folder)
-        drive = swing * conductance
-        print("# tank parallel resistance, ohm: " + " ".join(f"{1 / value:.0f}" for value in conductance),
-              flush=True)
-        run_sweep(bench, frequencies, capacitance, drive, common, folder)
     except spice.SimulationError as error:
         fail(str(error))
+    drive = swing * conductance
+    print("# tank parallel resistance, ohm: " + " ".join(f"{1 / value:.0f}" for value in conductance), flush=True)
 
-    # Measure each point
-    followed = []
-    for index, frequency in enumerate(frequencies):
+    # Run and measure points as the search asks for them
+    required = required_points(frequencies)
+    print(f"# premise: the followed points form one run from the bottom of the grid; points {required} "
+          f"(the bottom, the oscillator's range {OSCILLATOR[0] / 1e9:.2f} to {OSCILLATOR[1] / 1e9:.2f} GHz at "
+          f"the tank, the top) check it, then bisection; at most {most_runs(frequencies.size, required)} runs",
+          flush=True)
+    order = []
+
+    def evaluate(indices):
         try:
-            result, feed, reached = measure_point(bench, folder / f"point{index:02d}.raw", frequency, swing)
-        except (spice.SimulationError, ValueError, KeyError) as error:
+            run_points(bench, indices, frequencies, capacitance, drive, common, folder)
+        except spice.SimulationError as error:
             fail(str(error))
-        line = f"# tank {frequency / 1e9:.4f} GHz ({reached:.3f} V)"
-        if feed is not None:
-            line += f", cml_div2 {describe(feed)}"
-        input_frequency = frequency / bench["divided"]
-        line += f"; {bench['cell']} at {input_frequency / 1e9:.4f} GHz {describe(result)}"
-        print(line, flush=True)
-        followed.append(result.followed and (feed is None or feed.followed))
+        results = []
+        for index in indices:
+            frequency = frequencies[index]
+            try:
+                result, feed, reached = measure_point(bench, folder / f"{point_name(index)}.raw", frequency, swing)
+            except (spice.SimulationError, ValueError, KeyError) as error:
+                fail(str(error))
+            line = f"# point {index}, tank {frequency / 1e9:.4f} GHz ({reached:.3f} V)"
+            if feed is not None:
+                line += f", cml_div2 {describe(feed)}"
+            input_frequency = frequency / bench["divided"]
+            line += f"; {bench['cell']} at {input_frequency / 1e9:.4f} GHz {describe(result)}"
+            print(line, flush=True)
+            results.append(result.followed and (feed is None or feed.followed))
+        order.extend(indices)
+        return results
 
-    # Pick the top of the contiguous run
     try:
-        top, whole = highest_followed(frequencies / bench["divided"], followed, STEP)
-    except ValueError as error:
-        fail(str(error))
-    if top is None:
-        fail(f"{bench['cell']} does not follow the lowest input of the sweep, "
-             f"{frequencies[0] / bench['divided'] / 1e9:.3f} GHz")
+        top, whole, verdicts = search_top(frequencies.size, required, evaluate)
+    except SearchError as error:
+        fail(f"{bench['cell']}: {error}")
+    pattern = "".join("." if index not in verdicts else "+" if verdicts[index] else "-"
+                      for index in range(frequencies.size))
+    print(f"# {len(order)} runs, points {order} in that order; grid from the bottom, + followed, - missed, "
+          f". not run: {pattern}", flush=True)
     if whole:
         print("# every point was followed, so fmax_ghz is only a lower bound", flush=True)
-    spice.figure("fmax_ghz", top / 1e9)
-
+    spice.figure("fmax_ghz", frequencies[top] / bench["divided"] / 1e9)
 
 if __name__ == "__main__":
     main()

@@ -107,3 +107,220 @@ def test_bench_outside_signoff_exits_non_zero(tmp_path):
         print(f"{arguments}: exit {done.returncode}, {done.stderr.strip()}")
         assert done.returncode != 0
         assert "fmax_ghz" not in done.stdout
+
+
+# The search for the top of the followed run
+
+GRID = 36
+REQUIRED = [0, 12, 13, 35]
+
+
+def pattern_up_to(top, count=GRID):
+    """Followed from the bottom up to `top`, missed above: the premise of the search."""
+    return [index <= top for index in range(count)]
+
+
+def searcher(pattern):
+    """An evaluate function over a known pattern that records each batch it is asked for."""
+    batches = []
+
+    def evaluate(indices):
+        batches.append(list(indices))
+        return [pattern[index] for index in indices]
+    return evaluate, batches
+
+
+def test_required_points_are_the_bottom_the_oscillator_range_and_the_top():
+    for name, low, high in (("div2", 3.12e9, 3.28e9), ("quad", 1.56e9, 1.64e9)):
+        bench = divider_range.BENCHES[name]
+        tank = divider_range.tank_frequencies(bench)
+        required = divider_range.required_points(tank)
+        inputs = tank / bench["divided"]
+        print(f"{name}: points {required} at {np.round(inputs[required] / 1e9, 4)} GHz at the cell")
+        assert required == REQUIRED
+        inside = [index for index in range(tank.size) if low <= inputs[index] <= high]
+        assert inside == [12, 13]
+        # The grid points either side lie outside the range, and the next one up passes the row
+        assert inputs[11] < low and inputs[14] > high
+
+
+def test_known_pattern_gives_the_known_top_and_runs():
+    evaluate, batches = searcher(pattern_up_to(20))
+    top, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate)
+    print(f"top 20: found {top}, batches {batches}")
+    assert (top, whole) == (20, False)
+    assert batches == [[0, 12], [13, 35], [24], [18], [21], [19], [20]]
+    assert list(verdicts) == [0, 12, 13, 35, 24, 18, 21, 19, 20]
+    assert len(verdicts) == divider_range.most_runs(GRID, REQUIRED) == 9
+
+    # The lowest point that passes the 3.28 GHz row
+    evaluate, batches = searcher(pattern_up_to(14))
+    assert divider_range.search_top(GRID, REQUIRED, evaluate)[:2] == (14, False)
+    assert batches == [[0, 12], [13, 35], [24], [18], [15], [14]]
+
+
+def test_every_top_is_found_within_the_most_runs():
+    most = divider_range.most_runs(GRID, REQUIRED)
+    for top in range(GRID):
+        evaluate, batches = searcher(pattern_up_to(top))
+        found, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate)
+        assert (found, whole) == (top, top == GRID - 1)
+        assert len(verdicts) <= most and all(len(batch) <= divider_range.WORKERS for batch in batches)
+        # Never a point run twice, and every required point run
+        assert sum(len(batch) for batch in batches) == len(verdicts)
+        assert set(REQUIRED) <= set(verdicts)
+
+
+def test_whole_grid_followed_is_a_lower_bound_in_four_runs():
+    evaluate, batches = searcher([True] * GRID)
+    top, whole, _ = divider_range.search_top(GRID, REQUIRED, evaluate)
+    print(f"whole grid: top {top}, whole {whole}, batches {batches}")
+    assert (top, whole) == (GRID - 1, True)
+    assert batches == [[0, 12], [13, 35]]
+
+
+@pytest.mark.parametrize("missed", [[12], [13], [12, 13], [5, 12], [13, 20]])
+def test_a_miss_below_a_followed_required_point_fails(missed):
+    # Followed everywhere but at `missed`: the top point, or 13, is followed above a missed required point
+    pattern = [index not in missed for index in range(GRID)]
+    evaluate, batches = searcher(pattern)
+    with pytest.raises(divider_range.SearchError, match="no single run"):
+        divider_range.search_top(GRID, REQUIRED, evaluate)
+    print(f"missed {missed}: failed after {batches}")
+
+
+def test_followed_top_above_missed_range_fails():
+    pattern = pattern_up_to(11)
+    pattern[35] = True
+    with pytest.raises(divider_range.SearchError, match="point 12 is missed below point 35"):
+        divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0])
+
+
+def test_nothing_followed_fails_after_the_first_batch():
+    for pattern in ([False] * GRID, [False] + [True] * (GRID - 1)):
+        evaluate, batches = searcher(pattern)
+        with pytest.raises(divider_range.SearchError, match="lowest point"):
+            divider_range.search_top(GRID, REQUIRED, evaluate)
+        assert batches == [[0, 12]]
+
+
+def test_a_hole_that_no_run_visits_is_the_premise_not_a_finding():
+    # The premise, stated: a miss between the points run is not seen, and the search reports the top
+    pattern = pattern_up_to(20)
+    pattern[5] = False
+    top, _, verdicts = divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0])
+    assert top == 20 and 5 not in verdicts
+
+
+def test_bad_search_arguments_fail():
+    evaluate, _ = searcher([True] * GRID)
+    with pytest.raises(ValueError):
+        divider_range.search_top(GRID, [12, 35], evaluate)
+    with pytest.raises(ValueError):
+        divider_range.search_top(GRID, [0, 36], evaluate)
+    with pytest.raises(ValueError, match="boolean"):
+        divider_range.search_top(GRID, REQUIRED, lambda indices: [1] * len(indices))
+    with pytest.raises(ValueError, match="verdicts"):
+        divider_range.search_top(GRID, REQUIRED, lambda indices: [True])
+
+
+# One point's run
+
+def test_point_runs_the_sweep_transient_alone(tmp_path, monkeypatch):
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    # Settling of 30 tank cycles, then 24 window and 4 margin cycles at the cell's input, 50 points a tank cycle
+    for name, cycles in (("div2", 30 + 28), ("quad", 30 + 2 * 28)):
+        bench = divider_range.BENCHES[name]
+        text = divider_range.point_setting(bench, 13, TANK, 1.5e-13, 2.5e-3, 0.5463, tmp_path)
+        print(text)
+        step = 1 / (TANK * 50)
+        assert f"tran {step:.4e} {cycles / TANK:.4e} 0 {step:.4e}" in text.splitlines()
+        assert ".param frequency=3.200000e+09 tank_c=1.500000e-13 drive=2.500000e-03 tank_common=0.5463" in text
+        assert f"write {tmp_path / 'point13.raw'} {' '.join(divider_range.PROBES)}" in text
+        assert "alterparam" not in text and text.count("tran ") == 1
+
+
+def test_points_run_at_most_two_at_once_each_in_its_folder(tmp_path, monkeypatch):
+    import threading
+    import time
+    for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / variable).write_text("* stand-in\n")
+        monkeypatch.setenv(variable, str(tmp_path / variable))
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0, "folders": []}
+
+    def run_plain(deck, setting, folder, minutes=60):
+        with lock:
+            state["now"] += 1
+            state["most"] = max(state["most"], state["now"])
+            state["folders"].append(folder)
+        time.sleep(0.2)
+        with lock:
+            state["now"] -= 1
+
+    monkeypatch.setattr(spice, "run_plain", run_plain)
+    bench = divider_range.BENCHES["div2"]
+    frequencies = divider_range.tank_frequencies(bench)
+    values = np.ones(frequencies.size)
+    divider_range.run_points(bench, [0, 12], frequencies, values, values, 0.55, tmp_path)
+    print(state)
+    assert state["most"] == 2 and state["folders"] and sorted(state["folders"]) == [tmp_path / "point00",
+                                                                                   tmp_path / "point12"]
+    with pytest.raises(ValueError):
+        divider_range.run_points(bench, [0, 12, 13], frequencies, values, values, 0.55, tmp_path)
+
+
+# The bench's verdict from the search
+
+def fake_bench(tmp_path, monkeypatch, name, pattern):
+    """The bench's main with the simulator replaced: each point followed or missed as `pattern` says."""
+    from measure.division import Division
+    (tmp_path / "stand-in").write_text("* stand-in\n")
+    monkeypatch.setattr(spice, "environment_file", lambda variable: tmp_path / "stand-in")
+    monkeypatch.setattr(spice, "kit_settings", lambda: None)
+    monkeypatch.setattr(spice, "corner", lambda: "tt")
+    monkeypatch.setattr(spice, "run_folder", lambda: tmp_path)
+    bench = divider_range.BENCHES[name]
+    frequencies = divider_range.tank_frequencies(bench)
+    monkeypatch.setattr(divider_range, "tank_tuning",
+                        lambda bench, frequencies, common, folder: (np.ones(frequencies.size),) * 2)
+    runs = []
+    monkeypatch.setattr(divider_range, "run_points", lambda bench, indices, *rest: runs.extend(indices))
+
+    def measure_point(bench, path, frequency, swing):
+        index = int(np.argmin(abs(frequencies - frequency)))
+        assert path.name == f"point{index:02d}.raw"
+        result = Division(pattern[index], 24, 24, 2.0, 0.45)
+        feed = None if bench["divided"] == 1 else Division(True, 24, 24, 2.0, 0.45)
+        return result, feed, SWING
+
+    monkeypatch.setattr(divider_range, "measure_point", measure_point)
+    monkeypatch.setattr(sys, "argv", ["divider_range.py", name])
+    return runs
+
+
+@pytest.mark.parametrize("name, top, figure, whole", [("div2", 35, "fmax_ghz = 4.99972", True),
+                                                      ("div2", 20, "fmax_ghz = 3.71487", False),
+                                                      ("quad", 14, "fmax_ghz = 1.64935", False)])
+def test_bench_prints_the_top_of_the_run(tmp_path, monkeypatch, capsys, name, top, figure, whole):
+    runs = fake_bench(tmp_path, monkeypatch, name, pattern_up_to(top))
+    divider_range.main()
+    out = capsys.readouterr().out
+    print(out)
+    assert figure in out.splitlines()
+    assert ("only a lower bound" in out) == whole
+    assert len(runs) == len(set(runs)) <= 9
+
+
+@pytest.mark.parametrize("pattern", [[False] * GRID, pattern_up_to(5)[:35] + [True]])
+def test_bench_without_a_run_from_the_bottom_fails(tmp_path, monkeypatch, capsys, pattern):
+    # Nothing followed, or the top point followed above the missed oscillator range
+    fake_bench(tmp_path, monkeypatch, "div2", pattern)
+    with pytest.raises(SystemExit) as exit:
+        divider_range.main()
+    out = capsys.readouterr()
+    print(out.out, out.err)
+    assert exit.value.code != 0 and "fmax_ghz" not in out.out
+    assert "lowest point" in out.err or "no single run" in out.err
