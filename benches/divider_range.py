@@ -34,7 +34,8 @@ STEP = 0.02
 # search finds, so the row's own range is measured point by point, not inferred.
 OSCILLATOR = (3.12e9, 3.28e9)
 # ngspice processes at once, one point each
-WORKERS = 2
+# One, because the divider configurations run beside the whole IP on the last core.
+WORKERS = 1
 
 # Transient per point: settling in tank cycles, window and margin in input cycles of the cell under test
 # The tank rings up with a time constant of Q/pi cycles, under 5 cycles at 5 GHz, so 30 cycles

@@ -75,44 +75,6 @@ def division(time, output, frequency, start, cycles, ratio=2, threshold=0.3, hys
     return Division(followed, int(inside.size), expected, measured, float(swing))
 
 
-def highest_followed(frequencies, followed, step=0.02):
-    """Top of the contiguous run of followed frequencies from the bottom of a sweep.
-
-    Returns (frequency, whole): frequency is None when the lowest point is not
-    followed, and whole is True when every point is followed, so the top of
-    the sweep is only a lower bound. Points may come in any order; adjacent
-    frequencies must lie at most `step` (relative) apart.
-    """
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.ndim != 1 or frequencies.size == 0:
-        raise ValueError("a sweep needs a 1-D list of one frequency or more")
-    if len(followed) != frequencies.size:
-        raise ValueError(f"{frequencies.size} frequencies but {len(followed)} results")
-    for value in followed:
-        if not isinstance(value, (bool, np.bool_)):
-            raise ValueError(f"result {value!r} is not a boolean")
-    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
-        raise ValueError("frequencies must be finite and positive")
-
-    # Sort the sweep and check its steps
-    order = np.argsort(frequencies, kind="stable")
-    frequencies = frequencies[order]
-    followed = np.array(followed, dtype=bool)[order]
-    steps = frequencies[1:] / frequencies[:-1] - 1
-    if np.any(steps <= 0):
-        raise ValueError("a frequency appears twice in the sweep")
-    if np.any(steps > step * (1 + 1e-9)):
-        raise ValueError(f"a step of {np.max(steps) * 100:.2f} % is coarser than {step * 100:g} %")
-
-    # Walk up from the bottom to the first miss
-    missed = np.flatnonzero(~followed)
-    if missed.size == 0:
-        return float(frequencies[-1]), True
-    if missed[0] == 0:
-        return None, False
-    return float(frequencies[missed[0] - 1]), False
-
-
 def _peak(time, value, begin, end):
     inside = (time >= begin) & (time <= end)
     if not np.any(inside):

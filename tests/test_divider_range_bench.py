@@ -146,7 +146,7 @@ def test_required_points_are_the_bottom_the_oscillator_range_and_the_top():
 
 def test_known_pattern_gives_the_known_top_and_runs():
     evaluate, batches = searcher(pattern_up_to(20))
-    top, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate)
+    top, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
     print(f"top 20: found {top}, batches {batches}")
     assert (top, whole) == (20, False)
     assert batches == [[0, 12], [13, 35], [24], [18], [21], [19], [20]]
@@ -155,7 +155,7 @@ def test_known_pattern_gives_the_known_top_and_runs():
 
     # The lowest point that passes the 3.28 GHz row
     evaluate, batches = searcher(pattern_up_to(14))
-    assert divider_range.search_top(GRID, REQUIRED, evaluate)[:2] == (14, False)
+    assert divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)[:2] == (14, False)
     assert batches == [[0, 12], [13, 35], [24], [18], [15], [14]]
 
 
@@ -163,9 +163,9 @@ def test_every_top_is_found_within_the_most_runs():
     most = divider_range.most_runs(GRID, REQUIRED)
     for top in range(GRID):
         evaluate, batches = searcher(pattern_up_to(top))
-        found, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate)
+        found, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
         assert (found, whole) == (top, top == GRID - 1)
-        assert len(verdicts) <= most and all(len(batch) <= divider_range.WORKERS for batch in batches)
+        assert len(verdicts) <= most and all(len(batch) <= 2 for batch in batches)
         # Never a point run twice, and every required point run
         assert sum(len(batch) for batch in batches) == len(verdicts)
         assert set(REQUIRED) <= set(verdicts)
@@ -173,7 +173,7 @@ def test_every_top_is_found_within_the_most_runs():
 
 def test_whole_grid_followed_is_a_lower_bound_in_four_runs():
     evaluate, batches = searcher([True] * GRID)
-    top, whole, _ = divider_range.search_top(GRID, REQUIRED, evaluate)
+    top, whole, _ = divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
     print(f"whole grid: top {top}, whole {whole}, batches {batches}")
     assert (top, whole) == (GRID - 1, True)
     assert batches == [[0, 12], [13, 35]]
@@ -185,7 +185,7 @@ def test_a_miss_below_a_followed_required_point_fails(missed):
     pattern = [index not in missed for index in range(GRID)]
     evaluate, batches = searcher(pattern)
     with pytest.raises(divider_range.SearchError, match="no single run"):
-        divider_range.search_top(GRID, REQUIRED, evaluate)
+        divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
     print(f"missed {missed}: failed after {batches}")
 
 
@@ -193,14 +193,14 @@ def test_followed_top_above_missed_range_fails():
     pattern = pattern_up_to(11)
     pattern[35] = True
     with pytest.raises(divider_range.SearchError, match="point 12 is missed below point 35"):
-        divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0])
+        divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0], workers=2)
 
 
 def test_nothing_followed_fails_after_the_first_batch():
     for pattern in ([False] * GRID, [False] + [True] * (GRID - 1)):
         evaluate, batches = searcher(pattern)
         with pytest.raises(divider_range.SearchError, match="lowest point"):
-            divider_range.search_top(GRID, REQUIRED, evaluate)
+            divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
         assert batches == [[0, 12]]
 
 
@@ -208,7 +208,7 @@ def test_a_hole_that_no_run_visits_is_the_premise_not_a_finding():
     # The premise, stated: a miss between the points run is not seen, and the search reports the top
     pattern = pattern_up_to(20)
     pattern[5] = False
-    top, _, verdicts = divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0])
+    top, _, verdicts = divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0], workers=2)
     assert top == 20 and 5 not in verdicts
 
 
@@ -221,7 +221,7 @@ def test_bad_search_arguments_fail():
     with pytest.raises(ValueError, match="boolean"):
         divider_range.search_top(GRID, REQUIRED, lambda indices: [1] * len(indices))
     with pytest.raises(ValueError, match="verdicts"):
-        divider_range.search_top(GRID, REQUIRED, lambda indices: [True])
+        divider_range.search_top(GRID, REQUIRED, lambda indices: [True], workers=2)
 
 
 # One point's run
@@ -245,6 +245,7 @@ def test_point_runs_the_sweep_transient_alone(tmp_path, monkeypatch):
 def test_points_run_at_most_two_at_once_each_in_its_folder(tmp_path, monkeypatch):
     import threading
     import time
+    monkeypatch.setattr(divider_range, "WORKERS", 2)
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / variable).write_text("* stand-in\n")
         monkeypatch.setenv(variable, str(tmp_path / variable))

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from measure.division import division, highest_followed
+from measure.division import division
 
 INPUT = 3.2e9
 POINTS = 50
@@ -126,40 +126,3 @@ def test_bad_input_fails():
         division(time, output, 0.0, START, CYCLES)
     with pytest.raises(ValueError):
         division(time, output, INPUT, START, 23, ratio=4)
-
-
-SWEEP = 2.5e9 * 1.02 ** np.arange(8)
-
-
-def test_whole_sweep_gives_its_top_as_a_bound():
-    assert highest_followed(SWEEP, [True] * 8) == (pytest.approx(SWEEP[-1]), True)
-
-
-@pytest.mark.parametrize("reverse", [False, True])
-def test_run_stops_at_the_first_gap_in_either_order(reverse):
-    followed = [True, True, True, False, True, True, False, True]
-    frequencies, results = SWEEP, followed
-    if reverse:
-        frequencies, results = SWEEP[::-1], followed[::-1]
-    top, whole = highest_followed(frequencies, results)
-    print(f"gap at point 3, reverse={reverse}: top {top / 1e9:.4f} GHz")
-    assert top == pytest.approx(SWEEP[2]) and not whole
-
-
-def test_missed_bottom_has_no_top():
-    assert highest_followed(SWEEP, [False] + [True] * 7) == (None, False)
-
-
-def test_bad_sweep_fails():
-    with pytest.raises(ValueError, match="coarser"):
-        highest_followed([2.5e9, 2.6e9], [True, True])
-    with pytest.raises(ValueError, match="twice"):
-        highest_followed([2.5e9, 2.5e9], [True, True])
-    with pytest.raises(ValueError):
-        highest_followed(SWEEP, [True] * 7)
-    with pytest.raises(ValueError, match="boolean"):
-        highest_followed(SWEEP[:2], [1, "yes"])
-    with pytest.raises(ValueError):
-        highest_followed([], [])
-    with pytest.raises(ValueError):
-        highest_followed([2.5e9, np.nan], [True, True])
