@@ -26,7 +26,7 @@ build/rtl/abalun_ctrl.vvp: $(wildcard rtl/*.sv)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DIVIDERS := cml_div2 cml_quad_div2
 
-layout: $(DIVIDERS:%=build/layout/%.gds)
+layout: $(DIVIDERS:%=build/layout/%.gds) $(DIVIDERS:%=build/layout/%.merged.spice)
 
 build/layout/%.gds: layout/%.tcl layout/cml_divider.tcl
 	@mkdir -p $(@D)
@@ -34,6 +34,19 @@ build/layout/%.gds: layout/%.tcl layout/cml_divider.tcl
 	$(MAGIC) $< < /dev/null > build/layout/$*.log 2>&1 || (tail -n 20 build/layout/$*.log; exit 1)
 	@! grep "^Error" build/layout/$*.log
 	@test -f $@
+
+# Extract each divider finger by finger, then merge its parallel fingers for the benches
+.SECONDARY: $(DIVIDERS:%=build/layout/%.fingers.spice)
+build/layout/%.fingers.spice: build/layout/%.gds layout/extract.tcl
+	@rm -f $@ build/layout/$*_flat.ext
+	CELL=$* FOLDER=build/layout $(MAGIC) layout/extract.tcl < /dev/null > build/layout/$*.extract.log 2>&1 \
+		|| (tail -n 20 build/layout/$*.extract.log; exit 1)
+	@! grep "^Error" build/layout/$*.extract.log
+	@test -s $@
+
+build/layout/%.merged.spice: build/layout/%.fingers.spice layout/merge_fingers.py analog/%.sp
+	@rm -f $@
+	$(PYTHON) layout/merge_fingers.py $* $< analog/$*.sp $@ --ext build/layout/$*_flat.ext
 
 # Plot the drawn dividers into doc
 layout-plots: layout
