@@ -35,46 +35,21 @@ xcoil lp ln 0 coil
 * Start the tank with a short current kick
 ikick lp ln pulse(0 200u 0.2n 50p 50p 0.3n 1)
 
-* Dividers to four phases, wired as in analog/abalun.sp
-xdiv2 VDD 0 lp ln half_p half_n nbias cml_div2
-xquad VDD 0 half_p half_n ip in qp qn nbias cml_quad_div2
-xbuf_i VDD 0 ip in clk_i nbias cml2cmos
-xbuf_ib VDD 0 in ip clk_ib nbias cml2cmos
-xbuf_q VDD 0 qp qn clk_q nbias cml2cmos
-xbuf_qb VDD 0 qn qp clk_qb nbias cml2cmos
+* Dividers to four phases, as in analog/abalun.sp
+.include "../analog/output_chain.sp"
+xload VDD 0 lp ln half_p half_n ip in qp qn nbias tank_load
+xphases VDD 0 ip in qp qn clk_i clk_q clk_ib clk_qb nbias phase_buffers
 
 * Loop divider on clk_i at modulus 8
 xmmd VDD 0 clk_i 0 0 0 VDD div_clk mmd
 xdiv_pin div_clk 0 0 VDD VDD div_clk_buf sky130_fd_sc_hd__clkbuf_1
 
 * Monitor divider on clk_q, as in the IP
-xmon0 VDD 0 clk_q 0 mon_mod1 mon_clk1 mon_mod0 div23
-xmon1 VDD 0 mon_clk1 0 mon_mod2 mon_clk2 mon_mod1 div23
-xmon2 VDD 0 mon_clk2 0 VDD mon_clk3 mon_mod2 div23
-xmon_buf mon_mod0 0 0 VDD VDD mon_clk sky130_fd_sc_hd__clkbuf_1
+xmonitor VDD 0 clk_q mon_clk monitor_divider
 xmon_pin mon_clk 0 0 VDD VDD mon_clk_pin sky130_fd_sc_hd__clkbuf_1
 
-* Dummy TSPC input stages on clk_ib and clk_qb, as in the IP
-xdummy_ib_p VDD clk_ib VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=0.15 nf=4 ad=0.5336 as=0.8004 pd=5.8 ps=8.7
-xdummy_ib_n 0 clk_ib 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=6.32 ps=9.48
-xdummy_qb_p VDD clk_qb VDD VDD sky130_fd_pr__pfet_01v8 W=3.68 L=0.15 nf=4 ad=0.5336 as=0.8004 pd=5.8 ps=8.7
-xdummy_qb_n 0 clk_qb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=4 ad=0.58 as=0.87 pd=6.32 ps=9.48
-
-* Wire loads of the IP
-* half_p and half_n carry none because the drawn dividers abut and their
-* extracted cells hold that wire, as in analog/abalun.sp.
-cw_lp lp 0 15f
-cw_ln ln 0 15f
-cw_ip ip 0 10f
-cw_in in 0 10f
-cw_qp qp 0 10f
-cw_qn qn 0 10f
-cw_clk_i clk_i 0 6f
-cw_clk_ib clk_ib 0 6f
-cw_clk_q clk_q 0 6f
-cw_clk_qb clk_qb 0 6f
+* Wire loads of the IP outside its output chain
 cw_div_clk div_clk 0 8f
-cw_mon_clk mon_clk 0 4f
 cw_vctrl vctrl 0 10f
 cw_vtune vtune 0 12f
 cw_nbias nbias 0 30f

@@ -126,12 +126,36 @@ def models():
     return [f'.include "{environment_file("SIGNOFF_HEADER")}"', f'.include "{environment_file("SIGNOFF_NETLIST")}"']
 
 
+# An include line of a deck, with its path in quotes or bare
+INCLUDE = re.compile(r'^(\s*\.include\s+)("([^"]+)"|(\S+))(.*)$', re.IGNORECASE | re.MULTILINE)
+
+
+def deck_text(deck):
+    """A deck's text for a run folder, its includes of repository files made absolute.
+
+    A deck names a file of the repository by a path relative to itself with a folder part
+    ("../analog/output_chain.sp"), and a file written into the run folder by its bare name
+    ("quadrature.inc"). Only the former are resolved, against the deck's own folder.
+    """
+    deck = Path(deck).resolve()
+
+    def resolve(match):
+        path = match[3] or match[4]
+        if Path(path).is_absolute() or "/" not in path or "$" in path:
+            return match[0]
+        target = (deck.parent / path).resolve()
+        if not target.is_file():
+            raise SimulationError(f"{deck.name} includes {path}, which is not {target}")
+        return f'{match[1]}"{target}"{match[5]}'
+    return INCLUDE.sub(resolve, deck.read_text())
+
+
 def run_plain(deck, setting, folder, minutes=60):
     """Run a plain deck in its own folder beside the include it reads (its name with .inc); return the log."""
     deck = Path(deck)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / deck.name).write_text(deck.read_text())
+    (folder / deck.name).write_text(deck_text(deck))
     (folder / f"{deck.stem}.inc").write_text(setting)
     return run_deck(folder, deck.name, minutes)
 

@@ -2,7 +2,6 @@
 import json
 import math
 import resource
-import shutil
 import sys
 import time
 from dataclasses import asdict, dataclass, field
@@ -361,7 +360,7 @@ def _case(folder, deck, setting_name, setting):
     """Copy a deck and its setting into a folder of its own and run it there."""
     folder.mkdir(parents=True, exist_ok=True)
     spice.kit_settings()
-    shutil.copy(DECKS / deck, folder / deck)
+    (folder / deck).write_text(spice.deck_text(DECKS / deck))
     (folder / setting_name).write_text(setting)
     return spice.run_deck(folder, deck, minutes=20)
 

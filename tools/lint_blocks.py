@@ -20,8 +20,14 @@ PORTS = {
     "loop_filter": "vctrl vtune VSS",
     "abalun": "VDD VSS ref_clk clk_i clk_q clk_ib clk_qb div_clk mon_clk band0 band1 band2 band3 "
               "trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en vsel0 vsel1 en lp ln",
+    "tank_load": "VDD VSS lp ln half_p half_n ip in qp qn nbias",
+    "phase_buffers": "VDD VSS ip in qp qn clk_i clk_q clk_ib clk_qb nbias",
+    "monitor_divider": "VDD VSS clk out",
 }
 IDEAL_ALLOWED = {"coil"}
+# Parent levels, never cells, may include a file of their own folder by its bare name
+PARENT_INCLUDES = {"abalun": {"output_chain.sp"}}
+INCLUDE = re.compile(r'^\.include\s+"?([^"\s]+)"?$', re.IGNORECASE)
 JUNCTIONS = ("ad", "as", "pd", "ps")
 
 
@@ -58,6 +64,12 @@ def check(path):
                 problems.append(f"{words[0]}: junction areas missing")
             if (model in own or model in PORTS) and "m" in params:
                 problems.append(f"{words[0]}: m= on an own subcircuit")
+        elif head == ".include" and path.stem in PARENT_INCLUDES:
+            match = INCLUDE.match(line)
+            name = match[1] if match else ""
+            if name not in PARENT_INCLUDES[path.stem] or not (path.parent / name).is_file():
+                problems.append(f"{line}: only {', '.join(sorted(PARENT_INCLUDES[path.stem]))} "
+                                "of this folder may be included")
         elif head[0] in "lbegfhvirsw" or head.startswith((".lib", ".include", ".temp")):
             if path.stem not in IDEAL_ALLOWED:
                 problems.append(f"{words[0]}: not allowed inside a block")
