@@ -6,6 +6,7 @@ import sys
 import numpy as np
 
 import spice
+import tuning
 from measure import crossings, quadrature, read_raw
 
 DECK = spice.ROOT / "benches" / "quadrature.cir"
@@ -14,10 +15,9 @@ SPACINGS = ["iq", "qib", "ibqb", "qbi"]
 BIAS = ["v(vvar)", "v(nbias)", "v(pbias)", "v(xvco.gp)", "v(xvco.gn)"]
 SAVED = PHASES + ["v(lp)", "v(ln)"] + BIAS
 
-# Band nearest 3.2 GHz at vmid in the corner tables of the model fit (tests/cases/params_*.json)
-BANDS = {"tt": 7, "ss_hot": 3, "ff_cold": 11}
-BANDS_BY_PROCESS = {"tt": 7, "ss": 3, "ff": 11}
-VMID = 0.4722
+# Target of the band search at vmid
+TARGET = 3.2e9
+VMID = tuning.VMID
 OSCILLATOR_RANGE = (3.12e9, 3.28e9)
 
 TIME_STEP = 6e-12
@@ -36,14 +36,6 @@ DUTY_DRIFT = 0.1
 def fail(message):
     print(f"quadrature bench error: {message}", file=sys.stderr)
     sys.exit(1)
-
-
-def band_of(corner, process):
-    if corner in BANDS:
-        return BANDS[corner]
-    if process in BANDS_BY_PROCESS:
-        return BANDS_BY_PROCESS[process]
-    fail(f"no band is known for corner {corner} (process {process})")
 
 
 def setting(band, level, raw):
@@ -131,7 +123,6 @@ def main():
         corner = spice.corner()
     except (spice.SimulationError, KeyError, ValueError) as error:
         fail(f"the environment of a signoff run is missing: {error}")
-    process = os.environ.get("SIGNOFF_PROCESS", "")
     print(f"# corner {corner}, VDD {vdd:g} V, seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
 
     # Check the cells before simulating
@@ -140,8 +131,15 @@ def main():
         if f".subckt {cell} " not in text:
             fail(f"subcircuit {cell} is not in {netlist}")
 
-    # Simulate from the held tuning level
-    band = band_of(corner, process)
+    # Find the band as the calibration would, then simulate from the held tuning level
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        band = tuning.search_band(TARGET, vdd, label="band")
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        fail(f"band search: {error}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# the band search took {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s "
+          "of CPU", flush=True)
     level = VMID * vdd
     raw = folder / "quadrature" / "quadrature.raw"
     if raw.exists():

@@ -85,16 +85,65 @@ def held_frequencies(path, levels, probes=PROBES):
     return np.array(result)
 
 
-def tune(target, vdd, label="tuning"):
-    """Pick the band nearest the target at vmid, then the lock voltage, Kvco and trim in that band."""
+def nearest_band(frequency, target, bands=BANDS, falling=True):
+    """Band whose frequency lies nearest the target, by bisection over the band code.
+
+    frequency(band) runs one band. falling means that a higher code gives a lower frequency,
+    as the logic's search assumes. The bisection finds where the frequencies cross the target,
+    trying the codes in the logic's order, and takes the nearer of the two codes beside the
+    crossing, the lower one on a tie. Both have run by then, so the neighbour check costs no
+    run. For frequencies strictly monotone in the code this is the choice of a scan of every
+    band, argmin |f - target|, in 4 runs, or 5 when band 0 is a candidate.
+    Returns the band and the frequency of each run by code, in the order they ran.
+    """
+    measured = {}
+
+    def before(band):
+        # Run the band and check the code's direction so far
+        measured[band] = float(frequency(band))
+        order = sorted(measured)
+        steps = np.diff([measured[code] for code in order])
+        if np.any(steps >= 0 if falling else steps <= 0):
+            raise spice.SimulationError("the band code does not move the frequency strictly "
+                                        f"{'down' if falling else 'up'}: " +
+                                        ", ".join(f"band {code} {measured[code] / 1e9:.4f} GHz" for code in order))
+        return measured[band] >= target if falling else measured[band] < target
+
+    low, high = 0, bands
+    while low < high:
+        middle = (low + high) // 2
+        if before(middle):
+            low = middle + 1
+        else:
+            high = middle
+    # Take the nearer of the codes beside the crossing
+    beside = [code for code in (low - 1, low) if 0 <= code < bands]
+    band = min(beside, key=lambda code: (abs(measured[code] - target), code))
+    return band, measured
+
+
+def search_band(target, vdd, label="tuning"):
+    """The band nearest the target at vmid, from one oscillator run a band that the bisection asks for."""
     folder = spice.run_folder()
     vmid = VMID * vdd
 
+    def frequency(band):
+        run_oscillator(f"{label}_search{band:02d}", [vmid], [band], f"{label}_search")
+        return held_frequencies(folder / f"{label}_search{band:02d}.raw", [vmid])[0]
+
+    band, measured = nearest_band(frequency, target)
+    print(f"# {label}: band {band} nearest {target / 1e9:.4f} GHz at vmid after {len(measured)} runs; "
+          "f(vmid) by band, GHz: " + ", ".join(f"{code} {value / 1e9:.4f}" for code, value in measured.items()),
+          flush=True)
+    return band
+
+
+def tune(target, vdd, label="tuning"):
+    """Pick the band nearest the target at vmid, then the lock voltage, Kvco and trim in that band."""
+    folder = spice.run_folder()
+
     # Search the bands at vmid
-    run_oscillator(f"{label}_scan", [vmid], range(BANDS), f"{label}_scan")
-    at_vmid = np.array([held_frequencies(folder / f"{label}_scan{band:02d}.raw", [vmid])[0] for band in range(BANDS)])
-    band = int(np.argmin(np.abs(at_vmid - target)))
-    print(f"# {label}: f(vmid) by band, GHz: " + " ".join(f"{f / 1e9:.4f}" for f in at_vmid), flush=True)
+    band = search_band(target, vdd, label)
 
     # Measure the chosen band over the pump's window and at the calibration taps
     levels = np.array([WINDOW_LOW, VLO * vdd, VMID * vdd, VHI * vdd, WINDOW_HIGH])
