@@ -30,13 +30,17 @@ NOMINAL = {"R1": 16.65e3, "C1": 123e-12, "C2": 4.7e-12, "R3": 10e3, "C3": 1.33e-
 PUMP_SWITCHES = {"xmsu": ("pfet", 1), "xmsd": ("nfet", -1), **{f"xmbc{bit}": ("nfet", -1) for bit in range(5)}}
 
 
-def pump_devices(instance):
-    return {f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8[id]": sign
+def pump_devices(instance, raw=False):
+    """Probe names of the pump's output devices; a raw file names each saved one i(probe)."""
+    form = "i({})" if raw else "{}"
+    return {form.format(f"@m.{instance}.{name}.msky130_fd_pr__{kind}_01v8[id]"): sign
             for name, (kind, sign) in PUMP_SWITCHES.items()}
 
 
-SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(ref_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
-         "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)", *pump_devices("xdut.xcp")]
+PROBED = ["v(lp)", "v(ln)", "v(div_clk)", "v(ref_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
+          "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
+SAVED = [*PROBED, *pump_devices("xdut.xcp")]
+READ = [*PROBED, *pump_devices("xdut.xcp", raw=True)]
 
 
 def impedance(network, frequency):
@@ -129,7 +133,7 @@ def pump_charge(run, start, current, vdd):
     up = (run["v(xdut.up)"][keep] > 0.5 * vdd).astype(float)
     down = (run["v(xdut.dn)"][keep] > 0.5 * vdd).astype(float)
     return {"time": run["time"][keep], "vctrl": run["v(xdut.vctrl)"][keep],
-            "pump": pump_output(run, pump_devices("xdut.xcp"))[keep], "detector": current * (up - down)}
+            "pump": pump_output(run, pump_devices("xdut.xcp", raw=True))[keep], "detector": current * (up - down)}
 
 
 def main():
@@ -169,7 +173,7 @@ def main():
         folder, log = ip.run(name, **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=SAVED,
                              pulses=pulses,
                              enable_at=enable_at)
-        runs[name] = read_raw(folder / "ip.raw", SAVED)
+        runs[name] = read_raw(folder / "ip.raw", READ)
         ip.check_alignment(name, runs[name]["time"], runs[name]["v(div_clk)"], aligned)
         if name == "on_time":
             seconds, points = spice.usage(log)
