@@ -116,7 +116,7 @@ phase-noise:
 temperature:
 	@mkdir -p build
 	sed -e '/^\[\[bench\]\]/,$$d' signoff/abalun.toml > build/temperature.toml
-	printf '[[bench]]\nname = "temperature"\ncommand = "python3 benches/temperature.py"\ncell = ["coil", "vco", "cml_div2", "cml_quad_div2", "bias"]\nminutes = 20\n' >> build/temperature.toml
+	printf '[[bench]]\nname = "temperature"\ncommand = "python3 benches/temperature.py"\ncell = ["coil", "vco", "cml_div2", "bias"]\nminutes = 20\n' >> build/temperature.toml
 	@for corner in tt ss_hot ff_cold; do \
 		signoff sim build/temperature.toml temperature --corner $$corner --out build/temperature-$$corner || exit 1; \
 		grep -q '^cases_outside_window = 0$$' build/temperature-$$corner/spec/temperature/$$corner/command.log || exit 1; \

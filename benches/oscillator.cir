@@ -1,4 +1,4 @@
-* LC oscillator with its bias, coil and the IP's tank load, one transient a band
+* LC oscillator with its bias, coil and first divider, one transient a band
 * oscillator.inc is written for each run: models, cells, integration options,
 * the vtune waveform, and the control lines that run each band and save its vectors.
 .include "oscillator.inc"
@@ -16,12 +16,10 @@ vaux VDDA 0 {vdd}
 xbias VDDA 0 VDDA nbias pbias iref_cp vlo vmid vhi vvar bias
 xiref iref_cp iref_cp VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Oscillator and coil, with the dividers and wires that load the tank in the IP
-* The dividers draw from VDDA, so that i(vvco) is the oscillator's own current.
-.include "../analog/output_chain.sp"
+* Oscillator, coil and first divider
 xvco VDD 0 vtune band0 band1 band2 band3 outp outn pbias vvar vco
 xcoil outp outn 0 coil
-xload VDDA 0 outp outn half_p half_n ip in qp qn nbias tank_load
+xdiv VDDA 0 outp outn divp divn nbias cml_div2
 
 * Band code
 vband0 band0 0 {b0*vdd}

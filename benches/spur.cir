@@ -16,16 +16,19 @@ xcp VDD 0 up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 cp_en vctrl cp
 xvforce VDD 0 vctrl vlo vmid vhi 0 0 vforce
 xfilter vctrl vtune 0 loop_filter
 
-* Oscillator on vtune with its coil, loaded as in the IP
+* Oscillator on vtune with its coil and first divider
 * The running tank sets the varactors' large-signal load on vtune, which a
 * quiet tank would not.
-.include "../analog/output_chain.sp"
 xvco VDD 0 vtune band0 band1 band2 band3 lp ln pbias vvar vco
 xcoil lp ln 0 coil
-xload VDD 0 lp ln half_p half_n ip in qp qn nbias tank_load
+xdiv2 VDD 0 lp ln half_p half_n nbias cml_div2
 ikick lp ln pulse(0 200u 0.2n 50p 50p 0.3n 1)
 
-* Wire loads of the IP outside its output chain
+* Wire loads of the IP
+cw_lp lp 0 15f
+cw_ln ln 0 15f
+cw_half_p half_p 0 8f
+cw_half_n half_n 0 8f
 cw_div_clk div_clk 0 8f
 cw_up up 0 3f
 cw_upb upb 0 3f

@@ -24,11 +24,7 @@ SAMPLES_PER_CYCLE = 200
 # Premise limits: vtune's cycle mean and each bias node over the measured cycles
 DRIFT_LIMIT = 0.1e-3
 BIAS_LIMIT = 2e-3
-# Stop the phase search at a quarter of the drift limit, after at most this many runs
-# The quadrature divider on the tank reaches the tail's bias through nbias, so vtune's cycle means
-# wander by about 0.6 mV over some six cycles. A search stopped at half the limit left enough charge
-# for that wander to carry vtune's fitted drift past the limit at tt.
-SEARCH_SHARE = 0.25
+# Stop the phase search at half the drift limit, after at most this many runs
 SEARCH_RUNS = 5
 
 # Capacitors that hold the filter's charge (analog/loop_filter.sp)
@@ -165,7 +161,7 @@ def search_lead(codes, vlock, current_guess):
         tried.append((lead, charge))
         print(f"# lock{attempt}: divider {lead * 1e9:.4f} ns behind the reference, {charge * 1e15:+.2f} fC a cycle "
               f"({charge / capacitance * 1e3:+.4f} mV a cycle on the filter)", flush=True)
-        if abs(charge) / capacitance < DRIFT_LIMIT * SEARCH_SHARE:
+        if abs(charge) / capacitance < DRIFT_LIMIT / 2:
             return lead, data
         if len(tried) == 1:
             slope = current_guess

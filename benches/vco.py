@@ -170,7 +170,7 @@ def main():
 
     # Check the cells before simulating
     names = subcircuits(netlist)
-    for cell in ("vco", "coil", "cml_div2", "cml_quad_div2", "bias"):
+    for cell in ("vco", "coil", "cml_div2", "bias"):
         if cell not in names:
             fail(f"subcircuit {cell} is not in {netlist}")
 

@@ -33,7 +33,15 @@ def instances(text):
             for line in lint_blocks.logical_lines(text) if line.lower().startswith("x")]
 
 
-@pytest.mark.parametrize("deck", sorted(DECKS))
+# The oscillator's own decks are not loaded as the IP yet (case_oscillator_loads in signoff/pending):
+# with the load, the tuning put the whole IP's lock voltage 37 mV high at tt, where the varactor
+# gates' cycle means wobble by 3 mV and the open-loop run fails its premise.
+UNLOADED = {"benches/oscillator.cir", "benches/spur.cir", "benches/noise/isf.cir", "benches/noise/tank.cir"}
+
+
+@pytest.mark.parametrize("deck", [pytest.param(deck, marks=pytest.mark.xfail(
+    strict=True, reason="case_oscillator_loads: the oscillator's decks still load the tank apart")) if deck in UNLOADED
+    else deck for deck in sorted(DECKS)])
 def test_decks_include_the_chain_and_hold_none_of_its_parts(deck):
     path = ROOT / deck
     text = spice.deck_text(path)

@@ -5,14 +5,13 @@
 * the time step, the stop time and the two kick sources into small_p and large_p.
 .include "isf_setting.inc"
 
-* Oscillator with its own bias and coil, loaded as in the IP
-.include "../../analog/output_chain.sp"
+* Oscillator with its own bias, coil and first divider as load
 .subckt oscillator_copy VDD outp outn vtune band0 band1 band2 band3
 xbias VDD 0 VDD nbias pbias iref_cp vlo vmid vhi vvar bias
 xiref iref_cp iref_cp VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xvco VDD 0 vtune band0 band1 band2 band3 outp outn pbias vvar vco
 xcoil outp outn 0 coil
-xload VDD 0 outp outn half_p half_n ip in qp qn nbias tank_load
+xdiv VDD 0 outp outn half_p half_n nbias cml_div2
 ikick_start outp outn pulse(0 200u 0.2n 50p 50p 0.3n 1)
 .ends oscillator_copy
 

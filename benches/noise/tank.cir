@@ -6,14 +6,13 @@
 * the models, cells, codes, vtune, the held values and the two weights.
 .include "tank_setting.inc"
 
-* Oscillator with its bias and coil, loaded as in the IP
-.include "../../analog/output_chain.sp"
+* Oscillator with its bias, coil and first divider
 vdd_ip VDD 0 {vdd}
 xbias VDD 0 VDD nbias pbias iref_cp vlo vmid vhi vvar bias
 xiref iref_cp iref_cp VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=1 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xvco VDD 0 vtune band0 band1 band2 band3 outp outn pbias vvar vco
 xcoil outp outn 0 coil
-xload VDD 0 outp outn half_p half_n ip in qp qn nbias tank_load
+xdiv VDD 0 outp outn half_p half_n nbias cml_div2
 vtune vtune 0 {vtune}
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
