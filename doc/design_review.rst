@@ -401,8 +401,13 @@ The rows below give the state of each finding in this landing.
        leave out the tank's wire loads and the quadrature divider on the first divider's
        outputs, and ``spur.cir`` leaves out the quadrature divider.
      - medium
-     - Open (``case_oscillator_loads`` in ``signoff/pending``).
-     - ``vco`` rows at every corner once the loads are in.
+     - Open (``case_oscillator_loads``). Loaded with the IP's ``tank_load``, the ``vco`` rows
+       held at tt (range 2.9125 to 3.4737 GHz, every band 0.12 to 0.16 % lower, Kvco count 0.30
+       to 0.39 % lower), but the tuning's lock voltage then lay 37 mV above the IP's, and the
+       whole-IP open-loop run failed its premise there at tt and ff_cold (Design failures,
+       Oscillator benches with the IP's tank load), so the decks keep their own load for now.
+     - ``vco``, ``quadrature`` and ``spur`` at tt with the load (``signoff sim``); the
+       open-loop runs of the clean-clone CI run that was stopped.
    * - R14
      - Figures and runs: the model bench's noise temperature came from a table of corner
        names, two tests compared a figure with itself, the monitor's band rule changed after
@@ -416,10 +421,14 @@ The rows below give the state of each finding in this landing.
        resistors' noise transfers are held to their low-frequency values (2π·N·ω·C1/Ip for
        R1, 2π·N·ω·(C1+C2)/Ip for R3, opposite signs), and one lock point's bandwidth (3.2 GHz,
        band 8, trim 12) to a hand crossover of the R1-C1 loop (496.7 kHz, the full network
-       0.93 to 0.98 of it). The pump's charge in the correction ratio and the jitter figures'
-       runs are open (``case_r14_rest`` in ``signoff/pending``).
+       0.93 to 0.98 of it). The correction ratio now takes the pump's charge from the drain
+       currents of its output devices on vctrl (both steering switches and the five bleed
+       cascodes), saved in each in-lock run; the bench first checks those probes against the
+       sources of a DC pump deck within 1 %. At tt the measured charge gives 0.942 and the
+       detector's time times one DC current 0.945 (``signoff sim`` of ``incycle`` at tt on the
+       finger-by-finger dividers). The README's jitter figures name their run.
      - ``model`` at every corner (same temperatures as the table it replaces), the unit tests
-       of the model's loop and bench.
+       of the model's loop and bench, ``incycle`` at every corner.
    * - R14, monitor
      - ``monitor.band_error`` counted a band as wrong when its vmid count lay as far from the
        target as the model's band, within one count.
@@ -434,23 +443,90 @@ The rows below give the state of each finding in this landing.
        doubles the cost of every bench that holds them, and their spacing σ reads about 30 %
        above the merged netlist's.
      - high
-     - Open (``case_merged_extraction``). The locked rows now stand longest bench first, so
-       sign-off starts ``loop`` first.
-     - ``quadrature`` σ rows on both netlists, CI's wall time.
+     - ``make layout`` extracts each divider finger by finger with Magic and merges the
+       parallel fingers of that netlist into 14 devices with ``M=k mult=k``
+       (``layout/merge_fingers.py``), and sign-off simulates the merged netlist as each
+       divider's ``extracted`` netlist. Without mismatch the two netlists give the same four
+       spacings within 0.0003° at tt and the same divider edges in the ``quad`` bench within
+       0.0003 ps. Over 20 samples the merged netlist reads σ 0.505, 0.541, 0.587 and 0.543°
+       and the finger-by-finger one 0.449, 0.431, 0.492 and 0.528° (different draws of one
+       seed, so unpaired; pooled ratio 1.14, within sampling as R23 found at 80 seeds). The σ
+       rows are judged on the merged netlist, which reads higher here.
+     - ``quadrature`` σ rows on both netlists at tt (``signoff sim``, seeds 1 to 20), the
+       unit tests of the merge, CI's wall time.
    * - R20
      - The output chain is written three times (``abalun.sp``, ``quadrature.cir``,
        ``divider_range.cir``), and ``quadrature.py`` takes its band from a fixed table.
      - medium
-     - Open (``case_output_chain_once``).
-     - ``quadrature`` and ``vco`` rows.
+     - ``analog/output_chain.sp`` holds ``tank_load``, ``phase_buffers`` and
+       ``monitor_divider``; ``abalun.sp`` includes it (the same 43 devices and wire capacitors
+       on the same nets, compared flattened), ``quadrature.cir`` and ``divider_range.cir`` use
+       it (the divider deck's tank admittance within 1e-14 of the old deck's). A bench that
+       needs one band finds it by bisection over the band code at vmid
+       (``tuning.nearest_band``, the scan's choice in 4 runs, or 5 when band 0 is a
+       candidate), ``quadrature.py`` too: band 6 at tt, where its table said 7.
+     - ``quadrature`` at tt: 89.49 to 90.59°, duty 50.71 to 50.76 %; ``vco`` at tt;
+       ``tests/test_tuning_search.py`` and ``tests/test_output_chain.py``.
    * - DR26
      - A device merged as ``M=n`` carries one finger's mismatch.
      - high
-     - Open with R19: a merged device must carry ``mult=n`` beside ``M=n``.
+     - Every merged device carries ``mult=n`` beside ``M=n`` (with R19).
      - ``quadrature`` σ rows on the merged and finger-by-finger netlists at tt.
    * - DR29
      - Merging alone may not bring the whole loop under its budget, and the ``loop`` bench
        runs its block benches and fit before its transistor run.
      - high
-     - Open (``case_loop_fit_beside``). Every bench now prints its CPU time as it ends.
+     - The ``loop`` bench runs its block benches and fit in a second thread beside its
+       whole-IP runs; only the comparison waits for them. At tt its figures came out equal to
+       the landing's (16.2 ppm, 15.4 ps, 0.45 µs, 13.6 %), and the fit ended before the first
+       open-loop run did. Every bench prints its CPU time as it ends.
      - ``loop`` bench's CPU time and ms a point in a clean-clone CI run.
+
+Review of the fourth landing
+----------------------------
+
+A review of the fourth landing ran CI on a clean clone twice, timed every bench, and checked
+the merged extraction against the finger-by-finger one with 80 seeds on four forms of the
+dividers. Its findings and their state in this landing are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R22
+     - The three configurations ran side by side with every core each, so up to 14 benches
+       shared 8 cores and the divider benches passed their time-outs on a loaded machine.
+     - high
+     - ``make test`` runs the whole IP's configuration on every core but one and the two
+       divider configurations one after the other on the last core, whose benches run one
+       point at a time. Each divider bench finds its range by bisection (4 runs where it ran
+       36 points) and has a time-out of 5 or 6 minutes against 22 to 33 s of wall time.
+     - CI_RUN_R22
+   * - R23
+     - Magic's merged extraction carries each node's whole junction area on one device, which
+       ngspice counts M times.
+     - high
+     - ``make layout`` merges the parallel fingers of Magic's finger-by-finger netlist itself
+       (see R19 and Design failures, Junction area counted M times by Magic's merge). The σ
+       rows are judged on the merged netlist, which read higher than the finger-by-finger one
+       at 20 samples. Margin by design and ``make quadrature-mc`` with at least 80 samples on
+       the merged netlist are open (``case_quadrature_sigma_margin``,
+       ``case_quadrature_mc_200``).
+     - Unit tests of the merge (two fingers of known areas either way round, nine tail fingers,
+       fingers that must stay apart, garbled inputs), the spacings and σ rows on both
+       netlists at tt (R19), both divider configurations SIGNOFF PASS with LVS of the merged
+       netlist.
+   * - R24
+     - CI took 493 CPU-minutes, which a machine with 2 cores cannot finish in CI's 120 minutes.
+     - high
+     - In part: merged dividers in every bench, the divider ranges by bisection, one band by
+       bisection over the band code (4 or 5 short runs where 16 ran), the loop's fit beside
+       its transistor run. Cheaper oscillator characterisations, faults aimed at shorter
+       benches, the settling run's time points and the in-lock bench's preparation are open
+       (``case_ci_time``).
+     - CI_RUN_R24

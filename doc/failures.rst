@@ -121,6 +121,32 @@ Filter at the tail gate drifted
    of 0.2 to 0.6 µA on the node, so pbias fell 57 mV in the first 1.5 µs at ss_hot (schematic).
    The filter sits at the gate of the pbias mirror, which sees no swing.
 
+Oscillator benches with the IP's tank load
+   The oscillator's own decks (``oscillator.cir``, ``noise/isf.cir``, ``noise/tank.cir``,
+   ``spur.cir``) load the tank with the first divider alone, without the 15 fF of wire on each
+   coil end or the quadrature divider on its outputs. Loaded with ``tank_load`` from
+   ``analog/output_chain.sp``, the IP's own subcircuit, the ``vco`` bench at tt read every band
+   0.12 to 0.16 % lower (range 2.9125 to 3.4737 GHz against 2.9160 to 3.4794), the secant Kvco
+   and its count 0.30 to 0.39 % lower, and the overlap within 0.02 %, all rows still met. The
+   whole IP, however, runs about 0.1 % above the loaded deck, where it ran 179 ppm below the
+   unloaded one, so the tuning's lock voltage at tt rose from 0.863 to 0.901 V against the
+   0.873 V at which the IP locks. From 0.901 V the open-loop run of ``loop`` and ``incycle``
+   failed its premise at tt (the varactor gate gp moved 3.0 mV in the last 30 ns) and
+   ``incycle`` at ff_cold (2.2 mV). A 160 ns copy of that run showed the gates' cycle means
+   wobbling by about ±3 mV with a period near 60 ns at 0.90 V, not settling, where from 0.863 V
+   they moved 1.4 mV, and the same two runs gave the same figures on the merged and the
+   finger-by-finger dividers. With the load the ``spur`` run also failed its premise (vtune
+   -0.150 mV a cycle against 0.10), because vtune's cycle means wander by about ±0.6 mV through
+   nbias from the quadrature divider's tails. The oscillator's decks were put back to their own
+   load until the gap between the loaded deck and the IP and the gates' wobble are traced.
+
+Quadrature bench's band from a table
+   ``benches/quadrature.py`` took band 7 at tt from a table fitted before the oscillator's NMOS
+   pair changed. With the IP's tank load, band 7 runs at 3.1698 GHz at vmid and band 6 at
+   3.2038 GHz, so the bench ran 30 MHz from the target where the calibration puts it 3.8 MHz
+   away. The band now comes from a bisection over the band code at the run's own corner
+   (``tuning.search_band``), as in every bench that needs one band: band 6 at tt, in 4 runs.
+
 CML dividers
 ------------
 
@@ -174,6 +200,16 @@ Buffer resize broke the ff_cold operating point again
    source stepping failed), as the P/N 3 input stage did before. The buffer was reverted. The
    quadrature divider's clock pairs give at least 0.44° of the σ by themselves, so the row's
    true σ is near 0.6°, and a larger pair needs new layout.
+
+Junction area counted M times by Magic's merge
+   ``ext2spice merge aggressive`` writes a merged device as ``M=k`` and puts the whole junction
+   area and perimeter of each node on that one device, and ngspice multiplies ad, as, pd and ps
+   by M again, so a merged divider node carried 4 to 9 times its area (each quadrature output
+   21.1 against 5.3 µm²). ``make layout`` now extracts finger by finger and merges the parallel
+   fingers itself (``layout/merge_fingers.py``): each merged device carries ``M=k mult=k`` and
+   its fingers' summed ad, as, pd and ps on each node divided by k, so every node keeps its
+   area (5.28 µm² on each quadrature output, 22.45 µm² on tm). The spacings without mismatch
+   then agree with the finger-by-finger netlist's within 0.0003° at tt.
 
 Tracker
 -------
@@ -577,6 +613,14 @@ One transient for a co-simulated run
 Co-simulated outputs at the operating point
    d_cosim starts its outputs at 0, so the divider saw modulus 0 at the operating point. The
    wrapper inverts m3 on both sides of the bridge, so the divider sees 8.
+
+Device currents in a raw file
+   A device current saved with ``.save @m.xdut.xcp.xmsu.msky130_fd_pr__pfet_01v8[id]`` is
+   written to the raw file as ``i(@m...[id])``, so the first in-lock run that read the pump's
+   output current under the saved name stopped after its first measured run. The bench saves
+   under one name and reads under the other. In the kit's models a PMOS reports [id] out of its
+   drain and an NMOS into it, which the bench's DC check of the probes against the pump deck's
+   sources confirms at each corner.
 
 Mismatch seeds
    ``ngspice -D rndseed=N`` does not fix the mismatch draw. ``.options seed=N`` in the deck does.

@@ -129,14 +129,26 @@ devices from Magic's sky130 generators, with common-centroid clock, data and reg
 and each latch's tail and loads beside it. `make layout` writes their GDS into `build/layout/`.
 Their own configurations (`signoff/cml_div2.toml`, `signoff/cml_quad_div2.toml`) check DRC and
 LVS and simulate the extracted netlist (capacitance only) in the `div2` and `quad` benches, which
-drive each divider from its real previous stage and load it with its next. `doc/dividers.rst`
+drive each divider from its real previous stage and load it with its next. Each bench finds the
+highest input that its divider follows by bisection over a grid of 2 % steps, after it has run
+the bottom and top of the grid and every point inside the oscillator's range, and fails when a
+missed point lies below a followed one.
+
+Magic extracts each finger of a drawn device as its own transistor (82 in each divider against
+14 in its schematic). `make layout` therefore extracts each divider finger by finger and merges
+the parallel fingers of that netlist (`layout/merge_fingers.py`) into one device with `M=k
+mult=k`, so that the kit's mismatch sees the whole area, and with the fingers' junction areas
+and perimeters summed on each node and divided by k, because ngspice multiplies them by M.
+Every bench simulates that merged netlist, which sign-off takes as each divider's `extracted`
+netlist after matching it to the schematic. `doc/dividers.rst`
 describes the floorplan and gives the extracted wiring of every net beside the estimates it
 replaced.
 
 ![cml_div2 layout](doc/layout_cml_div2.png)
 
-The `quadrature` bench runs the oscillator with its coil and bias in the band nearest 3.2 GHz,
-both extracted dividers and the four schematic buffers wired and loaded as in the IP, and
+The `quadrature` bench runs the oscillator with its coil and bias in the band nearest 3.2 GHz at
+vmid, which it finds at its own corner by the band search below, both extracted dividers and the
+four schematic buffers wired and loaded as in the IP, and
 measures the four adjacent spacings and duty cycles over about 24 output cycles after 20 ns.
 Each spacing is also printed under its own name, so that a σ row can hold each one over the 20
 mismatch samples to its budget of 0.73° (2.55 ps). `make quadrature-mc` runs 200 samples.
@@ -179,10 +191,12 @@ make test     # unit tests, then signoff run on each configuration in signoff/
 `signoff run signoff/abalun.toml` judges every bench against the specification's rows, and its
 last line is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every
 failure is listed in `signoff/pending`, which CI prints. CI runs `.ci/run` on a clean clone.
-`make test` runs the three configurations side by side, because the whole IP's `loop` bench
-holds one core for most of its run. Sign-off starts the benches in the order of the
-specification's rows, which stand longest bench first, so the `loop` bench starts first and the
-shorter benches fill the other cores around it. Every bench prints its CPU time (its own and
+`make test` runs the whole IP's configuration on every core but one and the two divider
+configurations one after the other on the last core, so that no more benches run at once than
+there are cores. Sign-off starts the benches in the order of the specification's rows, which
+stand longest bench first, so the `loop` bench starts first and the shorter benches fill the
+other cores around it. The `loop` bench fits its model in a second thread beside its whole-IP
+runs. Every bench prints its CPU time (its own and
 its simulators') and its wall time as its last line, and `incycle` and `loop` also print
 ngspice's analysis time per time point (`cpu_ms_per_point`, from ngspice's reported
 transient analysis time, which follows elapsed time under load). The figures above come from
@@ -211,9 +225,25 @@ also runs plain decks with a small generated include (`benches/oscillator.cir`,
 `benches/settle.cir`, `benches/spur.cir`, and the fit and noise decks under `benches/fit/` and
 `benches/noise/`).
 
+The IP's output chain is written once, in `analog/output_chain.sp`: `tank_load` (the first
+divider, the quadrature divider and their wires, with the 15 fF on each coil end),
+`phase_buffers` (the four buffers, the dummy divider inputs on clk_ib and clk_qb, and their wires)
+and `monitor_divider`. `analog/abalun.sp` includes it, and `benches/quadrature.cir` and
+`benches/divider_range.cir` use it. A deck names a repository file by a path relative to itself,
+which the runners make absolute when they copy the deck into its run folder (`spice.deck_text`).
+The oscillator's own decks (`oscillator.cir`, `spur.cir`, `noise/isf.cir`, `noise/tank.cir`)
+still load the tank with the first divider alone (see Design failures, Oscillator benches with
+the IP's tank load).
+
+A bench that needs one band (`quadrature`, `spur`, `incycle`, `loop`) finds it as the logic's
+calibration does: a bisection over the band code at vmid, one short oscillator run a step
+(`tuning.nearest_band`), then the nearer of the two codes beside the target. It makes the same
+choice as a scan of all 16 bands (the nearest at vmid, the lower code on a tie) in 4 runs, or 5
+when band 0 is a candidate.
+
 | Folder | Contents |
 |---|---|
-| `analog/` | one SPICE subcircuit per block, the MMD and the top `abalun` |
+| `analog/` | one SPICE subcircuit per block, the MMD, the output chain and the top `abalun` |
 | `layout/` | the Magic scripts that draw `cml_div2` and `cml_quad_div2` from the PDK's device generators |
 | `rtl/` | the control logic `abalun_ctrl` and its modules, and the MASH 1-1-1 modulator |
 | `model/` | the loop model: parameters, the fit from block decks, G(s), the edge model, noise sources, jitter, the calibration |
