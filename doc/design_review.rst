@@ -528,5 +528,13 @@ dividers. Its findings and their state in this landing are below.
        bisection over the band code (4 or 5 short runs where 16 ran), the loop's fit beside
        its transistor run. Cheaper oscillator characterisations, faults aimed at shorter
        benches, the settling run's time points and the in-lock bench's preparation are open
-       (``case_ci_time``).
+       (``case_ci_time``). Two tries did not land (Design failures, Shorter oscillator
+       characterisations and Settling run without clk_i's analog path): a hard kick with
+       shorter holds moved the bands by 50 to 150 ppm, and the settling run without clk_i's
+       path saved 29 % of its CPU but let the divider's edges lag by up to 5 ps and moved the
+       settling time at tt by 0.7 µs. No row moves a fault to a shorter bench: the trim fault
+       moves only rows of ``model`` (the jitter row at ss_hot alone already fails), and the
+       swap's next rows are in ``incycle`` and ``loop``, which cost more than ``settle``. The
+       in-lock bench's enable run and second timing run exist for the pump's enable dip, which
+       the pump's repair removes at its cause (R10).
      - CI_RUN_R24

@@ -390,6 +390,38 @@ Settling run past its own guard
    25-minute guard at ff_cold, because the analog configurations and the 20 quadrature samples
    now share the cores with it. The guard is now 50 minutes, under the bench's 60.
 
+Settling run without clk_i's analog path
+   clk_i's analog path (the clock bridge into 50 Ω, two kit inverters, 100 fF and the MMD's
+   pin devices) drives nothing in the settling run's loop, so a copy of the bench kept it in
+   the open-loop run only, to time it, and left the bridge alone in the closed-loop run, so that
+   its edges still bound ngspice's steps where the logic acts (a scratch copy of the bench,
+   one run a corner, merged dividers). The closed-loop run took 233,673 time points
+   and 485 s of CPU at tt against 278,285 and 682 s, with one time reversal of 2.1 ps. But the
+   divider's edges came later against the clock: from the bridge to div_clk 481.6 against
+   480.3 ps at tt and 593.7 against 588.6 ps at ss_hot, where the clock path itself timed
+   317.3 ps in both, so the logic's output events lag the analog time by up to 5 ps once the
+   inverters no longer hold the steps short. At ss_hot the bench's own check then read clk_i
+   to div_clk 11.1 ps from the fitted delay, past its 10 ps, and the run failed. At tt the
+   settling time moved from 5.17 to 5.91 µs and the final mean of the output's time-interval
+   error by 10 ps, with the frequency error at -0.8 against -6.7 ppm; at ss_hot the settling
+   time, taken from the copy's saved run after its check had stopped it, was 7.463 µs in both,
+   and the copy read 4.97 µs at ff_cold. The settling time therefore moves by
+   up to 0.7 µs with the time steps alone, which is near the 0.54 µs left at ss_hot. The
+   product's bench keeps the path.
+
+Shorter oscillator characterisations
+   A scratch copy of the 16-band characterisation at five vtune levels started the tank with a
+   5 mA kick of 0.3 ns, which puts it near full swing at once, and held each level for less
+   time. With holds of 25, 15 and 5 ns (first level, each further level, measurement) it ran in
+   64 to 75 s of CPU against 110 to 127 s, but the held frequencies moved by up to 87 ppm at tt,
+   98 at ss_hot and 146 at ff_cold from the 60, 25 and 10 ns of the product; with 35, 20 and
+   8 ns, by up to 52 ppm at tt and 67 at ss_hot, in 86 to 89 s. The gap is largest at the
+   first level and shrinks level by level, so the slow part is the drift after start-up, not
+   each level's settling. 50 to 150 ppm is 1.3 to 4 mV of lock voltage, where the open-loop
+   runs of the whole IP already failed their premise for a shift of 37 mV with the tank's load
+   (see Oscillator benches with the IP's tank load) and the bands' own figures feed every
+   model row. The characterisation keeps its holds.
+
 Output low after the pump starts
    A shortened copy of the ``loop`` bench (0.5 µs at tt, run outside the project) started within
    5 ppm of 3.21 GHz with the pump off. Once the pump was enabled the output ran about 2,000 ppm
