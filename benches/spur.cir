@@ -64,6 +64,10 @@ xbuf_en enable_source 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_1
 * Preset the filter at the lock voltage
 .ic v(vctrl)={vctrl0} v(xfilter.zero)={vzero0} v(vtune)={vtune0}
 
+* A 10 GOhm shunt from every node, as in the whole IP's deck: without it the operating
+* point at ff_cold failed gmin and source stepping with the merged dividers, and ngspice's
+* transient operating point dropped the presets (see the design failures)
+.options rshunt=1e10
 * Use the tuning runs' integration settings
 .options method=trap xmu=0.49 vntol=1e-5 abstol=1e-9
 .tran {tstep} {tstop} 0 {tstep}

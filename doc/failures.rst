@@ -385,6 +385,17 @@ Operating point at ff_cold with the drawn dividers
    presets then ran away (13 V). More gmin or source steps and more iterations did not help.
    The buffers went back to P/N 2 and the deck to its previous options.
 
+Reference spur run at ff_cold with the merged dividers
+   In the first clean-clone CI run with the merged dividers, the ``spur`` bench at ff_cold
+   stopped with "the phase search left the reference period". Its operating point had failed
+   gmin and source stepping, and ngspice's transient operating point ignored the ``.ic`` on
+   the filter: vctrl started at 0.200 V instead of the preset 1.009 V and the detector in its
+   DN state, so the pump drained the filter whatever the divider's phase (-103.2 fC a cycle at
+   3.0 ns of lag, -101.6 at 4.9 ns). The deck now has the whole IP's 10 GΩ shunt on every node
+   (see Operating point at ff_cold), with which source stepping converged and vctrl started at
+   its preset, and the bench fails a run whose filter nodes do not start within 1 mV of their
+   presets.
+
 Settling run past its own guard
    In the same CI run the settling run's ngspice took 1,455 s at tt and ran past the bench's own
    25-minute guard at ff_cold, because the analog configurations and the 20 quadrature samples

@@ -132,3 +132,29 @@ def test_lead_search_refuses_a_pump_of_the_wrong_sign(monkeypatch):
     monkeypatch.setattr(spur, "run", run)
     with pytest.raises(spur.spice.SimulationError):
         spur.search_lead({"band": 7, "trim": 12}, 0.9, 50e-6)
+
+
+def test_preset_check_passes_a_run_that_starts_at_its_presets():
+    run, _ = fake_run(2.8e-9, 50e-6)
+    data = run("lock0", band=7, trim=12, vlock=0.9, lead=3e-9)
+    spur.check_presets(data, 0.9)
+
+
+@pytest.mark.parametrize("offset", [-0.81, 2e-3, -2e-3, float("nan")])
+@pytest.mark.parametrize("node", ["v(vctrl)", "v(vtune)", "v(xfilter.zero)"])
+def test_preset_check_fails_a_run_whose_operating_point_dropped_a_preset(node, offset):
+    print(f"{node} starts {offset} V from the preset")
+    run, _ = fake_run(2.8e-9, 50e-6)
+    data = run("lock0", band=7, trim=12, vlock=1.0094, lead=3e-9)
+    data[node] = data[node].copy()
+    data[node][0] += offset
+    with pytest.raises(spur.spice.SimulationError, match="preset"):
+        spur.check_presets(data, 1.0094)
+
+
+def test_preset_check_fails_a_missing_node():
+    run, _ = fake_run(2.8e-9, 50e-6)
+    data = run("lock0", band=7, trim=12, vlock=0.9, lead=3e-9)
+    del data["v(vtune)"]
+    with pytest.raises(KeyError):
+        spur.check_presets(data, 0.9)
