@@ -453,7 +453,8 @@ The rows below give the state of each finding in this landing.
        seed, so unpaired; pooled ratio 1.14, within sampling as R23 found at 80 seeds). The σ
        rows are judged on the merged netlist, which reads higher here.
      - ``quadrature`` σ rows on both netlists at tt (``signoff sim``, seeds 1 to 20), the
-       unit tests of the merge, CI's wall time.
+       unit tests of the merge, CI's wall time. In the clean-clone CI run of 2c50669 the σ
+       rows on the merged netlist read 0.511, 0.549, 0.595 and 0.547° (row 0.73).
    * - R20
      - The output chain is written three times (``abalun.sp``, ``quadrature.cir``,
        ``divider_range.cir``), and ``quadrature.py`` takes its band from a fixed table.
@@ -465,7 +466,8 @@ The rows below give the state of each finding in this landing.
        needs one band finds it by bisection over the band code at vmid
        (``tuning.nearest_band``, the scan's choice in 4 runs, or 5 when band 0 is a
        candidate), ``quadrature.py`` too: band 6 at tt, where its table said 7.
-     - ``quadrature`` at tt: 89.49 to 90.59°, duty 50.71 to 50.76 %; ``vco`` at tt;
+     - ``quadrature`` in the clean-clone CI run of 2c50669: 89.49 to 90.59° at tt, duty 50.71
+       to 50.76 %; ``vco`` in the same run, its rows as before;
        ``tests/test_tuning_search.py`` and ``tests/test_output_chain.py``.
    * - DR26
      - A device merged as ``M=n`` carries one finger's mismatch.
@@ -480,7 +482,9 @@ The rows below give the state of each finding in this landing.
        whole-IP runs; only the comparison waits for them. At tt its figures came out equal to
        the landing's (16.2 ppm, 15.4 ps, 0.45 µs, 13.6 %), and the fit ended before the first
        open-loop run did. Every bench prints its CPU time as it ends.
-     - ``loop`` bench's CPU time and ms a point in a clean-clone CI run.
+     - ``loop`` in the clean-clone CI run of 2c50669, merged dividers: 1,975 s of CPU in 32.8
+       minutes of wall time (was 2,258 s in 42.5 minutes), its transistor run 7.8 ms a time
+       point; 16.0 ppm, 15.2 ps, 0.44 µs and 14.1 %.
 
 Review of the fourth landing
 ----------------------------
@@ -506,7 +510,12 @@ dividers. Its findings and their state in this landing are below.
        divider configurations one after the other on the last core, whose benches run one
        point at a time. Each divider bench finds its range by bisection (4 runs where it ran
        36 points) and has a time-out of 5 or 6 minutes against 22 to 33 s of wall time.
-     - CI_RUN_R22
+     - The clean-clone ``.ci/run`` of 2c50669 on 8 cores: the two divider configurations
+       SIGNOFF PASS, their benches 20 to 29 s of wall time a corner against limits of 5 and
+       6 minutes; no more than eight benches at once. Each bench's wall time against its
+       limit: ``loop`` 32.8 of 100 minutes, ``settle`` 20.7 of 70, ``incycle`` 17.5 of 60,
+       ``model`` 7.5 of 45, ``monitor`` 6.0 of 30, ``spur`` 4.3 of 30, ``vco`` 3.7 of 30,
+       ``logic`` 2.6 of 20, each ``quadrature`` run at most 1.0 of 10.
    * - R23
      - Magic's merged extraction carries each node's whole junction area on one device, which
        ngspice counts M times.
@@ -537,4 +546,9 @@ dividers. Its findings and their state in this landing are below.
        swap's next rows are in ``incycle`` and ``loop``, which cost more than ``settle``. The
        in-lock bench's enable run and second timing run exist for the pump's enable dip, which
        the pump's repair removes at its cause (R10).
-     - CI_RUN_R24
+     - The clean-clone ``.ci/run`` of 2c50669 on 8 cores: 46.6 minutes of wall time against
+       84.7, and 253 CPU-minutes of printed bench CPU and tests against 493 (settle 52.5 against
+       82.5, incycle 49.1 against 71.8, loop 32.9 against 52.4, model 18.4 against 40.1,
+       monitor 17.2 against 34.1, quadrature 18.6 against 29.9, vco 10.5 against 27.8, spur 8.9
+       against 23.6, the divider configurations 2.5 against 42.5, the three faults 38.6 against
+       79.3). The 180 CPU-minutes are not met (``case_ci_time``).

@@ -420,6 +420,15 @@ Settling run without clk_i's analog path
    up to 0.7 µs with the time steps alone, which is near the 0.54 µs left at ss_hot. The
    product's bench keeps the path.
 
+Settling figures differ between two runs of one deck
+   The two clean-clone CI runs of this landing (58a583d and 2c50669, whose settling bench and
+   decks are the same) gave the same settling run at tt (278,285 time points, 5.17 µs), but at
+   ss_hot 258,644 against 258,643 points and a settling time of 7.333 against 7.463 µs, and at
+   ff_cold 297,595 against 297,731 points, -1.67 against +1.69 ppm and 4.34 against 4.45 µs.
+   The co-simulation is not bit for bit repeatable, and its figures move by about 0.13 µs
+   between runs, besides the 0.7 µs that the time steps alone can move them (see the entry
+   above). Not traced; the settling row's margin at ss_hot (0.54 µs) is to be widened by design.
+
 Shorter oscillator characterisations
    A scratch copy of the 16-band characterisation at five vtune levels started the tank with a
    5 mA kick of 0.3 ns, which puts it near full swing at once, and held each level for less

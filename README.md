@@ -23,63 +23,66 @@ matched to the filter's R1, so the loop gain is set by ratios.
 ## Results
 
 The two CML dividers are drawn (see CML dividers below), and every bench that holds them
-simulates their extracted netlists (capacitance only): `vco`, `quadrature`, `spur`, `incycle`,
-`loop`, and the block decks that `model`, `monitor` and `settle` fit, where the first divider
-loads the oscillator. Every other block is schematic transistors with the kit's models, and the
-model is fitted to them. Each figure names the bench that made it. Unless the text says
-otherwise, each is from the local `signoff run signoff/abalun.toml` on a clean clone of the
-landing that put the drawn dividers into the benches (every bench at every corner it runs). No
-circuit, deck or fit has changed since. The two divider rows come from
-`signoff run signoff/cml_div2.toml` and `signoff run signoff/cml_quad_div2.toml` on the same
-clone, both SIGNOFF PASS with zero DRC errors, an LVS match and the crossed-clock fault caught.
-Every point of each sweep was followed, so those figures are lower bounds.
+simulates their extracted netlists (capacitance only, parallel fingers merged): `vco`,
+`quadrature`, `spur`, `incycle`, `loop`, and the block decks that `model`, `monitor` and `settle`
+fit, where the first divider loads the oscillator. Every other block is schematic transistors
+with the kit's models, and the model is fitted to them. Each figure names the bench that made
+it. Unless the text says otherwise, each is from the clean-clone `.ci/run` of 2c50669 (8
+cores, empty HOME; every bench at every corner it runs), in which `signoff run
+signoff/abalun.toml` ended SIGNOFF OPEN. The two divider rows come from `signoff run
+signoff/cml_div2.toml` and `signoff run signoff/cml_quad_div2.toml` in the same run, both
+SIGNOFF PASS with zero DRC errors, an LVS match of the merged netlist and the crossed-clock fault
+caught. Each finds the highest input its divider follows by bisection and followed the top of
+its grid, so those figures are lower bounds.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
 | Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.916 | 2.783 | 3.044 | `vco`, transistors |
 | Highest band at 1.20 V (GHz) | ≥ 3.28 | 3.479 | 3.343 | 3.607 | `vco`, transistors |
 | Overlap of adjacent bands (%) | ≥ 30 | 53.5 to 61.0 | 44.8 to 49.5 | 58.9 to 69.6 | `vco`, transistors |
-| Kvco count difference, vlo to vhi | ≥ 25 | 50.2 to 70.1 | 40.2 to 56.2 | 59.8 to 84.4 | `vco`, transistors |
+| Kvco count difference, vlo to vhi | ≥ 25 | 50.2 to 70.1 | 40.2 to 56.2 | 59.7 to 84.4 | `vco`, transistors |
 | vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.5 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
 | Bandwidth after trim, every lock point (kHz) | 375 to 625 | 458 to 511 | 444 to 494 | 475 to 526 | `model`, model fitted at the corner |
 | Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.1 to 58.8 | 63.3 to 63.5 | `model`, model fitted at the corner |
-| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.52 to 2.74** | | `model`, estimate from .noise and the ISF |
+| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.52 to 2.74** | | `model`, estimate from .noise and the ISF, CI run of the table |
 | Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.5 | `model`, edge model (no tone above the noise) |
-| Reference spur at the oscillator (dBc) | ≤ −40 | −67.7 | −72.5 | −63.0 | `spur`, transistors |
-| Quadrature spacing, no mismatch (°) | 87 to 93 | 89.51 to 90.58 | 89.37 to 90.70 | 89.61 to 90.48 | `quadrature`, extracted dividers, schematic buffers |
-| Duty cycle, no mismatch (%) | 48 to 52 | 50.71 to 50.76 | 50.47 to 50.52 | 50.22 to 50.27 | `quadrature`, extracted dividers, schematic buffers |
-| Quadrature spacing, 20 mismatch samples (°) | 87 to 93 (tt) | 88.38 to 91.53 | | | `quadrature`, extracted dividers, schematic buffers |
-| Duty cycle, 20 mismatch samples (%) | 48 to 52 (tt) | 50.45 to 50.98 | | | `quadrature`, extracted dividers, schematic buffers |
-| σ of each spacing over the 20 samples (°) | ≤ 0.73 (tt) | 0.43 to 0.53 | | | `quadrature`, extracted dividers, schematic buffers |
+| Reference spur at the oscillator (dBc) | ≤ −40 | −67.5 | −72.8 | −63.0 | `spur`, transistors |
+| Quadrature spacing, no mismatch (°) | 87 to 93 | 89.49 to 90.59 | 89.35 to 90.71 | 89.61 to 90.48 | `quadrature`, extracted dividers, schematic buffers |
+| Duty cycle, no mismatch (%) | 48 to 52 | 50.71 to 50.76 | 50.47 to 50.51 | 50.22 to 50.27 | `quadrature`, extracted dividers, schematic buffers |
+| Quadrature spacing, 20 mismatch samples (°) | 87 to 93 (tt) | 87.95 to 92.07 | | | `quadrature`, extracted dividers, schematic buffers |
+| Duty cycle, 20 mismatch samples (%) | 48 to 52 (tt) | 50.40 to 51.01 | | | `quadrature`, extracted dividers, schematic buffers |
+| σ of each spacing over the 20 samples (°) | ≤ 0.73 (tt) | 0.51 to 0.60 | | | `quadrature`, extracted dividers, schematic buffers |
 | Highest input the divide-by-2 follows (GHz) | ≥ 3.28 | ≥ 5.00 | ≥ 5.00 | ≥ 5.00 | `div2`, extracted `cml_div2` |
 | Highest input the quadrature divider follows (GHz) | ≥ 1.64 | ≥ 2.50 | ≥ 2.50 | ≥ 2.50 | `quad`, extracted `cml_quad_div2` |
 | Monitor reading against the model (ppm) | within ±200 | −35.8 to −12.2 | −25.1 to +48.7 | −35.8 to −12.2 | `monitor`, logic against the model |
 | Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.94 | 0.90 | 0.92 | `incycle`, transistors |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.946 | 0.940 | 0.914 | `incycle`, transistors, from the pump's measured output current |
 | Supply power in lock (mW) | ≤ 45 (tt) | 23.8 | 21.8 | 27.5 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | −6.8 | −1.9 | +1.6 | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.05 | 7.34 | 4.66 | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 16.2 | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.4 | | | `loop`, transistors |
-| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.45 | | | `loop`, transistors |
-| Model against transistors on the step (%) | ≤ 20 (tt) | 13.6 | | | `loop`, model against transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −6.7 | −2.3 | +1.7 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.17 | 7.46 | 4.45 | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 16.0 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.2 | | | `loop`, transistors |
+| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.44 | | | `loop`, transistors |
+| Model against transistors on the step (%) | ≤ 20 (tt) | 14.1 | | | `loop`, model against transistors |
 | Logic bench: failures, cases | 0, ≥ 8 | 0, 16 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 
-The jitter row is not met and stays in `signoff/pending`. Its estimate adds, at ss_hot, the
-pump with its always-on bleed (2.0 to 2.3 ps), the oscillator (1.3 ps, -108.6 dBc/Hz at 1 MHz
-free running), the buffers (0.4 ps), the modulator (0.6 ps) and the resistors (0.2 ps each).
+The jitter row is not met and stays in `signoff/pending`. In the `model` bench at ss_hot of the
+CI run of the table, its estimate over the eight swept words adds the pump with its always-on
+bleed (2.02 to 2.26 ps), the oscillator (1.28 to 1.37 ps, -108.6 dBc/Hz at 1 MHz free
+running), the modulator (0.55 to 0.64 ps), the buffers (0.37 ps) and R1 and R3 (0.17 to
+0.21 ps each).
 The pbias filter of the bias block was the first recorded attempt at it, and the pump's noise is
 next (see Design failures, Detector and pump). The monitor row's band comparison counts a band as
 right where its vmid count lies as far from the target as the model's band within one count,
 because each count is quantised by its window's phase. In the previous landing's CI run this
 happened once, at ss_hot for 3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the
-target. In the run of the table above the logic chose the model's band for every word at every corner.
+target. In the CI run of the table above the logic chose the model's band for every word at every corner.
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt in the local sign-off run of the table above,
+The tuning curves come from the `vco` bench at tt in the CI run of the table above,
 plotted by `tools/plot_tuning.py` from that run's folder (the PNG is generated, not drawn by
 hand). The grey band is the specified range.
 
@@ -91,7 +94,7 @@ at tt and ss_hot and about 3 % at ff_cold.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 
-The phase-noise plot comes from the `model` bench at ss_hot in the same run, drawn by
+The phase-noise plot comes from the `model` bench at ss_hot in the same CI run, drawn by
 `tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
 estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
@@ -102,9 +105,12 @@ in lock.
 
 The `loop` figures come from the whole IP on transistors with the extracted dividers, the MASH 1-1-1 in
 co-simulation, from a preset lock point with a 200 ps reference step at reference edge 8 and
-2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; the measured run took 3,027 s of CPU for 199,065 time points, 15.2 ms a point, against 6.4 ms in the previous landing's CI with schematic dividers). The same bench fits the pump, the filter and the oscillator's tuning
-step at tt and compares the linear model's response to the same step (agreement_pct). The lock
-plot is from the previous landing's run, drawn by `tools/plot_lock.py` (generated).
+2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; in the CI run of the table its measured
+run took 199,072 time points in 1,553 s of ngspice's analysis time, 7.8 ms a point,
+against 8.4 ms in the previous landing's CI with the finger-by-finger dividers). The same bench
+fits the pump, the filter and the oscillator's tuning step at tt, in a second thread beside its
+whole-IP runs, and compares the linear model's response to the same step (agreement_pct). The
+lock plot is from the same CI run, drawn by `tools/plot_lock.py` (generated).
 
 The `settle` figures come from the detector, pump, filter, bias and forcing switches on
 transistors with the MASH in co-simulation, and an oscillator and loop divider that are
@@ -200,9 +206,11 @@ runs. Every bench prints its CPU time (its own and
 its simulators') and its wall time as its last line, and `incycle` and `loop` also print
 ngspice's analysis time per time point (`cpu_ms_per_point`, from ngspice's reported
 transient analysis time, which follows elapsed time under load). The figures above come from
-the sign-off runs named with each table; CI's wall time of a clean-clone `.ci/run` is given in the closing notes of the
-landings. The settling run ends a loop that has run away (see Design review, R17), which took
-the UP/DN swap at tt from 1,238 s of ngspice to 317 s.
+the sign-off runs named with each table. The clean-clone `.ci/run` of 2c50669 took 46.6
+minutes of wall time on 8 cores, and its benches printed 253 CPU-minutes in all (the `loop`
+bench, 32.8 minutes, sets the spec group's length; the faults group follows it). The
+settling run ends a loop that has run away (see Design review, R17), which took the UP/DN swap
+at tt from 1,238 s of ngspice to 317 s.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
