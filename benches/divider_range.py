@@ -1,7 +1,6 @@
 # Divider range bench: highest input frequency that a CML divider follows
 import math
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -33,8 +32,8 @@ STEP = 0.02
 # The oscillator's specified range at the tank. Every grid point inside it is run whatever the
 # search finds, so the row's own range is measured point by point, not inferred.
 OSCILLATOR = (3.12e9, 3.28e9)
-# ngspice processes at once, one point each
-# One, because the divider configurations run beside the whole IP on the last core.
+# Points that the search runs before it checks its premise again
+# One, because the divider configurations run one point at a time beside the whole IP on the last core.
 WORKERS = 1
 
 # Transient per point: settling in tank cycles, window and margin in input cycles of the cell under test
@@ -116,17 +115,10 @@ def point_name(index):
 
 
 def run_points(bench, indices, frequencies, capacitance, drive, common, folder):
-    """Run the given points of the grid, one ngspice process each and at most WORKERS at once."""
-    if not 1 <= len(indices) <= WORKERS:
-        raise ValueError(f"{len(indices)} points at once, at most {WORKERS}")
-
-    def one(index):
+    """Run the given points of the grid one after another, one ngspice process each in its own folder."""
+    for index in indices:
         setting = point_setting(bench, index, frequencies[index], capacitance[index], drive[index], common, folder)
         spice.run_plain(DECK, setting, folder / point_name(index))
-
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for done in [pool.submit(one, index) for index in indices]:
-            done.result()
 
 
 class SearchError(ValueError):

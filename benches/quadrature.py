@@ -1,6 +1,5 @@
 # Quadrature bench: spacing and duty of the four clock phases
 import os
-import resource
 import sys
 
 import numpy as np
@@ -132,26 +131,23 @@ def main():
             fail(f"subcircuit {cell} is not in {netlist}")
 
     # Find the band as the calibration would, then simulate from the held tuning level
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.cpu_seconds()[1]
     try:
         band = tuning.search_band(TARGET, vdd, label="band")
     except (spice.SimulationError, ValueError, KeyError) as error:
         fail(f"band search: {error}")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"# the band search took {(after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime):.1f} s "
-          "of CPU", flush=True)
+    print(f"# the band search took {spice.cpu_seconds()[1] - before:.1f} s of CPU", flush=True)
     level = VMID * vdd
     raw = folder / "quadrature" / "quadrature.raw"
     if raw.exists():
         raw.unlink()
     print(f"# band {band}, vctrl held at {level:.4f} V, {STOP * 1e9:.0f} ns at {TIME_STEP * 1e12:g} ps", flush=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    before = spice.cpu_seconds()[1]
     try:
         log = spice.run_plain(DECK, setting(band, level, raw), folder / "quadrature")
     except spice.SimulationError as error:
         fail(str(error))
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    cpu = spice.cpu_seconds()[1] - before
     try:
         _, points = spice.usage(log)
         data = read_raw(raw, SAVED)

@@ -242,35 +242,28 @@ def test_point_runs_the_sweep_transient_alone(tmp_path, monkeypatch):
         assert "alterparam" not in text and text.count("tran ") == 1
 
 
-def test_points_run_at_most_two_at_once_each_in_its_folder(tmp_path, monkeypatch):
-    import threading
-    import time
-    monkeypatch.setattr(divider_range, "WORKERS", 2)
+def test_points_run_one_after_another_each_in_its_folder(tmp_path, monkeypatch):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / variable).write_text("* stand-in\n")
         monkeypatch.setenv(variable, str(tmp_path / variable))
-    lock = threading.Lock()
-    state = {"now": 0, "most": 0, "folders": []}
+    state = {"now": 0, "most": 0, "runs": []}
 
     def run_plain(deck, setting, folder, minutes=60):
-        with lock:
-            state["now"] += 1
-            state["most"] = max(state["most"], state["now"])
-            state["folders"].append(folder)
-        time.sleep(0.2)
-        with lock:
-            state["now"] -= 1
+        state["now"] += 1
+        state["most"] = max(state["most"], state["now"])
+        state["runs"].append((folder, setting))
+        state["now"] -= 1
 
     monkeypatch.setattr(spice, "run_plain", run_plain)
     bench = divider_range.BENCHES["div2"]
     frequencies = divider_range.tank_frequencies(bench)
     values = np.ones(frequencies.size)
-    divider_range.run_points(bench, [0, 12], frequencies, values, values, 0.55, tmp_path)
+    divider_range.run_points(bench, [12, 0], frequencies, values, values, 0.55, tmp_path)
     print(state)
-    assert state["most"] == 2 and state["folders"] and sorted(state["folders"]) == [tmp_path / "point00",
-                                                                                   tmp_path / "point12"]
-    with pytest.raises(ValueError):
-        divider_range.run_points(bench, [0, 12, 13], frequencies, values, values, 0.55, tmp_path)
+    assert state["most"] == 1
+    assert [folder for folder, _ in state["runs"]] == [tmp_path / "point12", tmp_path / "point00"]
+    for (_, setting), index in zip(state["runs"], (12, 0)):
+        assert f".param frequency={frequencies[index]:.6e} " in setting
 
 
 # The bench's verdict from the search
