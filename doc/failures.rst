@@ -386,7 +386,8 @@ Operating point at ff_cold with the drawn dividers
    The buffers went back to P/N 2 and the deck to its previous options.
 
 Reference spur run at ff_cold with the merged dividers
-   In the first clean-clone CI run with the merged dividers, the ``spur`` bench at ff_cold
+   In the first clean-clone CI run with the merged dividers (58a583d; schematic blocks with the
+   merged extracted first divider), the ``spur`` bench at ff_cold
    stopped with "the phase search left the reference period". Its operating point had failed
    gmin and source stepping, and ngspice's transient operating point ignored the ``.ic`` on
    the filter: vctrl started at 0.200 V instead of the preset 1.009 V and the detector in its
@@ -406,7 +407,8 @@ Settling run without clk_i's analog path
    pin devices) drives nothing in the settling run's loop, so a copy of the bench kept it in
    the open-loop run only, to time it, and left the bridge alone in the closed-loop run, so that
    its edges still bound ngspice's steps where the logic acts (a scratch copy of the bench,
-   one run a corner, merged dividers). The closed-loop run took 233,673 time points
+   one run a corner; schematic blocks with the fitted behavioural oscillator and divider, the
+   fit on the merged extracted dividers). The closed-loop run took 233,673 time points
    and 485 s of CPU at tt against 278,285 and 682 s, with one time reversal of 2.1 ps. But the
    divider's edges came later against the clock: from the bridge to div_clk 481.6 against
    480.3 ps at tt and 593.7 against 588.6 ps at ss_hot, where the clock path itself timed
@@ -422,7 +424,8 @@ Settling run without clk_i's analog path
 
 Settling figures differ between two runs of one deck
    The two clean-clone CI runs of this landing (58a583d and 2c50669, whose settling bench and
-   decks are the same) gave the same settling run at tt (278,285 time points, 5.17 µs), but at
+   decks are the same; schematic blocks with the fitted behavioural oscillator and divider) gave
+   the same settling run at tt (278,285 time points, 5.17 µs), but at
    ss_hot 258,644 against 258,643 points and a settling time of 7.333 against 7.463 µs, and at
    ff_cold 297,595 against 297,731 points, -1.67 against +1.69 ppm and 4.34 against 4.45 µs.
    The co-simulation is not bit for bit repeatable, and its figures move by about 0.13 µs
@@ -430,7 +433,8 @@ Settling figures differ between two runs of one deck
    above). Not traced; the settling row's margin at ss_hot (0.54 µs) is to be widened by design.
 
 Shorter oscillator characterisations
-   A scratch copy of the 16-band characterisation at five vtune levels started the tank with a
+   A scratch copy of the 16-band characterisation at five vtune levels (schematic oscillator,
+   coil and bias, merged extracted first divider) started the tank with a
    5 mA kick of 0.3 ns, which puts it near full swing at once, and held each level for less
    time. With holds of 25, 15 and 5 ns (first level, each further level, measurement) it ran in
    64 to 75 s of CPU against 110 to 127 s, but the held frequencies moved by up to 87 ppm at tt,
