@@ -56,6 +56,8 @@ ALIGN_TOLERANCE = 10e-12
 
 # Largest move of a cycle-averaged bias node over a measurement window
 BIAS_DRIFT = 2e-3
+# Largest distance of a preset node from its preset at the run's first point
+PRESET_TOLERANCE = 1e-3
 DRIFT_SPAN = 10e-9
 
 
@@ -156,6 +158,19 @@ def reference_edges(data):
     if found.size < 1:
         raise spice.SimulationError("no reference edge, not even the clearing pulse")
     return found[1:]
+
+
+def check_presets(data, presets, tolerance=PRESET_TOLERANCE):
+    """Fail a run whose preset nodes do not start at their presets, given as {node: volts}.
+
+    When Newton and its stepping fail at the operating point, ngspice's transient operating
+    point can drop the .ic lines and start the run elsewhere (see the design failures).
+    """
+    for node, preset in presets.items():
+        start = data[node][0]
+        if not abs(start - preset) <= tolerance:
+            raise spice.SimulationError(f"{node} starts at {start:.4f} V, not at its preset {preset:.4f} V, "
+                                        "so the operating point dropped the presets")
 
 
 def window_mean(time, value, begin, finish):

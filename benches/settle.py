@@ -39,9 +39,12 @@ DELAY_TOLERANCE = 10e-12
 # It arms at 250 times the +-20 ppm row, well above the 50 mV preset's own offset (about 1,900 ppm at
 # tt), so that a clean run is never paused: every pause and resume moves the later time steps.
 WATCH_LIMIT = 5000e-6
-# A correct loop is back within a few hundred ppm by then
-WATCH_FROM = 2e-6
-WATCH_WINDOW = 1e-6
+# A correct loop is back within a few hundred ppm by then: in the clean-clone CI run of 2c50669 the
+# closed-loop runs stayed within 651 ppm of their end from 0.5 us on at every corner, where the
+# swapped pump of the updn_swap fault was beyond 5,000 ppm from 0.1 us on. A watch that ends the
+# run at 1 us rather than 3 us saves two thirds of a runaway's closed-loop run.
+WATCH_FROM = 0.5e-6
+WATCH_WINDOW = 0.5e-6
 # A stop condition met at the run's last point does not pause it
 FINISHED = 1e-12
 
@@ -49,6 +52,8 @@ BIAS_LIMIT = 2e-3
 # Reference edge from which the bias is judged, after the pump's enable has moved iref_cp
 BIAS_FROM = 10
 BIAS_NODES = ["v(nbias)", "v(pbias)", "v(iref_cp)"]
+# Filter nodes that the deck presets (.ic in settle.cir)
+FILTER_NODES = ["v(vctrl)", "v(xfilter.zero)", "v(vtune)"]
 SAVED = ["v(clock_source)", "v(clk_i)", "v(div_clk)", "v(ref_clk)", "v(vctrl)", "v(vtune)", "v(xfilter.zero)", "v(osc_ghz)",
          *BIAS_NODES]
 
@@ -252,10 +257,16 @@ def divider_edges(data):
     return crossings(data["time"], data["v(div_clk)"], 0.5 * spice.vdd(), "rise")
 
 
+def check_presets(data, preset):
+    """Fail a run whose filter nodes do not start at the preset."""
+    ip.check_presets(data, {node: preset for node in FILTER_NODES})
+
+
 def open_loop(codes, expected):
     """Pump off at the presets: check the oscillator against its control and time the divider."""
     folder, _ = run("open_loop", stop=OPEN_RUN, delay=PROBE_DELAY, **codes)
     data = read_raw(folder / "settle.raw", SAVED)
+    check_presets(data, codes["preset"])
     clock = clock_edges(data)
     clock = clock[clock > OPEN_SKIP]
     source = source_edges(data)
@@ -316,7 +327,7 @@ def runaway_check(data, log, start, since, stop):
     worst = int(np.argmax(np.abs(error[held])))
     armed = np.flatnonzero((ghz > high) | (ghz < low))
     print(f"# runaway watch at +-{WATCH_LIMIT * 1e6:.0f} ppm: osc_ghz {error[0]:+.0f} ppm at the start, "
-          f"{float(np.interp(since, time, error)):+.0f} ppm at {WATCH_FROM * 1e6:.0f} us after reference edge 0, "
+          f"{float(np.interp(since, time, error)):+.0f} ppm at {WATCH_FROM * 1e6:.1f} us after reference edge 0, "
           f"at most {error[held][worst]:+.0f} ppm after it (at {(time[held][worst] - start) * 1e6:.3f} us); "
           + (f"armed first at {(time[armed[0]] - start) * 1e6:.3f} us" if armed.size else "never armed"),
           flush=True)
@@ -329,7 +340,7 @@ def runaway_check(data, log, start, since, stop):
                                     f"{'stops at sample ' + str(stopped) if stopped is not None else 'never stops'}")
     print(f"# the runaway watch ended the run early at {(time[-1] - start) * 1e6:.3f} us after reference edge 0: "
           f"osc_ghz had stayed {error[-1]:+.0f} ppm off, beyond +-{WATCH_LIMIT * 1e6:.0f} ppm, for "
-          f"{WATCH_WINDOW * 1e6:.0f} us without pulling back", flush=True)
+          f"{WATCH_WINDOW * 1e6:.1f} us without pulling back", flush=True)
     return float(time[-1])
 
 
@@ -377,6 +388,7 @@ def main(source=fitted):
                           delay=delay, **codes)
     seconds, points = spice.usage(log)
     data = read_raw(run_folder / "settle.raw", SAVED)
+    check_presets(data, codes["preset"])
     ended = runaway_check(data, log, start, since, stop)
     end = stop if ended is None else ended
 

@@ -27,11 +27,6 @@ BIAS_LIMIT = 2e-3
 # Stop the phase search at half the drift limit, after at most this many runs
 SEARCH_RUNS = 5
 
-# Largest distance of a preset node from its preset at a run's first point. An operating
-# point that fails gmin and source stepping ends in ngspice's transient operating point,
-# which drops the .ic, so the run would start far from lock.
-PRESET_TOLERANCE = 1e-3
-
 # Capacitors that hold the filter's charge (analog/loop_filter.sp)
 FILTER_CAPS = {"v(xfilter.zero)": 123e-12, "v(vctrl)": 4.7e-12, "v(vtune)": 1.33e-12}
 BIAS_NODES = ["v(nbias)", "v(pbias)", "v(iref_cp)", "v(vvar)"]
@@ -78,11 +73,7 @@ def measured_edges():
 
 def check_presets(data, vlock):
     """Fail a run whose filter nodes do not start at the preset lock voltage."""
-    for node in FILTER_CAPS:
-        start = data[node][0]
-        if not abs(start - vlock) <= PRESET_TOLERANCE:
-            raise spice.SimulationError(f"{node} starts at {start:.4f} V, not at its preset {vlock:.4f} V, "
-                                        "so the operating point dropped the presets")
+    ip.check_presets(data, {node: vlock for node in FILTER_CAPS})
 
 
 def cycle_slope(time, value, edges):

@@ -401,13 +401,18 @@ The rows below give the state of each finding in this landing.
        leave out the tank's wire loads and the quadrature divider on the first divider's
        outputs, and ``spur.cir`` leaves out the quadrature divider.
      - medium
-     - Open (``case_oscillator_loads``). Loaded with the IP's ``tank_load``, the ``vco`` rows
-       held at tt (range 2.9125 to 3.4737 GHz, every band 0.12 to 0.16 % lower, Kvco count 0.30
-       to 0.39 % lower), but the tuning's lock voltage then lay 37 mV above the IP's, and the
-       whole-IP open-loop run failed its premise there at tt and ff_cold (Design failures,
-       Oscillator benches with the IP's tank load), so the decks keep their own load for now.
-     - ``vco``, ``quadrature`` and ``spur`` at tt with the load (``signoff sim``); the
-       open-loop runs of the clean-clone CI run that was stopped.
+     - Open (``case_oscillator_loads``). Traced: the loaded deck ran 0.1 % below the IP
+       because its ideal source on vtune shorts the varactors' second-harmonic current; given
+       vtune through the IP's own loop filter (its vctrl end held, 1 kΩ beside it so that each
+       level settles) it reads within 126 ppm of the IP, where it read 1,054 ppm below. Loaded
+       so, the rows held in the runs made (``vco``, ``spur``, ``incycle`` and ``settle`` at every
+       corner, ``model`` at tt and ss_hot, ``monitor`` at tt) but ``loop``'s frequency error over the last
+       microsecond at tt, 20.8 ppm against ±20, whose run differs only in presets 0.51 mV
+       lower: that row rests on the start transient of the pump's enable dip and on the
+       preset (R10, R15), so the loaded decks wait on branch ``t24-vtune`` (Design failures,
+       Oscillator benches with the IP's tank load).
+     - Scratch runs of band 6 at tt against the whole IP's open-loop run; the benches above
+       and ``loop`` at tt through ``signoff sim`` on the branch, one bench a corner.
    * - R14
      - Figures and runs: the model bench's noise temperature came from a table of corner
        names, two tests compared a figure with itself, the monitor's band rule changed after

@@ -140,6 +140,40 @@ Oscillator benches with the IP's tank load
    nbias from the quadrature divider's tails. The oscillator's decks were put back to their own
    load until the gap between the loaded deck and the IP and the gates' wobble are traced.
 
+   Traced in scratch runs of the oscillator deck (band 6 at tt, one level held for 60 ns, the cells of
+   the clean-clone CI run of 2c50669) against that run's whole-IP open-loop run, which read
+   3.209423 GHz with vtune at 0.86843 V. At that vtune the deck read 3.210615 GHz with the first
+   divider alone, 3.206040 GHz with ``tank_load``, and 3.206087 GHz with the phase buffers, loop
+   divider and monitor divider added too, so the rest of the output chain was not the cause. The
+   deck holds vtune with an ideal source, which shorts the varactors' second-harmonic current where
+   the IP's vtune sees the loop filter's R3 and C3. Given vtune through the IP's own filter, its
+   vctrl end held, the loaded deck read 3.209465 GHz, but vtune's mean stood 4.3 mV above the held
+   level after 60 ns (the tank's start charge leaving through R3). A 1 kΩ resistor beside the
+   filter holds each level's mean within 0.4 mV and reads 3.209019 GHz at 0.86846 V, 126 ppm below
+   the IP, and 3.209105 GHz (99 ppm below) when the level is held 100 ns as the IP's run is, against
+   1,054 ppm below with the ideal source. Through that drive the model's tuning step read the
+   drive's own 2.5 ns settling as the oscillator's (tau_fast 2.5 ns and no slow part, against 1 ps
+   and 1.57 ns with a 26 % share), so the step must be put on the varactors' own pin.
+
+   With every oscillator deck loaded so and the step on the pin (``signoff sim`` runs, one bench a
+   corner, on branch ``t24-vtune``), ``vco`` read 2.914 to 3.4758 GHz at tt, 2.781 to 3.3384 at
+   ss_hot and 3.0432 to 3.6062 at ff_cold, ``spur`` -67.2, -71.9 and -63.4 dBc with its premise
+   kept, ``incycle`` a count error of 0 and correction ratios of 0.935, 0.947 and 0.933, whose
+   open-loop runs kept their premise at every corner, ``settle`` -5.8 ppm and 4.98 µs at tt,
+   -4.8 ppm and 7.61 µs at ss_hot and +3.7 ppm and 4.55 µs at ff_cold, ``monitor`` at tt and ``model`` at tt and ss_hot their rows
+   (jitter 2.52 to 2.74 ps, as before). The tuning's lock voltage at tt fell from 0.8779 to within
+   5 mV of the IP's 0.8727 V. But ``loop`` at tt read its frequency error over the last
+   microsecond at 20.8 ppm against ±20 (16.0 in the CI run), and its peak-to-peak TIE at 20.9 against
+   15.2 ps. Its transistor run differs from the CI run's only in the presets, 0.51 mV lower,
+   because the open-loop correction now starts 10.7 mV above the lock voltage where it started
+   4.8 mV below. Both runs leave the oscillator 240 to 252 ppm low over the 75 ns between the
+   pump's enable and the step, and the tail of that start and of the 200 ps step is what the last microsecond
+   reads: the step response stood at 1.123 of the step at 1.0 µs and 1.002 at 2.0 µs, against
+   1.081 and 0.993 in the CI run. The row therefore rests on the start transient that the pump's
+   enable dip sets and on half a millivolt of preset, which is the margin that the review's R15
+   and R10 ask to give by design. The oscillator's decks keep their own load until then; the loaded
+   decks and ``benches/vtune_drive.sp`` wait on branch ``t24-vtune``.
+
 Quadrature bench's band from a table
    ``benches/quadrature.py`` took band 7 at tt from a table fitted before the oscillator's NMOS
    pair changed. With the IP's tank load, band 7 runs at 3.1698 GHz at vmid and band 6 at

@@ -240,9 +240,11 @@ def run_case(folder, case, control=None, levels=True):
     return data["time"], data["v(osc_ghz)"], log
 
 
-@pytest.mark.parametrize("case, stop", [("runaway_low", 4.263e-6), ("runaway_high", 4.263e-6),
-                                        ("parked_high", 3.0e-6)])
-def test_deck_stops_a_runaway(tmp_path, case, stop):
+# Where each trace leaves the band for good: the runaways at 3.263 us, the parked loop before SINCE
+@pytest.mark.parametrize("case, armed", [("runaway_low", 3.263e-6), ("runaway_high", 3.263e-6),
+                                         ("parked_high", SINCE)])
+def test_deck_stops_a_runaway(tmp_path, case, armed):
+    stop = armed + settle.WATCH_WINDOW
     time, ghz, log = run_case(tmp_path, case)
     print(f"{case}: the deck stopped at {time[-1] * 1e6:.4f} us")
     assert "runaway watch: stopped" in log
@@ -305,3 +307,32 @@ def test_runaway_check_fails_a_stop_a_window_too_early():
     with pytest.raises(spice.SimulationError):
         settle.runaway_check(record((time[:stopped + 1], ghz[:stopped + 1])), "runaway watch: stopped", 0.0,
                              SINCE, STOP)
+
+
+# Presets: a run must start where the deck's .ic puts the filter
+
+def preset_run(preset, **offsets):
+    data = {"time": np.linspace(0, 1e-6, 5)}
+    for node in settle.FILTER_NODES:
+        data[node] = np.full(5, preset) + offsets.get(node, 0.0)
+    return data
+
+
+def test_a_run_that_starts_at_its_presets_passes():
+    settle.check_presets(preset_run(0.8402), 0.8402)
+    settle.check_presets(preset_run(0.8402, **{"v(vtune)": 0.9e-3}), 0.8402)
+
+
+@pytest.mark.parametrize("offset", [-0.64, 1.5e-3, -1.5e-3, float("nan")])
+@pytest.mark.parametrize("node", settle.FILTER_NODES)
+def test_a_run_whose_operating_point_dropped_a_preset_fails(node, offset):
+    print(f"{node} starts {offset} V from the preset")
+    with pytest.raises(settle.spice.SimulationError, match="preset"):
+        settle.check_presets(preset_run(0.9132, **{node: offset}), 0.9132)
+
+
+def test_the_preset_check_fails_a_missing_node():
+    data = preset_run(0.9132)
+    del data["v(xfilter.zero)"]
+    with pytest.raises(KeyError):
+        settle.check_presets(data, 0.9132)
