@@ -540,20 +540,24 @@ dividers. Its findings and their state in this landing are below.
      - high
      - In part: merged dividers in every bench, the divider ranges by bisection, one band by
        bisection over the band code (4 or 5 short runs where 16 ran), the loop's fit beside
-       its transistor run. Cheaper oscillator characterisations, faults aimed at shorter
-       benches, the settling run's time points and the in-lock bench's preparation are open
-       (``case_ci_time``). Two tries did not land (Design failures, Shorter oscillator
-       characterisations and Settling run without clk_i's analog path): a hard kick with
-       shorter holds moved the bands by 50 to 150 ppm, and the settling run without clk_i's
+       its transistor run, and a runaway watch that ends the swapped pump's settling run at
+       1 µs. Three tries are recorded (Design failures, Shorter oscillator characterisations,
+       Settling run without clk_i's analog path, Runaway watch ending at 3 µs): a hard kick
+       with shorter holds moved the bands by 50 to 150 ppm, the settling run without clk_i's
        path saved 29 % of its CPU but let the divider's edges lag by up to 5 ps and moved the
-       settling time at tt by 0.7 µs. No row moves a fault to a shorter bench: the trim fault
-       moves only rows of ``model`` (the jitter row at ss_hot alone already fails), and the
-       swap's next rows are in ``incycle`` and ``loop``, which cost more than ``settle``. The
-       in-lock bench's enable run and second timing run exist for the pump's enable dip, which
-       the pump's repair removes at its cause (R10).
+       settling time at tt by 0.7 µs, and the earlier watch saved 4.7 CPU-minutes, less than
+       the 1 to 8 % that the same benches' CPU moves between two runs. No row moves a fault to
+       a shorter bench: the trim fault moves only rows of ``model`` (the jitter row at ss_hot
+       alone already fails), and the swap's next rows are in ``incycle`` and ``loop``, which
+       cost more than ``settle``. The in-lock and loop benches' enable runs and second timing
+       runs exist for the pump's enable dip, which the pump's repair removes at its cause (R10);
+       the 180 CPU-minutes wait for it (``case_ci_time``).
      - The clean-clone ``.ci/run`` of 2c50669 on 8 cores: 46.6 minutes of wall time against
        84.7, and 253 CPU-minutes of printed bench CPU and tests against 493 (settle 52.5 against
        82.5, incycle 49.1 against 71.8, loop 32.9 against 52.4, model 18.4 against 40.1,
        monitor 17.2 against 34.1, quadrature 18.6 against 29.9, vco 10.5 against 27.8, spur 8.9
        against 23.6, the divider configurations 2.5 against 42.5, the three faults 38.6 against
-       79.3). The 180 CPU-minutes are not met (``case_ci_time``).
+       79.3). That of 1e0b0c4: 47.4 minutes and 257.5 CPU-minutes (settle 53.8, incycle 49.6,
+       loop 35.4, quadrature 19.8, model 19.1, monitor 18.0, vco 10.9, spur 9.6, logic, reset and
+       track 3.1, the divider configurations 2.5, the faults 34.9 with the swap at 14.0 against
+       18.7, tests 0.8).

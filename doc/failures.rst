@@ -465,6 +465,9 @@ Settling figures differ between two runs of one deck
    The co-simulation is not bit for bit repeatable, and its figures move by about 0.13 µs
    between runs, besides the 0.7 µs that the time steps alone can move them (see the entry
    above). Not traced; the settling row's margin at ss_hot (0.54 µs) is to be widened by design.
+   A third clean-clone run (1e0b0c4, the same settling deck with a preset check and an earlier
+   runaway watch that a clean run never reaches) gave 278,285 points and 5.17 µs at tt, 258,643
+   points and 7.463 µs at ss_hot, and 297,649 points, -0.60 ppm and 4.38 µs at ff_cold.
 
 Shorter oscillator characterisations
    A scratch copy of the 16-band characterisation at five vtune levels (schematic oscillator,
@@ -479,6 +482,21 @@ Shorter oscillator characterisations
    runs of the whole IP already failed their premise for a shift of 37 mV with the tank's load
    (see Oscillator benches with the IP's tank load) and the bands' own figures feed every
    model row. The characterisation keeps its holds.
+
+Runaway watch ending at 3 µs
+   The third try at the fourth review's 180 CPU-minutes. The settling run's watch armed from 2 µs
+   and ended a run that had stayed over 5,000 ppm off for 1 µs, so the UP/DN swap's fault ran
+   3 µs of closed loop at every corner (174 s of ngspice at tt in the clean-clone CI run of
+   2c50669). In that run's clean settling runs the output stayed within 651 ppm of its end
+   from 0.5 µs on at every corner, and the swapped pump was past 5,000 ppm from 0.06 to 0.09 µs
+   on, so the watch now arms from 0.5 µs with a 0.5 µs window. In the clean-clone CI run of
+   1e0b0c4 the fault's closed-loop run at tt took 24,085 points and 62 s, its three corners
+   14.0 CPU-minutes against 18.7, and the fault was still caught (-11,646 ppm at tt). The run
+   as a whole printed 257.5 CPU-minutes against 253, because the same benches read 1 to 8 %
+   more CPU than in the run before (the spec group 219.3 against 211.0 CPU-minutes), so the
+   saving is smaller than the spread between two runs, and the 180 CPU-minutes stay out of reach
+   without the pump's enable repair (R10), which takes the enable and second timing runs out of
+   ``incycle`` and ``loop``.
 
 Output low after the pump starts
    A shortened copy of the ``loop`` bench (0.5 µs at tt, run outside the project) started within

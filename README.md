@@ -27,7 +27,7 @@ simulates their extracted netlists (capacitance only, parallel fingers merged): 
 `quadrature`, `spur`, `incycle`, `loop`, and the block decks that `model`, `monitor` and `settle`
 fit, where the first divider loads the oscillator. Every other block is schematic transistors
 with the kit's models, and the model is fitted to them. Each figure names the bench that made
-it. Unless the text says otherwise, each is from the clean-clone `.ci/run` of 2c50669 (8
+it. Unless the text says otherwise, each is from the clean-clone `.ci/run` of 1e0b0c4 (8
 cores, empty HOME; every bench at every corner it runs), in which `signoff run
 signoff/abalun.toml` ended SIGNOFF OPEN. The two divider rows come from `signoff run
 signoff/cml_div2.toml` and `signoff run signoff/cml_quad_div2.toml` in the same run, both
@@ -54,15 +54,15 @@ its grid, so those figures are lower bounds.
 | σ of each spacing over the 20 samples (°) | ≤ 0.73 (tt) | 0.51 to 0.60 | | | `quadrature`, extracted dividers, schematic buffers |
 | Highest input the divide-by-2 follows (GHz) | ≥ 3.28 | ≥ 5.00 | ≥ 5.00 | ≥ 5.00 | `div2`, extracted `cml_div2` |
 | Highest input the quadrature divider follows (GHz) | ≥ 1.64 | ≥ 2.50 | ≥ 2.50 | ≥ 2.50 | `quad`, extracted `cml_quad_div2` |
-| Monitor reading against the model (ppm) | within ±200 | −35.8 to −12.2 | −25.1 to +48.7 | −35.8 to −12.2 | `monitor`, logic against the model |
+| Monitor reading against the model (ppm) | within ±200 | −35.7 to −12.2 | −25.1 to +48.7 | −35.7 to −12.2 | `monitor`, logic against the model |
 | Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.946 | 0.940 | 0.914 | `incycle`, transistors, from the pump's measured output current |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.944 | 0.937 | 0.909 | `incycle`, transistors, from the pump's measured output current |
 | Supply power in lock (mW) | ≤ 45 (tt) | 23.8 | 21.8 | 27.5 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | −6.7 | −2.3 | +1.7 | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.17 | 7.46 | 4.45 | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 16.0 | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 15.2 | | | `loop`, transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −6.7 | −2.3 | −0.6 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.17 | 7.46 | 4.38 | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 15.7 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 14.2 | | | `loop`, transistors |
 | Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.44 | | | `loop`, transistors |
 | Model against transistors on the step (%) | ≤ 20 (tt) | 14.1 | | | `loop`, model against transistors |
 | Logic bench: failures, cases | 0, ≥ 8 | 0, 16 | | | `logic`, logic against the model |
@@ -106,8 +106,9 @@ in lock.
 The `loop` figures come from the whole IP on transistors with the extracted dividers, the MASH 1-1-1 in
 co-simulation, from a preset lock point with a 200 ps reference step at reference edge 8 and
 2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; in the CI run of the table its measured
-run took 199,072 time points in 1,553 s of ngspice's analysis time, 7.8 ms a point,
-against 8.4 ms in the previous landing's CI with the finger-by-finger dividers). The same bench
+run took 198,951 time points in 1,703 s of ngspice's analysis time, 8.6 ms a point, where
+the CI run of 2c50669 read 7.8 ms on the same deck and 8.4 ms the landing before it with the
+finger-by-finger dividers; the figure follows the machine's load). The same bench
 fits the pump, the filter and the oscillator's tuning step at tt, in a second thread beside its
 whole-IP runs, and compares the linear model's response to the same step (agreement_pct). The
 lock plot is from the same CI run, drawn by `tools/plot_lock.py` (generated).
@@ -206,11 +207,12 @@ runs. Every bench prints its CPU time (its own and
 its simulators') and its wall time as its last line, and `incycle` and `loop` also print
 ngspice's analysis time per time point (`cpu_ms_per_point`, from ngspice's reported
 transient analysis time, which follows elapsed time under load). The figures above come from
-the sign-off runs named with each table. The clean-clone `.ci/run` of 2c50669 took 46.6
-minutes of wall time on 8 cores, and its benches printed 253 CPU-minutes in all (the `loop`
-bench, 32.8 minutes, sets the spec group's length; the faults group follows it). The
-settling run ends a loop that has run away (see Design review, R17), which took the UP/DN swap
-at tt from 1,238 s of ngspice to 317 s.
+the sign-off runs named with each table. The clean-clone `.ci/run` of 1e0b0c4 took 47.4
+minutes of wall time on 8 cores, and its benches and tests printed 257.5 CPU-minutes in all
+(the `loop` bench, 35.5 minutes, sets the spec group's length; the faults group follows it).
+The settling run ends a loop that has run away (see Design review, R17): its watch arms from
+0.5 µs and ends a run that has stayed over 5,000 ppm off for 0.5 µs, which took the UP/DN
+swap's closed-loop run at tt from 1,238 s of ngspice to 317 s and then to 62 s.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
