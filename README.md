@@ -212,7 +212,8 @@ minutes of wall time on 8 cores, and its benches and tests printed 257.5 CPU-min
 (the `loop` bench, 35.5 minutes, sets the spec group's length; the faults group follows it).
 The settling run ends a loop that has run away (see Design review, R17): its watch arms from
 0.5 µs and ends a run that has stayed over 5,000 ppm off for 0.5 µs, which took the UP/DN
-swap's closed-loop run at tt from 1,238 s of ngspice to 317 s and then to 62 s.
+swap's settling bench at tt from 1,238 s of ngspice to 317 s, and with the earlier watch to
+277 s in the CI run of 1e0b0c4, 62 s of it the closed-loop run.
 
 Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 
