@@ -32,9 +32,9 @@ STEP = 0.02
 # The oscillator's specified range at the tank. Every grid point inside it is run whatever the
 # search finds, so the row's own range is measured point by point, not inferred.
 OSCILLATOR = (3.12e9, 3.28e9)
-# Points that the search runs before it checks its premise again
-# One, because the divider configurations run one point at a time beside the whole IP on the last core.
-WORKERS = 1
+# Required points that the search runs before it checks its premise again
+# One, so that a point that contradicts the premise stops the search before the next one runs
+BATCH = 1
 
 # Transient per point: settling in tank cycles, window and margin in input cycles of the cell under test
 # The tank rings up with a time constant of Q/pi cycles, under 5 cycles at 5 GHz, so 30 cycles
@@ -132,12 +132,12 @@ def required_points(frequencies):
     return sorted({0, *inside.tolist(), frequencies.size - 1})
 
 
-def search_top(count, required, evaluate, workers=WORKERS):
+def search_top(count, required, evaluate, batch=BATCH):
     """Top of the run of followed points from the bottom of a grid of `count` points, by bisection.
 
     Premise: the followed points form one run from index 0, so every point up to some index is
     followed and every point above it missed. The `required` points (index 0 among them) are
-    run first, `workers` at a time; a missed point below a followed one contradicts the premise
+    run first, `batch` at a time and checked after each batch; a missed point below a followed one contradicts the premise
     and raises SearchError, as does a missed bottom point (nothing followed). Bisection then
     halves the unknown span between the highest followed and the lowest missed point, one point a
     run. evaluate(indices) runs those grid points and returns their verdicts in order.
@@ -150,8 +150,8 @@ def search_top(count, required, evaluate, workers=WORKERS):
     required = sorted(set(int(index) for index in required))
     if not required or required[0] != 0 or required[-1] >= count:
         raise ValueError(f"the required points {required} must start at 0 and lie below {count}")
-    if workers < 1:
-        raise ValueError(f"need at least one worker, got {workers}")
+    if batch < 1:
+        raise ValueError(f"need a batch of at least one point, got {batch}")
     verdicts = {}
 
     def run(indices):
@@ -173,8 +173,8 @@ def search_top(count, required, evaluate, workers=WORKERS):
                               "so the followed points are no single run from the bottom")
 
     # The required points, checked after each batch
-    for first in range(0, len(required), workers):
-        run(required[first:first + workers])
+    for first in range(0, len(required), batch):
+        run(required[first:first + batch])
         check()
 
     # Bisection between the highest followed and the lowest missed point

@@ -146,7 +146,7 @@ def test_required_points_are_the_bottom_the_oscillator_range_and_the_top():
 
 def test_known_pattern_gives_the_known_top_and_runs():
     evaluate, batches = searcher(pattern_up_to(20))
-    top, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
+    top, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate, batch=2)
     print(f"top 20: found {top}, batches {batches}")
     assert (top, whole) == (20, False)
     assert batches == [[0, 12], [13, 35], [24], [18], [21], [19], [20]]
@@ -155,7 +155,7 @@ def test_known_pattern_gives_the_known_top_and_runs():
 
     # The lowest point that passes the 3.28 GHz row
     evaluate, batches = searcher(pattern_up_to(14))
-    assert divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)[:2] == (14, False)
+    assert divider_range.search_top(GRID, REQUIRED, evaluate, batch=2)[:2] == (14, False)
     assert batches == [[0, 12], [13, 35], [24], [18], [15], [14]]
 
 
@@ -163,7 +163,7 @@ def test_every_top_is_found_within_the_most_runs():
     most = divider_range.most_runs(GRID, REQUIRED)
     for top in range(GRID):
         evaluate, batches = searcher(pattern_up_to(top))
-        found, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
+        found, whole, verdicts = divider_range.search_top(GRID, REQUIRED, evaluate, batch=2)
         assert (found, whole) == (top, top == GRID - 1)
         assert len(verdicts) <= most and all(len(batch) <= 2 for batch in batches)
         # Never a point run twice, and every required point run
@@ -173,7 +173,7 @@ def test_every_top_is_found_within_the_most_runs():
 
 def test_whole_grid_followed_is_a_lower_bound_in_four_runs():
     evaluate, batches = searcher([True] * GRID)
-    top, whole, _ = divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
+    top, whole, _ = divider_range.search_top(GRID, REQUIRED, evaluate, batch=2)
     print(f"whole grid: top {top}, whole {whole}, batches {batches}")
     assert (top, whole) == (GRID - 1, True)
     assert batches == [[0, 12], [13, 35]]
@@ -185,7 +185,7 @@ def test_a_miss_below_a_followed_required_point_fails(missed):
     pattern = [index not in missed for index in range(GRID)]
     evaluate, batches = searcher(pattern)
     with pytest.raises(divider_range.SearchError, match="no single run"):
-        divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
+        divider_range.search_top(GRID, REQUIRED, evaluate, batch=2)
     print(f"missed {missed}: failed after {batches}")
 
 
@@ -193,14 +193,14 @@ def test_followed_top_above_missed_range_fails():
     pattern = pattern_up_to(11)
     pattern[35] = True
     with pytest.raises(divider_range.SearchError, match="point 12 is missed below point 35"):
-        divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0], workers=2)
+        divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0], batch=2)
 
 
 def test_nothing_followed_fails_after_the_first_batch():
     for pattern in ([False] * GRID, [False] + [True] * (GRID - 1)):
         evaluate, batches = searcher(pattern)
         with pytest.raises(divider_range.SearchError, match="lowest point"):
-            divider_range.search_top(GRID, REQUIRED, evaluate, workers=2)
+            divider_range.search_top(GRID, REQUIRED, evaluate, batch=2)
         assert batches == [[0, 12]]
 
 
@@ -208,7 +208,7 @@ def test_a_hole_that_no_run_visits_is_the_premise_not_a_finding():
     # The premise, stated: a miss between the points run is not seen, and the search reports the top
     pattern = pattern_up_to(20)
     pattern[5] = False
-    top, _, verdicts = divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0], workers=2)
+    top, _, verdicts = divider_range.search_top(GRID, REQUIRED, searcher(pattern)[0], batch=2)
     assert top == 20 and 5 not in verdicts
 
 
@@ -221,7 +221,7 @@ def test_bad_search_arguments_fail():
     with pytest.raises(ValueError, match="boolean"):
         divider_range.search_top(GRID, REQUIRED, lambda indices: [1] * len(indices))
     with pytest.raises(ValueError, match="verdicts"):
-        divider_range.search_top(GRID, REQUIRED, lambda indices: [True], workers=2)
+        divider_range.search_top(GRID, REQUIRED, lambda indices: [True], batch=2)
 
 
 # One point's run
@@ -246,13 +246,10 @@ def test_points_run_one_after_another_each_in_its_folder(tmp_path, monkeypatch):
     for variable in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         (tmp_path / variable).write_text("* stand-in\n")
         monkeypatch.setenv(variable, str(tmp_path / variable))
-    state = {"now": 0, "most": 0, "runs": []}
+    state = {"runs": []}
 
     def run_plain(deck, setting, folder, minutes=60):
-        state["now"] += 1
-        state["most"] = max(state["most"], state["now"])
         state["runs"].append((folder, setting))
-        state["now"] -= 1
 
     monkeypatch.setattr(spice, "run_plain", run_plain)
     bench = divider_range.BENCHES["div2"]
@@ -260,7 +257,6 @@ def test_points_run_one_after_another_each_in_its_folder(tmp_path, monkeypatch):
     values = np.ones(frequencies.size)
     divider_range.run_points(bench, [12, 0], frequencies, values, values, 0.55, tmp_path)
     print(state)
-    assert state["most"] == 1
     assert [folder for folder, _ in state["runs"]] == [tmp_path / "point12", tmp_path / "point00"]
     for (_, setting), index in zip(state["runs"], (12, 0)):
         assert f".param frequency={frequencies[index]:.6e} " in setting
