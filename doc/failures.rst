@@ -141,7 +141,8 @@ Oscillator benches with the IP's tank load
    load until the gap between the loaded deck and the IP and the gates' wobble are traced.
 
    Traced in scratch runs of the oscillator deck (band 6 at tt, one level held for 60 ns, the cells of
-   the clean-clone CI run of 2c50669) against that run's whole-IP open-loop run, which read
+   the clean-clone CI run of 2c50669: schematic oscillator, coil and bias, merged extracted dividers)
+   against that run's whole-IP open-loop run (transistors, the same dividers), which read
    3.209423 GHz with vtune at 0.86843 V. At that vtune the deck read 3.210615 GHz with the first
    divider alone, 3.206040 GHz with ``tank_load``, and 3.206087 GHz with the phase buffers, loop
    divider and monitor divider added too, so the rest of the output chain was not the cause. The
@@ -156,7 +157,8 @@ Oscillator benches with the IP's tank load
    and 1.57 ns with a 26 % share), so the step must be put on the varactors' own pin.
 
    With every oscillator deck loaded so and the step on the pin (``signoff sim`` runs, one bench a
-   corner, on branch ``t24-vtune``), ``vco`` read 2.914 to 3.4758 GHz at tt, 2.781 to 3.3384 at
+   corner, on branch ``t24-vtune``; schematic blocks with the merged extracted dividers, and the
+   fitted model for ``model``, ``monitor`` and ``settle``), ``vco`` read 2.914 to 3.4758 GHz at tt, 2.781 to 3.3384 at
    ss_hot and 3.0432 to 3.6062 at ff_cold, ``spur`` -67.2, -71.9 and -63.4 dBc with its premise
    kept, ``incycle`` a count error of 0 and correction ratios of 0.935, 0.947 and 0.933, whose
    open-loop runs kept their premise at every corner, ``settle`` -5.8 ppm and 4.98 µs at tt,
@@ -483,11 +485,27 @@ Shorter oscillator characterisations
    (see Oscillator benches with the IP's tank load) and the bands' own figures feed every
    model row. The characterisation keeps its holds.
 
+Loop's last microsecond without the enable dip
+   A prototype of the pump's enable repair (branch ``t25-pump``: the cascodes follow the trim
+   alone, en steers the bleed, and a disabled detector holds its flip-flops in reset) kept
+   iref_cp within 0.035 mV at enable in a scratch cell deck at tt (schematic bias, detector,
+   pump and filter), where the landed pump kicks it 98 mV. With the loaded oscillator decks too
+   (branch ``t25-try``, ``signoff sim`` of ``loop`` at tt, transistors with the merged extracted
+   dividers), the loop bench's enable run moved C1 by 0.00 mV, but the frequency error over the
+   last microsecond read 25.4 ppm against ±20 and the peak-to-peak TIE 25.8 ps. The step
+   response now starts as the model's (0.088 against 0.091 of the step at 0.1 µs, where the landed
+   run reads 0.207) but overshoots more (1.217 at 1.0 µs and 1.088 at 2.0 µs, against the model's
+   1.136 and 1.087). The enable dip's start transient had been offsetting the step's tail, so the
+   row is met on main only through that transient (``case_loop_margin``). In the model at that
+   lock point, the same window reads +11.9 ppm as built, +6.5 ppm with C1 1.5 times larger and
+   +4.3 ppm with C1 doubled; a larger C1 slows the tail that the settling time reads.
+
 Runaway watch ending at 3 µs
    The third try at the fourth review's 180 CPU-minutes. The settling run's watch armed from 2 µs
    and ended a run that had stayed over 5,000 ppm off for 1 µs, so the UP/DN swap's fault ran
    3 µs of closed loop at every corner (174 s of ngspice at tt in the clean-clone CI run of
-   2c50669). In that run's clean settling runs the output stayed within 651 ppm of its end
+   2c50669; schematic blocks with the fitted behavioural oscillator and divider). In that run's
+   clean settling runs the output stayed within 651 ppm of its end
    from 0.5 µs on at every corner, and the swapped pump was past 5,000 ppm from 0.06 to 0.09 µs
    on, so the watch now arms from 0.5 µs with a 0.5 µs window. In the clean-clone CI run of
    1e0b0c4 the fault's closed-loop run at tt took 24,085 points and 62 s, its three corners
