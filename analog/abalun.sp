@@ -10,7 +10,7 @@
 xbias VDD VSS en nbias pbias iref_cp vlo vmid vhi vvar bias
 
 * Detector, pump, forcing switches and filter
-xpfd VDD VSS ref_clk div_clk up upb dn dnb pfd
+xpfd VDD VSS ref_clk div_clk cp_en up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 cp_en vctrl cp
 xvforce VDD VSS vctrl vlo vmid vhi vsel0 vsel1 vforce
 xfilter vctrl vtune VSS loop_filter

@@ -29,16 +29,17 @@ XMlfc nbleed pcas lfa VDD sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=3 ad=4.64 as=4.6
 XMlrc nbleed ncas lra VSS sky130_fd_pr__nfet_01v8 W=40 L=0.5 nf=10 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ten fingers, as the DN cascodes
 XMlrm lra nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=10 ad=6.38 as=6.38 pd=44.58 ps=44.58 $ ten fingers, as the DN sinks
 
-* gate the trim bits with en
-Xg0 en trim0 VSS VSS VDD VDD offb0 sky130_fd_sc_hd__nand2_1 $ low when bit 0 is on
+* decode the trim bits for the cascode gates
+* The cells follow the trim alone, so the mirrors never stop and en never kicks the reference line.
+Xg0 trim0 VSS VSS VDD VDD offb0 sky130_fd_sc_hd__inv_1 $ low when bit 0 is on
 Xi0 offb0 VSS VSS VDD VDD on0 sky130_fd_sc_hd__inv_1 $ high when bit 0 is on
-Xg1 en trim1 VSS VSS VDD VDD offb1 sky130_fd_sc_hd__nand2_1 $ low when bit 1 is on
+Xg1 trim1 VSS VSS VDD VDD offb1 sky130_fd_sc_hd__inv_1 $ low when bit 1 is on
 Xi1 offb1 VSS VSS VDD VDD on1 sky130_fd_sc_hd__inv_1 $ high when bit 1 is on
-Xg2 en trim2 VSS VSS VDD VDD offb2 sky130_fd_sc_hd__nand2_1 $ low when bit 2 is on
+Xg2 trim2 VSS VSS VDD VDD offb2 sky130_fd_sc_hd__inv_1 $ low when bit 2 is on
 Xi2 offb2 VSS VSS VDD VDD on2 sky130_fd_sc_hd__inv_1 $ high when bit 2 is on
-Xg3 en trim3 VSS VSS VDD VDD offb3 sky130_fd_sc_hd__nand2_1 $ low when bit 3 is on
+Xg3 trim3 VSS VSS VDD VDD offb3 sky130_fd_sc_hd__inv_1 $ low when bit 3 is on
 Xi3 offb3 VSS VSS VDD VDD on3 sky130_fd_sc_hd__inv_1 $ high when bit 3 is on
-Xg4 en trim4 VSS VSS VDD VDD offb4 sky130_fd_sc_hd__nand2_1 $ low when bit 4 is on
+Xg4 trim4 VSS VSS VDD VDD offb4 sky130_fd_sc_hd__inv_1 $ low when bit 4 is on
 Xi4 offb4 VSS VSS VDD VDD on4 sky130_fd_sc_hd__inv_1 $ high when bit 4 is on
 
 * switch bit 0 (1 unit) on its cascode gates
@@ -53,7 +54,7 @@ XMuc0 xu pc0 ua0 VDD sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=1
 XMdm0 da0 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DN sink, 1x unit
 XMdc0 xd nc0 da0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DN cascode
 XMbm0 ba0 nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed, 1x 0.3 unit
-XMbc0 vctrl nc0 ba0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed cascode
+XMbc0 xb nc0 ba0 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed cascode
 
 * switch bit 1 (2 units) on its cascode gates
 XMpcn1 pcas on1 pc1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes pcas to the cascode gate
@@ -67,7 +68,7 @@ XMuc1 xu pc1 ua1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=2 ad=3.48 as=3.48 pd=
 XMdm1 da1 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ DN sink, 2x unit
 XMdc1 xd nc1 da1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ DN cascode
 XMbm1 ba1 nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bleed, 2x 0.3 unit
-XMbc1 vctrl nc1 ba1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bleed cascode
+XMbc1 xb nc1 ba1 VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bleed cascode
 
 * switch bit 2 (4 units) on its cascode gates
 XMpcn2 pcas on2 pc2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes pcas to the cascode gate
@@ -81,7 +82,7 @@ XMuc2 xu pc2 ua2 VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=5.8 as=5.8 pd=40
 XMdm2 da2 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ DN sink, 4x unit
 XMdc2 xd nc2 da2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ DN cascode
 XMbm2 ba2 nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=1 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bleed, 4x 0.3 unit
-XMbc2 vctrl nc2 ba2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bleed cascode
+XMbc2 xb nc2 ba2 VSS sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ bleed cascode
 
 * switch bit 3 (8 units) on its cascode gates
 XMpcn3 pcas on3 pc3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes pcas to the cascode gate
@@ -95,7 +96,7 @@ XMuc3 xu pc3 ua3 VDD sky130_fd_pr__pfet_01v8 W=64 L=0.5 nf=8 ad=10.44 as=10.44 p
 XMdm3 da3 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ DN sink, 8x unit
 XMdc3 xd nc3 da3 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ DN cascode
 XMbm3 ba3 nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ bleed, 8x 0.3 unit
-XMbc3 vctrl nc3 ba3 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ bleed cascode
+XMbc3 xb nc3 ba3 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ bleed cascode
 
 * switch bit 4 (16 units) on its cascode gates
 XMpcn4 pcas on4 pc4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes pcas to the cascode gate
@@ -109,13 +110,18 @@ XMuc4 xu pc4 ua4 VDD sky130_fd_pr__pfet_01v8 W=128 L=0.5 nf=16 ad=19.72 as=19.72
 XMdm4 da4 nbias VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ DN sink, 16x unit
 XMdc4 xd nc4 da4 VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ DN cascode
 XMbm4 ba4 nbleed VSS VSS sky130_fd_pr__nfet_01v8 W=64 L=1 nf=16 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ bleed, 16x 0.3 unit
-XMbc4 vctrl nc4 ba4 VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ bleed cascode
+XMbc4 xb nc4 ba4 VSS sky130_fd_pr__nfet_01v8 W=64 L=0.5 nf=16 ad=9.86 as=9.86 pd=68.58 ps=68.58 $ bleed cascode
 
 * steer UP and DN between vctrl and the dummy node
 XMsu vctrl upb xu VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ UP into vctrl
 XMsud vdum up xu VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ UP into the dummy, matches XMsu
 XMsd vctrl dn xd VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DN from vctrl
 XMsdd vdum dnb xd VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ DN from the dummy, matches XMsd
+
+* steer the bleed into vctrl when enabled, into the dummy otherwise
+Xeb en VSS VSS VDD VDD enb sky130_fd_sc_hd__inv_1 $ enable inverted for the dummy switch
+XMsb vctrl en xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed from vctrl, as XMsd
+XMsbd vdum enb xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed from the dummy, matches XMsb
 
 * hold vdum at vctrl with a unity-gain buffer
 XMbt btail nsimp VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit tail

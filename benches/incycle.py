@@ -11,23 +11,25 @@ import ip
 import spice
 import tuning
 from measure import common_grid, correction_ratio, count_error, crossings, read_ac, read_raw
-from measure.incycle import pump_output
+from measure.incycle import filter_response, pump_output
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
 SHIFT = 100e-12
 CYCLES = 10
-# Enable the pump just before reference edge 0, and count from edge 4, after the
-# enable's own transient on the pump's reference line has settled
+# Enable the pump just before reference edge 0, and count from edge 4
 ENABLE_EDGE = 0
 COUNT_EDGE = 4
+# Reference cycles after the enable over which its effect on iref and vctrl is judged
+ENABLE_CYCLES = COUNT_EDGE
+ERROR_SAMPLES = 400
 # A run is in lock when it holds the target within 300 ppm and the divider does not drift
 PREMISE_PPM = 300
 PREMISE_DRIFT = 100e-12
 NOMINAL = {"R1": 16.65e3, "C1": 123e-12, "C2": 4.7e-12, "R3": 10e3, "C3": 1.33e-12}
 
-# Drain currents of the pump's devices on vctrl, with the sign that makes each a current into vctrl
+# Drain currents of the pump's switches on vctrl, with the sign that makes each a current into vctrl
 # The kit's PMOS reports [id] out of its drain and its NMOS into it.
-PUMP_SWITCHES = {"xmsu": ("pfet", 1), "xmsd": ("nfet", -1), **{f"xmbc{bit}": ("nfet", -1) for bit in range(5)}}
+PUMP_SWITCHES = {"xmsu": ("pfet", 1), "xmsd": ("nfet", -1), "xmsb": ("nfet", -1)}
 
 
 def pump_devices(instance, raw=False):
@@ -38,7 +40,7 @@ def pump_devices(instance, raw=False):
 
 
 PROBED = ["v(lp)", "v(ln)", "v(div_clk)", "v(ref_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
-          "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
+          "v(xdut.iref_cp)", "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
 SAVED = [*PROBED, *pump_devices("xdut.xcp")]
 READ = [*PROBED, *pump_devices("xdut.xcp", raw=True)]
 
@@ -83,7 +85,8 @@ quit
 
 
 def pump_current(trim, vctrl):
-    """Current that UP adds into vctrl at this corner, with the bias block as reference."""
+    """Currents that UP adds into vctrl and that the bleed takes from it at this corner,
+    with the bias block as reference."""
     trim_nodes = " ".join("VDD" if level else "0" for level in ip.bits(trim, 5))
     probes = [*pump_devices("xpump_on"), *pump_devices("xpump_off")]
     deck = spice.deck_head("pump current") + f"""
@@ -117,7 +120,7 @@ print i(von) i(voff)
     print(f"# pump output devices match their sources: {values['von'] * 1e6:.3f} and {values['voff'] * 1e6:.3f} uA",
           flush=True)
     # A source's current is taken through it from its positive node, so current the pump pushes out reads positive
-    return values["von"] - values["voff"]
+    return values["von"] - values["voff"], -values["voff"]
 
 
 def moduli(run, div_edges, vdd):
@@ -126,14 +129,31 @@ def moduli(run, div_edges, vdd):
     return [int(word[np.searchsorted(run["time"], edge - 1e-9)]) for edge in div_edges]
 
 
-def pump_charge(run, start, current, vdd):
-    """vctrl, the pump's measured output current and the current the detector asks for, Ip*(UP - DN),
-    from `start` on."""
+def pump_charge(run, start, current, vdd, bleed=0.0):
+    """vctrl, the pump's measured output current and the current the detector asks for,
+    Ip*(UP - DN) - bleed, from `start` on."""
     keep = run["time"] >= start
     up = (run["v(xdut.up)"][keep] > 0.5 * vdd).astype(float)
     down = (run["v(xdut.dn)"][keep] > 0.5 * vdd).astype(float)
     return {"time": run["time"][keep], "vctrl": run["v(xdut.vctrl)"][keep],
-            "pump": pump_output(run, pump_devices("xdut.xcp", raw=True))[keep], "detector": current * (up - down)}
+            "pump": pump_output(run, pump_devices("xdut.xcp", raw=True))[keep],
+            "detector": current * (up - down) - bleed}
+
+
+def up_widths(run, start, stop, vdd):
+    """Widths of the UP pulses that start inside (start, stop)."""
+    rises = crossings(run["time"], run["v(xdut.up)"], 0.5 * vdd, "rise")
+    falls = crossings(run["time"], run["v(xdut.up)"], 0.5 * vdd, "fall")
+    rises = rises[(rises > start) & (rises < stop)]
+    if rises.size < 1:
+        raise spice.SimulationError("no UP pulse in the counted cycles")
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size < 1:
+            raise spice.SimulationError(f"the UP pulse from {rise * 1e9:.2f} ns never ends")
+        widths.append(after[0] - rise)
+    return np.array(widths)
 
 
 def main():
@@ -149,19 +169,15 @@ def main():
     codes = {"band": tuned["band"], "trim": trim}
     print(f"# band {tuned['band']}, trim {trim}, vlock {tuned['vlock']:.4f} V", flush=True)
     network = filter_network()
-    current = pump_current(trim, tuned["vlock"])
+    current, bleed = pump_current(trim, tuned["vlock"])
     print("# filter " + " ".join(f"{name} {value:.4g}" for name, value in network.items()) +
-          f", pump {current * 1e6:.2f} uA", flush=True)
+          f", pump {current * 1e6:.2f} uA, bleed {bleed * 1e6:.2f} uA", flush=True)
 
-    # Correct the lock voltage on the whole IP with the pump off
+    # Correct the lock voltage on the whole IP with the pump off, and time the divider
     offset = ip.reference_offset(NINT, FRAC, SEED, 40, spice.run_folder())
     deviation = cosim.divider_deviation(spice.run_folder(), NINT, FRAC, SEED, ip.ALIGN_EDGE, 40) / ip.REFERENCE
     vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
     aligned = ip.divider_timing("timing", vlock, injection, codes, word)
-    # Run the pump's enable once, and put the ten counted cycles on target
-    enable, references = ip.enable_run(vlock, injection, aligned, offset, codes, word)
-    vlock += window_shift(enable, references[COUNT_EDGE], target, tuned["kvco_local"], vdd)
-    aligned = ip.divider_timing("timing_incycle", vlock, injection, codes, word)
     enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
     count_from = aligned + offset + COUNT_EDGE / ip.REFERENCE
     stop = aligned + offset + (COUNT_EDGE + CYCLES + 1) / ip.REFERENCE + 2e-9
@@ -194,6 +210,11 @@ def main():
             tenth = bounds[-1]
             inside = (run["time"] >= bounds[0]) & (run["time"] <= bounds[-1])
             power = -np.trapezoid(run["i(vip)"][inside], run["time"][inside]) / (bounds[-1] - bounds[0]) * vdd
+            widths = up_widths(run, bounds[0], bounds[-1], vdd)
+            print(f"# {name}: mean UP width {widths.mean() * 1e9:.3f} ns over {widths.size} counted cycles, "
+                  f"{widths.mean() * ip.REFERENCE:.3f} of a reference period", flush=True)
+            report_enable(run, enable_at, reference[:ENABLE_CYCLES + 1], reference[-ENABLE_CYCLES - 1:],
+                          current, bleed, network, vdd)
 
     # Compare the vctrl difference with the filter's response to the measured pump charge difference
     time, early, late = common_grid(pump_charge(runs["early"], enable_at, current, vdd),
@@ -215,24 +236,36 @@ def window_error(oscillator, bounds, target):
     return (ip.edge_frequency(oscillator, bounds[0], bounds[-1]) / target - 1) * 1e6
 
 
-def window_shift(enable, count_from, target, kvco, vdd):
-    """Shift of the presets that puts the ten counted cycles on target.
+def report_enable(run, enable_at, first, last, current, bleed, network, vdd):
+    """Print how far the pump's enable moves iref and vctrl in one run.
 
-    The pump's enable kicks its reference line, and vctrl dips by some 10 mV for the first
-    100 ns (see the design failures). The enable run goes through the same dip, so the
-    presets are raised by its frequency error over the same ten divider cycles, through the
-    local Kvco.
+    iref is judged by its reference-cycle means after the enable against its mean over the
+    cycle before it. vctrl is judged by the filter's response to the pump's current error
+    (measured output less Ip*(UP - DN) - bleed) over the cycles `first` after the enable,
+    beside the same over the cycles `last`, in lock, so the modulator's own ripple is left out.
     """
-    oscillator = crossings(enable["time"], enable["v(lp)"] - enable["v(ln)"], 0.0, "rise")
-    divider = crossings(enable["time"], enable["v(div_clk)"], 0.5 * vdd, "rise")
-    bounds = divider[divider > count_from][:CYCLES + 1]
-    if bounds.size < CYCLES + 1:
-        raise spice.SimulationError(f"enable: only {bounds.size} divider edges after reference edge {COUNT_EDGE}")
-    error = window_error(oscillator, bounds, target)
-    shift = -error * 1e-6 * target / kvco
-    print(f"# enable run: {error:+.0f} ppm off target over the ten cycles, presets raised by {shift * 1e3:.2f} mV",
-          flush=True)
-    return shift
+    before = ip.window_mean(run["time"], run["v(xdut.iref_cp)"], enable_at - 1 / ip.REFERENCE, enable_at)
+    means = ip.cycle_means(run["time"], run["v(xdut.iref_cp)"], np.concatenate(([enable_at], first)))
+    iref_move = means[np.argmax(np.abs(means - before))] - before
+    charge = pump_charge(run, run["time"][0], current, vdd, bleed)
+    error = charge["pump"] - charge["detector"]
+    moves = {}
+    for label, (begin, finish) in (("enable", (enable_at, first[-1])), ("lock", (last[0], last[-1]))):
+        inside = (charge["time"] >= begin) & (charge["time"] <= finish)
+        moves[label] = vctrl_error(charge["time"][inside], error[inside], network)
+    print(f"# pump enable: iref moves {iref_move * 1e3:+.3f} mV in its cycle means over {first.size - 1} cycles; "
+          f"the pump's current error moves vctrl by at most {moves['enable'] * 1e3:+.3f} mV over those cycles "
+          f"and {moves['lock'] * 1e3:+.3f} mV over the last {last.size - 1} cycles, so the enable adds "
+          f"{(abs(moves['enable']) - abs(moves['lock'])) * 1e3:+.3f} mV", flush=True)
+    return iref_move, moves
+
+
+def vctrl_error(time, error, network):
+    """Largest response of vctrl, signed, to a current error that starts at time[0], sampled at
+    ERROR_SAMPLES instants over the error's span."""
+    samples = np.linspace(time[0], time[-1], ERROR_SAMPLES + 1)[1:]
+    responses = np.array([filter_response(time, error, network, at) for at in samples])
+    return float(responses[np.argmax(np.abs(responses))])
 
 
 def check_premise(name, oscillator, bounds, reference, target, expected):

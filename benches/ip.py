@@ -41,13 +41,6 @@ FILTER_CAPS = {"v(xdut.xfilter.zero)": 123e-12, "v(xdut.vctrl)": 4.7e-12, "v(xdu
 # When the tank starts, the varactors push 40 to 100 fC into vtune. It reaches C2 through R3
 # within about 30 ns and C1 through R1 only over microseconds, so vctrl and vtune are preset
 # below C1 by that charge (lock_voltage measures it).
-# Closed-loop run that measures what the pump's enable does to the filter
-# Switching the trimmed cells on kicks the pump's reference line, and for some 40 ns
-# the bleed and DN outweigh UP: vctrl dips by about 10 mV and C1 loses a fraction of a
-# millivolt. The loop bench raises its presets by C1's loss, the in-lock bench by the
-# frequency error over its counted cycles.
-ENABLE_RUN = 16 / REFERENCE
-ENABLE_SAVED = ["v(xdut.xfilter.zero)", "v(div_clk)", "v(lp)", "v(ln)"]
 # Open-loop run that times the divider from the presets of the closed-loop runs
 # Divider edge ALIGN_EDGE came at 50 to 62 ns in every run so far.
 TIMING_RUN = 80e-9
@@ -253,29 +246,3 @@ def check_alignment(name, time, divider, aligned):
     if abs(found - aligned) > ALIGN_TOLERANCE:
         raise spice.SimulationError(f"{name}: divider edge {ALIGN_EDGE} at {found * 1e9:.3f} ns, "
                                     f"{(found - aligned) * 1e12:+.0f} ps from its timing run")
-
-
-def enable_run(vlock, injection, aligned, offset, codes, word):
-    """Closed loop from vlock with the pump enabled before reference edge 0, for ENABLE_RUN.
-
-    Returns the saved vectors and the reference edges (the PWL times of the bench).
-    """
-    stop = aligned + offset + ENABLE_RUN
-    pulses = reference_pulses(aligned, offset, stop)
-    folder, _ = run("enable", **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=ENABLE_SAVED,
-                    pulses=pulses, enable_at=aligned + offset - ENABLE_LEAD)
-    data = read_raw(folder / "ip.raw", ENABLE_SAVED)
-    check_alignment("enable", data["time"], data["v(div_clk)"], aligned)
-    return data, np.array([rise for rise, _ in pulses[1:]])
-
-
-def enable_shift(data, vlock):
-    """Shift of the presets that makes up for the charge that the pump's enable takes from C1:
-    vlock less C1's voltage over the last reference cycle of the enable run.
-    """
-    end = data["time"][-1]
-    zero = window_mean(data["time"], data["v(xdut.xfilter.zero)"], end - 1 / REFERENCE, end)
-    shift = vlock - zero
-    print(f"# enable run: C1 at {zero:.5f} V after {ENABLE_RUN * 1e9:.0f} ns from {vlock:.5f} V; "
-          f"presets raised by {shift * 1e3:.2f} mV", flush=True)
-    return shift

@@ -53,14 +53,10 @@ def transistor_run(tuned, trim):
     word = {"nint": NINT, "frac": FRAC, "seed": SEED}
     offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
-    # Correct the lock voltage on the whole IP with the pump off, make up for the pump's enable,
-    # and time the divider from each run's presets
+    # Correct the lock voltage on the whole IP with the pump off, and time the divider
     codes = {"band": tuned["band"], "trim": trim}
     vlock, injection = ip.lock_voltage(TARGET, tuned["vlock"], tuned["kvco_local"], codes, word)
     aligned = ip.divider_timing("timing", vlock, injection, codes, word)
-    enable, _ = ip.enable_run(vlock, injection, aligned, offset, codes, word)
-    vlock += ip.enable_shift(enable, vlock)
-    aligned = ip.divider_timing("timing_loop", vlock, injection, codes, word)
 
     # Run the closed loop from the lock point with the step at reference edge STEP_EDGE
     stop = aligned + offset + STEP_EDGE / ip.REFERENCE + AFTER

@@ -49,7 +49,7 @@ WATCH_WINDOW = 0.5e-6
 FINISHED = 1e-12
 
 BIAS_LIMIT = 2e-3
-# Reference edge from which the bias is judged, after the pump's enable has moved iref_cp
+# Reference edge from which the bias is judged
 BIAS_FROM = 10
 BIAS_NODES = ["v(nbias)", "v(pbias)", "v(iref_cp)"]
 # Filter nodes that the deck presets (.ic in settle.cir)
