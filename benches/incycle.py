@@ -176,8 +176,8 @@ def main():
     # Correct the lock voltage on the whole IP with the pump off, and time the divider
     offset = ip.reference_offset(NINT, FRAC, SEED, 40, spice.run_folder())
     deviation = cosim.divider_deviation(spice.run_folder(), NINT, FRAC, SEED, ip.ALIGN_EDGE, 40) / ip.REFERENCE
-    vlock, injection = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
-    aligned = ip.divider_timing("timing", vlock, injection, codes, word)
+    vlock, injection, sink = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
+    aligned = ip.divider_timing("timing", vlock, injection, codes, word, sink)
     enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
     count_from = aligned + offset + COUNT_EDGE / ip.REFERENCE
     stop = aligned + offset + (COUNT_EDGE + CYCLES + 1) / ip.REFERENCE + 2e-9
@@ -186,7 +186,7 @@ def main():
     runs = {}
     for name, shift in (("on_time", 0.0), ("early", -SHIFT), ("late", SHIFT)):
         pulses = ip.reference_pulses(aligned, offset + shift, stop)
-        folder, log = ip.run(name, **codes, **word, vlock=vlock, injection=injection, stop=stop, saved=SAVED,
+        folder, log = ip.run(name, **codes, **word, vlock=vlock, injection=injection, sink=sink, stop=stop, saved=SAVED,
                              pulses=pulses,
                              enable_at=enable_at)
         runs[name] = read_raw(folder / "ip.raw", READ)

@@ -30,9 +30,16 @@ ENABLE_LEAD = (1 / REFERENCE - LEAD) / 2
 # with the next reference edge.
 CLEAR = 1e-9
 
-# Whole-IP run with the pump off that corrects the lock voltage and times the divider
-OPEN_LOOP = 100e-9
-OPEN_LOOP_MEASURE = 30e-9
+# Whole-IP run with the pump off that corrects the lock voltage
+# The tank's start is judged over INJECTION_WINDOW. Over LOCK_WINDOW vtune drifts by a few
+# millivolts as the varactors draw their DC current, so the same run gives the local Kvco
+# and that current (see lock_point).
+OPEN_LOOP = 300e-9
+INJECTION_WINDOW = (70e-9, 100e-9)
+LOCK_WINDOW = (150e-9, 300e-9)
+LOCK_BLOCK = 16
+# A local Kvco outside this share of the tuning run's is not believed
+KVCO_AGREEMENT = (0.5, 2.0)
 OPEN_LOOP_SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)",
                    "v(xdut.xvco.gp)", "v(xdut.xvco.gn)", "v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(xdut.vtune)"]
 BIAS_SAVED = OPEN_LOOP_SAVED[3:8]
@@ -41,6 +48,8 @@ FILTER_CAPS = {"v(xdut.xfilter.zero)": 123e-12, "v(xdut.vctrl)": 4.7e-12, "v(xdu
 # When the tank starts, the varactors push 40 to 100 fC into vtune. It reaches C2 through R3
 # within about 30 ns and C1 through R1 only over microseconds, so vctrl and vtune are preset
 # below C1 by that charge (lock_voltage measures it).
+# In lock the varactors also draw about 0.2 uA of DC from vtune, which the pump supplies
+# through R3 and not through R1, so C1 and vctrl sit above vtune by R3 times that current.
 # Open-loop run that times the divider from the presets of the closed-loop runs
 # Divider edge ALIGN_EDGE came at 50 to 62 ns in every run so far.
 TIMING_RUN = 80e-9
@@ -95,7 +104,7 @@ def pulse_pwl(pulses, stop):
     return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
 
 
-def setting(*, band, trim, vlock, injection, stop, image, saved, pulses, enable_at):
+def setting(*, band, trim, vlock, injection, sink, stop, image, saved, pulses, enable_at):
     """The include that ip.cir reads: models, cells, codes, presets, stimulus and saved vectors."""
     enable = [(enable_at, 2 * stop)] if enable_at is not None else []
     lines = ["* Setting of one whole-IP run",
@@ -105,7 +114,8 @@ def setting(*, band, trim, vlock, injection, stop, image, saved, pulses, enable_
              f'.include "{spice.ROOT / "analog" / "abalun.sp"}"',
              *(f"rband{bit} band{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(bits(band, 4))),
              *(f"rtrim{bit} trim{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(bits(trim, 5))),
-             f".param vctrl0={vlock - injection:.6f} vzero0={vlock:.6f} vtune0={vlock - injection:.6f}",
+             f".param vctrl0={vlock + sink - injection:.6f} vzero0={vlock + sink:.6f} "
+             f"vtune0={vlock - injection:.6f}",
              f".param tstep={TIME_STEP:.4g} tstop={stop:.6g}",
              f'.model modulator d_cosim simulation="ivlng" sim_args=["{image}"] delay={cosim.RTL_DELAY:g}',
              f"vref_source ref_source 0 pwl({pulse_pwl(pulses, stop)})",
@@ -115,17 +125,18 @@ def setting(*, band, trim, vlock, injection, stop, image, saved, pulses, enable_
 
 
 def run(name, *, band, trim, nint, frac, seed, vlock, stop, saved, pulses=(), enable_at=None, minutes=60,
-        injection=0.0):
-    """Run ip.cir in its own folder from C1 preset at vlock and vctrl and vtune at vlock - injection;
-    return the folder and the log.
+        injection=0.0, sink=0.0):
+    """Run ip.cir in its own folder from vtune preset at vlock - injection, C1 at vlock + sink and
+    vctrl at vlock + sink - injection; return the folder and the log.
 
     pulses are the reference's (rise, fall) times; the pump is enabled at enable_at (never for None).
     """
     folder = spice.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     image = cosim.build(folder, nint, frac, seed)
-    (folder / "setting.inc").write_text(setting(band=band, trim=trim, vlock=vlock, injection=injection, stop=stop, image=image,
-                                                saved=saved, pulses=pulses, enable_at=enable_at))
+    (folder / "setting.inc").write_text(setting(band=band, trim=trim, vlock=vlock, injection=injection, sink=sink,
+                                                stop=stop, image=image, saved=saved, pulses=pulses,
+                                                enable_at=enable_at))
     shutil.copy(DECK, folder / "ip.cir")
     log = spice.run_deck(folder, "ip.cir", minutes=minutes)
     return folder, log
@@ -188,33 +199,65 @@ def window_drift(time, value, window):
     return window_mean(time, value, end - DRIFT_SPAN, end) - window_mean(time, value, start, start + DRIFT_SPAN)
 
 
+def lock_point(time, tank, vctrl, vtune, window, target, block=LOCK_BLOCK):
+    """vtune at which the tank runs at target, the local Kvco and the DC offset of vctrl above vtune,
+    from an open-loop record whose vtune drifts over `window`.
+
+    Over blocks of `block` tank cycles, the frequency is fitted as a line in vtune, and
+    vctrl - vtune as an offset plus a term in vtune's slope, which carries the current that
+    charges vtune's own capacitance through R3.
+    """
+    edges = crossings(time, tank, 0.0, "rise")
+    edges = edges[(edges >= window[0]) & (edges <= window[1])][::block]
+    if edges.size < 4:
+        raise spice.SimulationError(f"only {edges.size} blocks of {block} tank cycles in the open-loop window")
+    frequency = block / np.diff(edges)
+    tuned = cycle_means(time, vtune, edges)
+    offset = cycle_means(time, vctrl, edges) - tuned
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    if np.ptp(tuned) < 0.5e-3:
+        raise spice.SimulationError(f"vtune drifts only {np.ptp(tuned) * 1e3:.2f} mV over the open-loop window, "
+                                    "too little for a local Kvco")
+    kvco, intercept = np.polyfit(tuned, frequency, 1)
+    slope = np.gradient(tuned, middle)
+    (sink, _), *_ = np.linalg.lstsq(np.vstack([np.ones_like(slope), slope]).T, offset, rcond=None)
+    return (target - intercept) / kvco, float(kvco), float(sink)
+
+
 def lock_voltage(target, vlock, kvco, codes, word):
     """Correct the tuning run's lock voltage on the whole IP with the pump off.
 
-    Returns the lock voltage and the charge that the tank's start pushed into the filter,
-    as the voltage by which vctrl and vtune are preset below C1 so that they start at the
-    lock voltage once that charge has arrived.
+    Returns the lock voltage of vtune; the charge that the tank's start pushed into the filter,
+    as the voltage by which vctrl and vtune are preset below their lock values so that they
+    reach them once that charge has arrived; and the offset of C1 and vctrl above vtune that
+    carries the varactors' DC current through R3.
     """
     folder, _ = run("open_loop", **codes, **word, vlock=vlock, stop=OPEN_LOOP, saved=OPEN_LOOP_SAVED)
     data = read_raw(folder / "ip.raw", OPEN_LOOP_SAVED)
-    window = (OPEN_LOOP - OPEN_LOOP_MEASURE, OPEN_LOOP)
-    for node in BIAS_SAVED:
-        drift = window_drift(data["time"], data[node], window)
-        if abs(drift) > BIAS_DRIFT:
-            raise spice.SimulationError(f"open loop: {node} moves {drift * 1e3:.1f} mV in its last "
-                                        f"{OPEN_LOOP_MEASURE * 1e9:.0f} ns, so the oscillator is not settled")
-    oscillator = crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0, "rise")
-    frequency = edge_frequency(oscillator, *window)
-    error = (frequency / target - 1) * 1e6
-    means = {node: window_mean(data["time"], data[node], *window) for node in FILTER_CAPS}
+    for window in (INJECTION_WINDOW, LOCK_WINDOW):
+        for node in BIAS_SAVED:
+            drift = window_drift(data["time"], data[node], window)
+            if abs(drift) > BIAS_DRIFT:
+                raise spice.SimulationError(f"open loop: {node} moves {drift * 1e3:.1f} mV over "
+                                            f"{window[0] * 1e9:.0f}..{window[1] * 1e9:.0f} ns, "
+                                            "so the oscillator is not settled")
+
+    # Take the tank's start charge once it has spread over C2 and C3
+    means = {node: window_mean(data["time"], data[node], *INJECTION_WINDOW) for node in FILTER_CAPS}
     charge = sum(capacitance * (means[node] - vlock) for node, capacitance in FILTER_CAPS.items())
     injection = charge / (FILTER_CAPS["v(xdut.vctrl)"] + FILTER_CAPS["v(xdut.vtune)"])
-    tuned = means["v(xdut.vtune)"]
-    corrected = tuned + (target - frequency) / kvco
-    print(f"# open loop from {vlock:.5f} V: vtune {tuned:.5f} V, {frequency / 1e9:.6f} GHz, {error:+.0f} ppm; "
-          f"lock voltage now {corrected:.5f} V; tank start put {charge * 1e15:.1f} fC into the filter, "
-          f"so vctrl and vtune start {injection * 1e3:.2f} mV below C1", flush=True)
-    return corrected, injection
+
+    # Find the lock point of vtune and the varactors' DC offset from the later drift
+    corrected, local, sink = lock_point(data["time"], data["v(lp)"] - data["v(ln)"], data["v(xdut.vctrl)"],
+                                        data["v(xdut.vtune)"], LOCK_WINDOW, target)
+    if not KVCO_AGREEMENT[0] * kvco <= local <= KVCO_AGREEMENT[1] * kvco:
+        raise spice.SimulationError(f"open loop: local Kvco {local / 1e6:.1f} MHz/V against {kvco / 1e6:.1f} MHz/V "
+                                    "from the tuning run")
+    print(f"# open loop from {vlock:.5f} V: lock voltage of vtune {corrected:.5f} V by a local Kvco of "
+          f"{local / 1e6:.1f} MHz/V; vctrl above vtune by {sink * 1e3:.2f} mV; tank start put "
+          f"{charge * 1e15:.1f} fC into the filter, so vctrl and vtune start {injection * 1e3:.2f} mV low",
+          flush=True)
+    return corrected, injection, sink
 
 
 def aligning_edge(time, divider, name):
@@ -225,7 +268,7 @@ def aligning_edge(time, divider, name):
     return found[ALIGN_EDGE - 1]
 
 
-def divider_timing(name, vlock, injection, codes, word):
+def divider_timing(name, vlock, injection, codes, word, sink=0.0):
     """Time of divider edge ALIGN_EDGE in an open-loop run from the presets at vlock.
 
     The dividers start from an operating point that changes with the presets: a few
@@ -233,7 +276,8 @@ def divider_timing(name, vlock, injection, codes, word):
     closed-loop run from the same presets is the same deck until its first reference
     or enable edge, so it repeats this edge.
     """
-    folder, _ = run(name, **codes, **word, vlock=vlock, injection=injection, stop=TIMING_RUN, saved=["v(div_clk)"])
+    folder, _ = run(name, **codes, **word, vlock=vlock, injection=injection, sink=sink, stop=TIMING_RUN,
+                    saved=["v(div_clk)"])
     data = read_raw(folder / "ip.raw", ["v(div_clk)"])
     aligned = aligning_edge(data["time"], data["v(div_clk)"], name)
     print(f"# {name}: divider edge {ALIGN_EDGE} at {aligned * 1e9:.3f} ns from vtune {vlock:.5f} V", flush=True)

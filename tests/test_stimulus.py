@@ -119,3 +119,41 @@ def test_window_mean_over_the_samples_it_has():
     assert ip.window_mean(time, ramp, 0.5e-9, 11.5e-9) == pytest.approx(1.0 + 6e-9 / 10e-9, rel=1e-12)
     with pytest.raises(ip.spice.SimulationError, match="fewer than ten samples"):
         ip.window_mean(time, ramp, 0.5e-9, 5e-9)
+
+
+def drifting_open_loop(kvco=120e6, sink=2e-3, drift=8e-3, step=5e-12, stop=300e-9):
+    """An open-loop record: vtune settles by `drift` towards 0.8650 V with a 150 ns time
+    constant, the tank follows it by kvco about 3.21 GHz at 0.8725 V, and vctrl sits `sink`
+    above vtune plus the drop that charges 1.5 pF of vtune through 10 kOhm."""
+    time = np.arange(0.0, stop, step)
+    vtune = 0.8650 + drift * np.exp(-time / 150e-9)
+    slope = -drift / 150e-9 * np.exp(-time / 150e-9)
+    frequency = 3.21e9 + kvco * (vtune - 0.8725)
+    phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time))))
+    vctrl = vtune + sink + 10e3 * 1.5e-12 * slope
+    return time, 0.4 * np.sin(phase), vctrl, vtune
+
+
+def test_lock_point_known_answers():
+    for kvco, sink in ((120e6, 2e-3), (180e6, -0.5e-3)):
+        time, tank, vctrl, vtune = drifting_open_loop(kvco=kvco, sink=sink)
+        lock, local, offset = ip.lock_point(time, tank, vctrl, vtune, (150e-9, 300e-9), 3.21e9)
+        assert lock == pytest.approx(0.8725, abs=0.05e-3)
+        assert local == pytest.approx(kvco, rel=0.02)
+        assert offset == pytest.approx(sink, abs=0.02e-3)
+
+
+def test_lock_point_extrapolates_either_way():
+    for target, expected in ((3.21e9 + 120e6 * 5e-3, 0.8775), (3.21e9 - 120e6 * 5e-3, 0.8675)):
+        time, tank, vctrl, vtune = drifting_open_loop()
+        lock, _, _ = ip.lock_point(time, tank, vctrl, vtune, (150e-9, 300e-9), target)
+        assert lock == pytest.approx(expected, abs=0.1e-3)
+
+
+def test_lock_point_fails_without_drift_or_cycles():
+    time, tank, vctrl, vtune = drifting_open_loop(drift=0.0)
+    with pytest.raises(ip.spice.SimulationError, match="too little for a local Kvco"):
+        ip.lock_point(time, tank, vctrl, vtune, (150e-9, 300e-9), 3.21e9)
+    time, tank, vctrl, vtune = drifting_open_loop()
+    with pytest.raises(ip.spice.SimulationError, match="blocks"):
+        ip.lock_point(time, tank, vctrl, vtune, (150e-9, 160e-9), 3.21e9)
