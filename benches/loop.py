@@ -5,12 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import block_fit as fit
 import ip
 import spice
 import tuning
 from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
 from measure.agreement import agreement_pct, step_response
-from model import fit
 from model import loop as linear
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1

@@ -171,8 +171,8 @@ def main():
     print(f"# model bench at {corner}: fit of the block benches, then the model", flush=True)
 
     # Fit every block at this corner
-    from model import fit
-    params = fit.measure(folder)
+    import block_fit
+    params = block_fit.measure(folder)
     params.to_json(folder / "params.json")
     print(f"# parameters from {params.source}, written to params.json", flush=True)
 

@@ -4,10 +4,9 @@ import math
 import sys
 import time
 
+import block_fit as fit
 import spice
 from logic import RTL, TOP_SOURCES, BenchError, runner
-
-from model import fit
 
 # Both ends and the middle of the range (oscillator, Hz)
 WORDS = (3.12e9, 3.21e9, 3.28e9)
@@ -93,6 +92,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, spice.SimulationError) as error:
+    except (BenchError, spice.SimulationError, ValueError) as error:
         print(f"monitor: {error}", flush=True)
         sys.exit(1)

@@ -110,7 +110,7 @@ def cycle_spread(time, value, edges):
 
 def fitted(folder):
     """Taps, oscillator and divider delay from the block benches at this corner."""
-    from model import fit
+    import block_fit as fit
     taps = fit.taps(folder)
     oscillator = fit.oscillator(folder, taps_found=taps)
     divider = fit.dividers(folder)

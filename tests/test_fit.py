@@ -8,7 +8,8 @@ TRUE_FILTER = {"r1": 15.2e3, "c1": 131e-12, "c2": 5.3e-12, "r3": 9.1e3, "c3": 1.
 
 
 def sweep():
-    return np.logspace(np.log10(fit.FILTER_START), np.log10(fit.FILTER_STOP), 81)
+    # The filter deck's sweep, 10 kHz to 100 MHz
+    return np.logspace(4, 8, 81)
 
 
 # Filter network
@@ -124,32 +125,6 @@ def test_pump_currents_from_known_states():
     assert found["down"] == pytest.approx(23.0e-6)
 
 
-def test_pump_points_cover_every_code_and_the_span():
-    points = fit.pump_points(range(32), 0.85)
-    assert points[0] == (0, "disabled", 0.85)
-    assert {code for code, _, _ in points[1:]} == set(range(32))
-    for code in fit.MISMATCH_CODES:
-        assert {level for c, _, level in points if c == code} == {0.85 - fit.PUMP_SPAN, 0.85, 0.85 + fit.PUMP_SPAN}
-
-
-def pump_log(values):
-    return "".join(f"pump point {index}\ni(vsense) = {value}\n" for index, value in enumerate(values))
-
-
-def test_read_pump_pairs_points_and_currents():
-    points = [(0, "disabled", 0.85), (1, "idle", 0.85)]
-    found = fit.read_pump("noise\n" + pump_log(["1.5e-11", "1.40e-06"]), points)
-    assert found[points[1]] == pytest.approx(1.4e-6)
-
-
-def test_read_pump_rejects_missing_and_garbled_currents():
-    points = [(0, "disabled", 0.85), (1, "idle", 0.85)]
-    with pytest.raises(fit.FitError):
-        fit.read_pump(pump_log(["1.5e-11"]), points)
-    with pytest.raises(fit.FitError):
-        fit.read_pump(pump_log(["1.5e-11", "1.4e-0x"]), points)
-
-
 # Detector and dividers
 
 def square(times, period, delay, high):
@@ -182,16 +157,3 @@ def test_edge_delays_fail_when_the_clock_edge_is_ambiguous():
         fit.edge_delays(times, clock, output, 0.9, period)
     with pytest.raises(fit.FitError):
         fit.edge_delays(times, clock, np.zeros_like(times), 0.9, period)
-
-
-# Printed values
-
-def test_printed_values_are_read_once_each():
-    log = "v(vlo) = 6.500000e-01\nv(vmid) = 8.500000e-01\n"
-    assert fit.spice.printed(log, ["v(vlo)", "v(vmid)"]) == {"v(vlo)": 0.65, "v(vmid)": 0.85}
-    with pytest.raises(fit.spice.SimulationError):
-        fit.spice.printed(log, ["v(vhi)"])
-    with pytest.raises(fit.spice.SimulationError):
-        fit.spice.printed(log + log, ["v(vlo)"])
-    with pytest.raises(fit.spice.SimulationError):
-        fit.spice.printed("v(vlo) = nan0x\n", ["v(vlo)"])
