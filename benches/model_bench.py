@@ -1,5 +1,6 @@
 # Model bench: loop dynamics after trim, jitter and fractional spurs
 import json
+import math
 import resource
 import sys
 import time
@@ -114,9 +115,33 @@ def dynamics(params):
     return rows
 
 
+def print_pump(setting, sources, frequency, label):
+    """The pump's contributors at one word, flicker and thermal, largest first."""
+    parts = jitter.pump_contributors(setting, sources, frequency)
+    print(f"# pump contributors at {label}, ps rms (flicker, thermal, together):", flush=True)
+    for name, (flicker, thermal) in sorted(parts.items(), key=lambda item: -math.hypot(*item[1])):
+        if math.hypot(flicker, thermal) >= 0.01e-12:
+            print(f"#   {name}: {flicker * 1e12:.3f}, {thermal * 1e12:.3f}, {math.hypot(flicker, thermal) * 1e12:.3f}",
+                  flush=True)
+    small = [math.hypot(*part) for part in parts.values() if math.hypot(*part) < 0.01e-12]
+    print(f"#   {len(small)} others under 0.01 ps: {math.sqrt(sum(value ** 2 for value in small)) * 1e12:.3f} together",
+          flush=True)
+
+    # Sum each line and the cells
+    groups = {}
+    for name, (flicker, thermal) in parts.items():
+        line = sources.pump_contributors[name]["line"]
+        key = f"{line} line" if line else "cells' own noise"
+        groups[key] = groups.get(key, 0.0) + flicker ** 2 + thermal ** 2
+    print("# pump by line: " + ", ".join(f"{key} {math.sqrt(value) * 1e12:.3f}"
+                                          for key, value in sorted(groups.items(), key=lambda item: -item[1]))
+          + f", in all {math.sqrt(sum(groups.values())) * 1e12:.3f} ps", flush=True)
+
+
 def sweep(params, sources, folder):
     """Modulator share from the edge model at each swept word, with the analog sources at ss_hot."""
     worst_spur = None
+    worst = None
     plot = {}
     for nint, fraction in jitter.SWEEP:
         frac = jitter.fraction_code(fraction)
@@ -153,10 +178,14 @@ def sweep(params, sources, folder):
         print("# shares, ps rms: " + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in shares.items()),
               flush=True)
         spice.figure("jitter_ps", total * 1e12)
+        if worst is None or total > worst[0]:
+            worst = (total, setting, offsets, f"word {nint} + {fraction:g}")
         plot[f"{nint}+{fraction:g}"] = {
             "offsets": offsets.tolist(), "modulator": modulator.tolist(),
             **{name: curve.tolist() for name, curve in curves.items()}, "total_ps": total * 1e12}
 
+    if worst is not None:
+        print_pump(worst[1], sources, worst[2], worst[3])
     if plot:
         (folder / "phase_noise.json").write_text(json.dumps(
             {"source": f"model bench at {spice.corner()}, parameters from {params.source}", "words": plot}))
@@ -182,9 +211,9 @@ def main():
     # Noise sources, measured at the jitter corner only
     sources = None
     if corner == JITTER_CORNER:
-        from model import noise
+        import noise_sources
         spice.kit_settings()
-        sources = noise.measure(folder, params)
+        sources = noise_sources.measure(folder, params)
 
     # Fractional spurs at every corner, jitter at the slow corner
     worst_spur = sweep(params, sources, folder)
@@ -197,6 +226,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SimulationError, ImportError, OSError, ValueError, KeyError) as error:
+    except (spice.SimulationError, ImportError, OSError, ValueError, KeyError, RuntimeError) as error:
         print(f"model bench error: {error}", file=sys.stderr)
         sys.exit(1)

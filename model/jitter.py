@@ -121,10 +121,8 @@ def shaped_sources(setting, sources, temperature, frequency):
     free = np.interp(np.log10(frequency), offsets, sources.oscillator)
     curves["oscillator"] = free + 20 * np.log10(np.abs(loop.oscillator_transfer(setting, frequency)) * to_output)
 
-    # Pump with bleed and detector, at its duty in lock
-    pump = 10 ** np.interp(np.log10(frequency), offsets, np.log10(sources.pump))
-    gain = np.abs(loop.pump_transfer(setting, frequency)) * to_output
-    curves["pump"] = 10 * np.log10(pump * gain ** 2 / 2)
+    # Pump with bleed and detector, in lock
+    curves["pump"] = pump_curve(setting, sources.offsets, sources.pump, frequency)
 
     # R1 and R3
     r1, r3 = loop.resistor_transfers(setting, frequency)
@@ -138,3 +136,25 @@ def shaped_sources(setting, sources, temperature, frequency):
     divider = 2 * np.pi * setting.fref * sources.divider_jitter_s
     curves["divider"] = 10 * np.log10(divider ** 2 / setting.fref * reference ** 2)
     return curves
+
+
+def pump_curve(setting, offsets, density, frequency):
+    """L(f) at the output (dBc/Hz) of a pump output current PSD given at the offsets (A^2/Hz)."""
+    density = np.asarray(density, float)
+    if np.any(density <= 0) or len(density) != len(offsets):
+        raise ValueError("pump noise density missing, not positive or not on the offsets")
+    current = 10 ** np.interp(np.log10(frequency), np.log10(offsets), np.log10(density))
+    gain = np.abs(loop.pump_transfer(setting, frequency)) / OUTPUT_DIVISION
+    return 10 * np.log10(current * gain ** 2 / 2)
+
+
+def pump_contributors(setting, sources, frequency):
+    """rms jitter (s) of each of the pump's contributors, as (flicker, thermal), at one lock point."""
+    if not sources.pump_contributors:
+        raise ValueError("the noise sources carry no pump contributors")
+    result = {}
+    for name, part in sources.pump_contributors.items():
+        result[name] = tuple(
+            integrate(frequency, pump_curve(setting, sources.offsets, np.maximum(part[kind], 1e-300), frequency))
+            for kind in ("flicker", "thermal"))
+    return result

@@ -1,22 +1,11 @@
 """Noise sources of the jitter estimate"""
 import json
 import math
-import resource
-import sys
-import time
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-if str(ROOT / "benches") not in sys.path:
-    sys.path.insert(0, str(ROOT / "benches"))
-
-import spice  # noqa: E402
-from measure import crossings, read_raw  # noqa: E402
-
-DECKS = ROOT / "benches" / "noise"
 BOLTZMANN = 1.380649e-23
 NOTE = ("estimate: ngspice has no periodic noise analysis and its devices are silent in transient, so these "
         "figures combine simulated sensitivities with device noise from .noise at frozen bias points")
@@ -25,30 +14,20 @@ NOTE = ("estimate: ngspice has no periodic noise analysis and its devices are si
 TARGET = 3.21e9
 OFFSETS = np.logspace(3, 8, 26)
 
-# Kicks into outp, after the tank and the varactor bias have settled
-KICKS = 24
-KICK_CHARGE = 20e-15
-KICK_WIDTH = 10e-12
-KICK_EDGE = 5e-12
-FIRST_KICK = 30e-9
-KICK_CYCLES = 10
-ISF_STEP = 2e-12
 ISF_HARMONICS = 3
 # Largest allowed difference between the two kick sizes, as a share of the ISF's rms
 LINEARITY = 0.1
-BIAS_DRIFT = 2e-3
 
-# Phases of the cycle where .noise runs
-NOISE_PHASES = 16
-WHITE_FREQUENCY = 3.2e9
+# Pump switch states in lock, in the order they follow the reference edge
+PUMP_STATES = ("up", "both", "off")
 
-# Pump switch states in lock
-PUMP_STATES = {"up": (1, 0), "both": (1, 1), "off": (0, 0)}
-
-# Output buffer and divider edges
-CML_SWING = 0.25
-EDGE_STEP = 1e-12
-EDGE_STOP = 24e-9
+# Offsets where a device carries less than this share of both a state's output noise and its
+# own largest output noise do not decide which gate line carries its noise
+OWNER_SHARE = 0.01
+# Largest ratio, either way, between a device's noise through its line and its own output noise
+OWNER_TOLERANCE = 1.25
+# Largest error of the lines' and devices' parts against a state's .noise total
+DECOMPOSITION_TOLERANCE = 0.05
 
 
 class NoiseError(RuntimeError):
@@ -76,6 +55,7 @@ class NoiseSources:
     pump_on_share: dict
     divider_jitter_s: float
     buffer_jitter_s: float
+    pump_contributors: dict = field(default_factory=dict)
     cpu_s: dict = field(default_factory=dict)
     note: str = NOTE
 
@@ -89,83 +69,6 @@ class NoiseSources:
     @classmethod
     def from_json(cls, path):
         return cls(**json.loads(Path(path).read_text()))
-
-
-# Reading ngspice output
-
-def read_table(path, columns=2):
-    """Rows of a wrdata file as a float array; raise on a missing, empty or garbled file."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: ngspice output not found")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        fields = line.split()
-        if len(fields) != columns:
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields, {columns} expected")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    if not rows:
-        raise NoiseError(f"{path}: no data")
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)):
-        raise NoiseError(f"{path}: NaN or infinite values")
-    return table
-
-
-def read_spectrum(path):
-    """Frequency and one-sided PSD (unit^2/Hz) from a wrdata file of onoise_spectrum."""
-    table = read_table(path)
-    frequency, density = table[:, 0], table[:, 1]
-    if np.any(density < 0):
-        raise NoiseError(f"{path}: negative noise density")
-    if frequency.size > 1 and np.any(np.diff(frequency) <= 0):
-        raise NoiseError(f"{path}: frequency does not increase")
-    return frequency, density ** 2
-
-
-def read_contributions(path):
-    """Frequency, device names and each device's total noise PSD from a wrdata file with names."""
-    path = Path(path)
-    if not path.is_file():
-        raise NoiseError(f"{path}: ngspice output not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise NoiseError(f"{path}: no data")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise NoiseError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise NoiseError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
-        raise NoiseError(f"{path}: NaN, infinite or negative values")
-
-    # Keep device totals, dropping the parts that extend a total's name
-    devices = [name for name in names if name.startswith("onoise") and name != "onoise_spectrum"]
-    totals = [name for name in devices
-              if not any(name != other and name.startswith(other) and name[len(other)] in "._" for other in devices)]
-    if not totals:
-        raise NoiseError(f"{path}: no device contributions")
-    columns = [names.index(name) for name in totals]
-    return table[:, 0], totals, table[:, columns].T ** 2
-
-
-def read_value(path, count=1):
-    """The values of an operating point's wrdata file."""
-    table = read_table(path, 2 * count)
-    if table.shape[0] != 1:
-        raise NoiseError(f"{path}: {table.shape[0]} rows, one expected")
-    return table[0, 1::2]
 
 
 # Impulse sensitivity
@@ -277,8 +180,8 @@ def phase_noise(offsets, white, low_frequency, low_density, gate_frequency, gate
     offsets = np.asarray(offsets, float)
     omega = 2 * np.pi * offsets
     white_part = white / (2 * omega ** 2) * np.ones_like(offsets)
-    low_part = _log_interp(offsets, low_frequency, low_density) / (2 * omega ** 2)
-    gate_part = kvco ** 2 * _log_interp(offsets, gate_frequency, gate_density) / (2 * offsets ** 2)
+    low_part = log_interp(offsets, low_frequency, low_density) / (2 * omega ** 2)
+    gate_part = kvco ** 2 * log_interp(offsets, gate_frequency, gate_density) / (2 * offsets ** 2)
     total = white_part + low_part + gate_part
     return 10 * np.log10(total), white_part, low_part, gate_part
 
@@ -305,14 +208,14 @@ def upconverted(weights_p, weights_n, into_p, into_n, into_both):
     return np.sum(average ** 2, axis=0)
 
 
-def _log_interp(x, xp, fp):
+def log_interp(x, xp, fp):
     xp, fp = np.asarray(xp, float), np.asarray(fp, float)
     if np.any(x < xp[0] * 0.999) or np.any(x > xp[-1] * 1.001):
         raise NoiseError(f"offsets outside the simulated {xp[0]:g}..{xp[-1]:g} Hz")
     return np.exp(np.interp(np.log(x), np.log(xp), np.log(np.maximum(fp, 1e-300))))
 
 
-# Pump and edges
+# Pump duty and edges
 
 def pump_on_share(up, bleed, reset_delay, fref):
     """Share of the reference period in each switch state, in lock with the bleed."""
@@ -334,8 +237,6 @@ def edge_jitter(density, current, transition):
     return math.sqrt(density * transition / 2) / abs(current)
 
 
-# Running the decks
-
 def lock_point(params, target=TARGET):
     """Band, vtune, local Kvco and trim code at the target, as the calibration chooses them."""
     from model import calibration
@@ -356,272 +257,206 @@ def lock_point(params, target=TARGET):
     return result.band, vtune, oscillator.slope(result.band, vtune), result.trim
 
 
-def _case(folder, deck, setting_name, setting):
-    """Copy a deck and its setting into a folder of its own and run it there."""
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.kit_settings()
-    (folder / deck).write_text(spice.deck_text(DECKS / deck))
-    (folder / setting_name).write_text(setting)
-    return spice.run_deck(folder, deck, minutes=20)
+# Pump noise through its switch states
 
+@dataclass
+class PumpState:
+    """One switch state's .noise and AC runs, all on one frequency axis.
 
-def _head(*parents):
-    lines = [f'.include "{spice.environment_file("SIGNOFF_HEADER")}"',
-             f'.include "{spice.environment_file("SIGNOFF_NETLIST")}"']
-    lines += [f'.include "{ROOT / "analog" / (parent + ".sp")}"' for parent in parents]
-    return "\n".join(lines) + "\n"
-
-
-def _band_params(band):
-    return " ".join(f"b{bit}={band >> bit & 1}" for bit in range(4))
-
-
-def kick_offsets(count=KICKS):
-    """Kick phases in cycles, one in each of count strata, in a fixed shuffled order.
-
-    The shuffle keeps the phases spread when the oscillator runs a little off
-    the period that placed them.
+    output holds each device's (total, flicker) PSD into the output (A^2/Hz) and total the
+    state's .noise total; lines holds, for each gate line, each device's (total, flicker) PSD
+    on the line (V^2/Hz); transfer holds each line's complex transfer from its voltage to the
+    output current (A/V).
     """
-    order = np.random.default_rng(1).permutation(count)
-    return (order + 0.5) / count
+    frequency: np.ndarray
+    total: np.ndarray
+    output: dict
+    lines: dict
+    transfer: dict
 
 
-def _kick_pwl(times, charge):
-    current = charge / (KICK_WIDTH - KICK_EDGE)
-    points = ["0 0"]
-    for start in times:
-        points += [f"{start:.6e} 0", f"{start + KICK_EDGE:.6e} {current:.6e}",
-                   f"{start + KICK_WIDTH - KICK_EDGE:.6e} {current:.6e}", f"{start + KICK_WIDTH:.6e} 0"]
-    return " ".join(points)
+def state_coefficients(shares, harmonics):
+    """Fourier coefficients 0..harmonics of each switch state's indicator over one reference period."""
+    order = np.arange(1, harmonics + 1)
+    start = 0.0
+    coefficients = {}
+    for state in PUMP_STATES:
+        width = shares[state]
+        if not 0 <= width <= 1:
+            raise NoiseError(f"share {width} of state {state} outside 0..1")
+        end = start + width
+        folded = (np.exp(-2j * np.pi * order * start) - np.exp(-2j * np.pi * order * end)) / (2j * np.pi * order)
+        coefficients[state] = np.concatenate(([width], folded))
+        start = end
+    if abs(start - 1) > 1e-9:
+        raise NoiseError(f"switch state shares sum to {start}, not 1")
+    return coefficients
 
 
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
+def complex_interp(x, xp, fp):
+    """Complex values at x, interpolated in log frequency."""
+    xp = np.asarray(xp, float)
+    if np.any(np.asarray(x) < xp[0] * 0.999) or np.any(np.asarray(x) > xp[-1] * 1.001):
+        raise NoiseError(f"frequencies outside the simulated {xp[0]:g}..{xp[-1]:g} Hz")
+    fp = np.asarray(fp, complex)
+    return np.interp(np.log(x), np.log(xp), fp.real) + 1j * np.interp(np.log(x), np.log(xp), fp.imag)
 
 
-def oscillator(folder, band, vtune, kvco, frequency=TARGET):
-    """ISF from kicks, then .noise at phases of the cycle, combined into L(df)."""
-    folder = Path(folder)
-    vdd = spice.vdd()
-    period = 1 / frequency
+def switched_line(shares, frequency, transfer, density, fref, offsets=OFFSETS):
+    """Output current PSD at the offsets from one gate line's noise voltage through every switch state.
 
-    # Run the reference and both kicked copies in one transient
-    kick_starts = FIRST_KICK + period * (KICK_CYCLES * np.arange(KICKS) + kick_offsets())
-    stop = kick_starts[-1] + KICK_CYCLES * period
-    setting = _head() + "\n".join([
-        f".param vdd={vdd:.4f} vtune={vtune:.5f} {_band_params(band)}",
-        f".param tstep={ISF_STEP:.4g} tstop={stop:.6g}",
-        f"ikick_small 0 small_p pwl({_kick_pwl(kick_starts, KICK_CHARGE)})",
-        f"ikick_large 0 large_p pwl({_kick_pwl(kick_starts, 2 * KICK_CHARGE)})"]) + "\n"
-    log = _case(folder / "isf", "isf.cir", "isf_setting.inc", setting)
-    cpu = {"isf": spice.usage(log)[0]}
-    run = read_raw(folder / "isf" / "isf.raw")
-    time_axis = run["time"]
+    The line's noise is one voltage that every state turns into current through its own
+    transfer, so at the offset the states' transfers add with their signs and duties before
+    they are squared. Line noise near each harmonic of fref folds down through that harmonic
+    of the switching. Past the sweep's last harmonic the transfers and the density are held at
+    their last values, and Parseval's sum of the switching gives the rest.
+    """
+    frequency = np.asarray(frequency, float)
+    harmonics = int(frequency[-1] / fref * (1 + 1e-9))
+    if harmonics < 1:
+        raise NoiseError(f"the sweep ends at {frequency[-1]:g} Hz, below the reference frequency")
+    coefficients = state_coefficients(shares, harmonics)
 
-    # Drop the start-up edges
-    edges = {}
-    for name in ("ref", "small", "large"):
-        found = crossings(time_axis, run[f"v({name}_p)"] - run[f"v({name}_n)"], 0.0, "rise")
-        edges[name] = found[found > FIRST_KICK - 10e-9]
-    settled = edges["ref"][edges["ref"] < FIRST_KICK]
-    measured = (settled.size - 1) / (settled[-1] - settled[0])
-    print(f"isf: oscillator at {measured / 1e9:.4f} GHz in band {band} at vtune {vtune:.4f} V", flush=True)
+    # Add the states' transfers at the offset
+    coherent = sum(shares[state] * complex_interp(offsets, frequency, transfer[state]) for state in PUMP_STATES)
+    result = np.abs(coherent) ** 2 * log_interp(offsets, frequency, density)
 
-    # Check that the bias had settled over the kicks
-    cycles = edges["ref"]
-    for node in ("v(xreference.vvar)", "v(xreference.xvco.gp)", "v(xreference.xvco.gn)"):
-        means = cycle_means(time_axis, run[node], cycles)
-        drift = abs(np.mean(means[-4:]) - np.mean(means[:4]))
-        if drift > BIAS_DRIFT:
-            raise NoiseError(f"{node} moves {drift * 1e3:.1f} mV over the kicks, not settled")
+    # Fold the harmonics down
+    points = fref * np.arange(1, harmonics + 1)
+    held = {state: complex_interp(points, frequency, transfer[state]) for state in PUMP_STATES}
+    folded = sum(np.conj(coefficients[state][1:]) * held[state] for state in PUMP_STATES)
+    at_harmonics = log_interp(points, frequency, density)
+    result = result + 2 * np.sum(np.abs(folded) ** 2 * at_harmonics)
 
-    # Reduce kicks to the ISF
-    count = min(edge.size for edge in edges.values())
-    centres = kick_starts + KICK_WIDTH / 2
-    phases, small = isf_samples(edges["ref"][:count], edges["small"][:count], centres, KICK_CHARGE, measured)
-    _, large = isf_samples(edges["ref"][:count], edges["large"][:count], centres, 2 * KICK_CHARGE, measured)
-    spread = check_linearity(small, large)
-    coefficients = fit_isf(phases, small)
-    check_isf_sign(coefficients)
-    print(f"isf: rms {isf_rms(coefficients):.4g} rad/C over {phases.size} kicks, two kick sizes differ by "
-          f"{spread:.1%} of it", flush=True)
-
-    # Take the tank voltages over one settled cycle of the reference copy
-    last = edges["ref"][edges["ref"] < FIRST_KICK][-2:]
-    points = []
-    for index in range(NOISE_PHASES):
-        phase = 2 * np.pi * index / NOISE_PHASES
-        instant = last[0] + phase / (2 * np.pi) * (last[1] - last[0])
-        hold = [float(np.interp(instant, time_axis, run[f"v(ref_{side})"])) for side in ("p", "n")]
-        # Symmetry gives outn the ISF of outp half a cycle later
-        weights = [float(isf_value(coefficients, phase)), float(isf_value(coefficients, phase + np.pi))]
-        points.append((phase, hold, weights))
-
-    # Run .noise at each phase
-    white, into, gate = [], {"p": [], "n": [], "sum": []}, []
-    cpu["tank"] = 0.0
-    for index, (phase, hold, weights) in enumerate(points):
-        setting = _head() + "\n".join([
-            f".param vdd={vdd:.4f} vtune={vtune:.5f} {_band_params(band)}",
-            f".param hold_p={hold[0]:.6f} hold_n={hold[1]:.6f} isf_p={weights[0]:.6e} isf_n={weights[1]:.6e}"]) + "\n"
-        place = folder / f"tank{index:02d}"
-        start = _child_cpu()
-        _case(place, "tank.cir", "tank_setting.inc", setting)
-        cpu["tank"] += _child_cpu() - start
-        frequency, density = read_spectrum(place / "tank_white.txt")
-        white.append(float(np.interp(WHITE_FREQUENCY, frequency, density)))
-        for node in into:
-            low_frequency, names, contributions = read_contributions(place / f"tank_low_{node}.txt")
-            if index == 0 and node == "p":
-                devices = names
-            if names != devices:
-                raise NoiseError(f"{place}: device list differs between runs")
-            into[node].append(contributions)
-        gate_frequency, gate_density = read_spectrum(place / "tank_gate.txt")
-        gate.append(gate_density)
-
-    white_mean = float(np.mean(white))
-    weights = np.array([point[2] for point in points])
-    low_density = upconverted(weights[:, 0], weights[:, 1], into["p"], into["n"], into["sum"])
-    gate_density = np.mean(gate, axis=0)
-    level, white_part, low_part, gate_part = phase_noise(OFFSETS, white_mean, low_frequency, low_density,
-                                                        gate_frequency, gate_density, kvco)
-    return {"frequency": measured, "level": level, "white": white_part, "low": low_part, "gate": gate_part,
-            "phases": phases, "small": small, "large": large, "coefficients": coefficients, "cpu": cpu}
+    # Add the switching's power past the last harmonic
+    last = {state: held[state][-1] for state in PUMP_STATES}
+    inside = abs(sum(shares[state] * last[state] for state in PUMP_STATES)) ** 2
+    for sign in (1, -1):
+        parts = sum((coefficients[state][1:] if sign > 0 else np.conj(coefficients[state][1:])) * np.conj(last[state])
+                    for state in PUMP_STATES)
+        inside += np.sum(np.abs(parts) ** 2)
+    beyond = sum(shares[state] * abs(last[state]) ** 2 for state in PUMP_STATES) - inside
+    return result + max(beyond, 0.0) * at_harmonics[-1]
 
 
-def pump(folder, trim, vctrl, up_current, bleed_current, reset_delay, fref):
-    """Cycle-averaged output current noise of the pump in lock (A^2/Hz at OFFSETS)."""
-    folder = Path(folder)
-    vdd = spice.vdd()
-    shares = pump_on_share(up_current, bleed_current, reset_delay, fref)
-    total = np.zeros_like(OFFSETS)
-    for state, (up, dn) in PUMP_STATES.items():
-        setting = _head() + "\n".join([
-            f".param vdd={vdd:.4f} vctrl={vctrl:.5f} up={up} dn={dn}",
-            ".param " + " ".join(f"t{bit}={trim >> bit & 1}" for bit in range(5))]) + "\n"
-        place = folder / f"pump_{state}"
-        _case(place, "pump.cir", "pump_setting.inc", setting)
-        current = read_value(place / "pump_current.txt")[0]
-        frequency, density = read_spectrum(place / "pump_noise.txt")
-        print(f"pump {state}: {current * 1e6:.2f} uA into vctrl, {np.sqrt(np.interp(1e5, frequency, density)) * 1e12:.3g} "
-              f"pA/rtHz at 100 kHz", flush=True)
-        total += shares[state] * _log_interp(OFFSETS, frequency, density)
-    return total, shares
+def switched_cell(shares, flicker, white):
+    """Slow and white output PSD of a switched cell's own noise, from its output PSD in each state.
+
+    Slow noise holds its value over a reference period, so the states' amplitudes add with
+    their duties before they are squared, which weights a cell that is on in one state by
+    its duty squared. White noise is new in every state and adds in power, by duty. .noise
+    gives no sign, so a cell's own noise is taken to reach the output with one sign in each
+    state that passes it.
+    """
+    slow = sum(shares[state] * np.sqrt(np.asarray(flicker[state], float)) for state in PUMP_STATES) ** 2
+    fast = sum(shares[state] * np.asarray(white[state], float) for state in PUMP_STATES)
+    return slow, fast
 
 
-def _edge_instant(time_axis, value, level, rising=True):
-    """Time, slope and 10-90 % transition of the last complete edge of a node."""
-    found = crossings(time_axis, value, level, "rise" if rising else "fall")
-    if found.size < 2:
-        raise NoiseError("too few edges")
-    instant = found[-2]
-    low, high = np.min(value), np.max(value)
-    ten = crossings(time_axis, value, low + 0.1 * (high - low), "rise")
-    ninety = crossings(time_axis, value, low + 0.9 * (high - low), "rise")
-    start = ten[ten <= instant][-1]
-    finish = ninety[ninety >= instant][0]
-    return instant, finish - start
+def coherence(shares, transfers):
+    """Duty-weighted sum of a line's transfers against their rms, at one frequency (0 cancels, 1 adds)."""
+    coherent = abs(sum(shares[state] * transfers[state] for state in PUMP_STATES))
+    rms = math.sqrt(sum(shares[state] * abs(transfers[state]) ** 2 for state in PUMP_STATES))
+    if rms == 0:
+        raise NoiseError("a line without any transfer to the output")
+    return coherent / rms
 
 
-def edges(folder):
-    """rms jitter of the buffer's clk_i edge and of the divider's div_clk edge, at 800 MHz."""
-    folder = Path(folder)
-    vdd = spice.vdd()
-    middle = vdd - CML_SWING
-    setting = _head("mmd") + "\n".join([
-        f".param vdd={vdd:.4f} cml_mid={middle:.4f} cml_swing={CML_SWING:.4f}",
-        f".param tstep={EDGE_STEP:.4g} tstop={EDGE_STOP:.6g}"]) + "\n"
-    _case(folder / "edges", "edges.cir", "edges_setting.inc", setting)
-    run = read_raw(folder / "edges" / "edges.raw")
-    time_axis = run["time"]
-    divider_edges = crossings(time_axis, run["v(div_clk)"], vdd / 2, "rise")
-    if divider_edges.size < 2 or abs(np.diff(divider_edges)[-1] - 10e-9) > 0.1e-9:
-        raise NoiseError(f"divider edges {divider_edges} are not 10 ns apart at modulus 8")
+def _checked_states(states):
+    if set(states) != set(PUMP_STATES):
+        raise NoiseError(f"pump states {sorted(states)}, expected {sorted(PUMP_STATES)}")
+    first = states[PUMP_STATES[0]]
+    for name, state in states.items():
+        if not np.array_equal(state.frequency, first.frequency):
+            raise NoiseError(f"state {name} is on another frequency axis")
+        if set(state.output) != set(first.output) or set(state.lines) != set(first.lines):
+            raise NoiseError(f"state {name} has other devices or lines")
+        for line, devices in state.lines.items():
+            if set(devices) != set(state.output):
+                raise NoiseError(f"state {name}: the devices on line {line} differ from those at the output")
+    return first
+
+
+def line_owners(states, top):
+    """The gate line that carries each device's noise to the output, or None where a device reaches it otherwise.
+
+    A device belongs to a line when its noise on the line through the line's transfer matches
+    its own output noise within OWNER_TOLERANCE in every state and at every frequency up to
+    top where the device carries at least OWNER_SHARE of the state's output noise or of its
+    own largest output noise. The second share lets the many small devices of a reference
+    join its line, and the first keeps a state that hardly passes a device from deciding.
+    """
+    first = _checked_states(states)
+    inside = first.frequency <= top
+    owners = {}
+    for device in first.output:
+        largest = max(float(np.max(state.output[device][0][inside])) for state in states.values())
+        best, best_error = None, math.log(OWNER_TOLERANCE)
+        for line in first.lines:
+            worst, used = 0.0, False
+            for state in states.values():
+                own = state.output[device][0]
+                matters = inside & (own > 0) & (own >= OWNER_SHARE * np.minimum(state.total, largest))
+                if not matters.any():
+                    continue
+                used = True
+                through = np.abs(state.transfer[line][matters]) ** 2 * state.lines[line][device][0][matters]
+                if np.any(through <= 0):
+                    worst = math.inf
+                    break
+                worst = max(worst, float(np.max(np.abs(np.log(through / own[matters])))))
+            if used and worst <= best_error:
+                best, best_error = line, worst
+        owners[device] = best
+    return owners
+
+
+def decomposition_error(state, owners, top):
+    """Largest relative error up to top of the lines' parts and the other devices' own parts against the .noise total."""
+    parts = np.zeros_like(state.total)
+    for device, line in owners.items():
+        if line is None:
+            parts = parts + state.output[device][0]
+        else:
+            parts = parts + np.abs(state.transfer[line]) ** 2 * state.lines[line][device][0]
+    inside = state.frequency <= top
+    if not inside.any() or np.any(state.total[inside] <= 0):
+        raise NoiseError("no positive .noise total to compare with")
+    return float(np.max(np.abs(parts[inside] / state.total[inside] - 1)))
+
+
+def pump_noise(shares, states, fref, offsets=OFFSETS, tolerance=DECOMPOSITION_TOLERANCE):
+    """Each device's flicker and thermal output PSD at the offsets in lock with its line, and each state's decomposition error.
+
+    The lines' and devices' parts must give each state's .noise total within tolerance up to
+    fref/2 before they are combined.
+    """
+    first = _checked_states(states)
+    top = fref / 2
+    owners = line_owners(states, top)
+    errors = {name: decomposition_error(state, owners, top) for name, state in states.items()}
+    for name, error in errors.items():
+        if error > tolerance:
+            raise NoiseError(f"state {name}: the lines' and devices' parts miss the .noise total by {error:.1%}")
 
     result = {}
-    for name, node in (("buffer", "v(clk_i)"), ("divider", "v(div_clk)")):
-        instant, transition = _edge_instant(time_axis, run[node], vdd / 2)
-        cml = [float(np.interp(instant, time_axis, middle + CML_SWING * np.sin(2 * np.pi * 800e6 * time_axis + shift)))
-               for shift in (0.0, np.pi)]
-        lines = [f".param vdd={vdd:.4f} cml_p={cml[0]:.6f} cml_n={cml[1]:.6f}"]
-        if name == "buffer":
-            lines.append(f"vhold clk_i 0 dc {vdd / 2:.6f} ac 1")
-        else:
-            clock = float(np.interp(instant, time_axis, run["v(clk_i)"]))
-            lines += [f"vclock clk_i 0 dc {clock:.6f}", f"vhold div_clk 0 dc {vdd / 2:.6f} ac 1"]
-        place = folder / f"edge_{name}"
-        _case(place, "edge_point.cir", "edge_point_setting.inc", _head("mmd") + "\n".join(lines) + "\n")
-        current = read_value(place / "edge_current.txt")[0]
-        frequency, density = read_spectrum(place / "edge_noise.txt")
-        white = _log_interp(np.array([0.5 / transition]), frequency, density)[0]
-        result[name] = edge_jitter(white, current, transition)
-        print(f"{name}: edge of {transition * 1e12:.1f} ps, {current * 1e6:.1f} uA, "
-              f"{result[name] * 1e15:.1f} fs rms", flush=True)
-    return result["divider"], result["buffer"]
+    for device, line in owners.items():
+        if line is None:
+            flicker = {name: log_interp(offsets, first.frequency, state.output[device][1])
+                       for name, state in states.items()}
+            white = {name: log_interp(offsets, first.frequency,
+                                      np.maximum(state.output[device][0] - state.output[device][1], 0.0))
+                     for name, state in states.items()}
+            slow, fast = switched_cell(shares, flicker, white)
+            result[device] = {"line": None, "flicker": slow, "thermal": fast}
+            continue
 
-
-def measure(folder, params=None, *, band=None, vtune=None, kvco=None, trim=None):
-    """Every noise source of the jitter estimate at the corner of the environment."""
-    folder = Path(folder) / "noise"
-    if params is not None:
-        band, vtune, kvco, trim = lock_point(params)
-        pump_args = (params.pump.up[trim], params.pump.bleed[trim], params.pump.reset_delay, params.fref)
-        corner = params.corner
-    else:
-        if None in (band, vtune, kvco, trim):
-            raise NoiseError("give params, or band, vtune, kvco and trim")
-        pump_args = (trim * 4.7e-6, 0.3 * trim * 4.7e-6, 150e-12, 100e6)
-        corner = spice.corner()
-    print(f"noise: {corner}, band {band}, vtune {vtune:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, trim {trim}", flush=True)
-
-    start = time.time()
-    tank = oscillator(folder, band, vtune, kvco)
-    oscillator_s = time.time() - start
-    start = time.time()
-    pump_density, shares = pump(folder, trim, vtune, *pump_args)
-    pump_s = time.time() - start
-    start = time.time()
-    divider_jitter, buffer_jitter = edges(folder)
-    edges_s = time.time() - start
-
-    sources = NoiseSources(
-        corner=corner, source=f"noise.measure at {corner}, schematic", band=band, vtune=vtune, trim=trim,
-        frequency=tank["frequency"], offsets=OFFSETS.tolist(), oscillator=tank["level"].tolist(),
-        oscillator_white=tank["white"].tolist(), oscillator_low=tank["low"].tolist(),
-        oscillator_gate=tank["gate"].tolist(), isf_phases=tank["phases"].tolist(),
-        isf_small=tank["small"].tolist(), isf_large=tank["large"].tolist(),
-        isf_coefficients=tank["coefficients"].tolist(), pump=pump_density.tolist(), pump_on_share=shares,
-        divider_jitter_s=divider_jitter, buffer_jitter_s=buffer_jitter,
-        cpu_s={"oscillator_wall": oscillator_s, "pump_wall": pump_s, "edges_wall": edges_s, **tank["cpu"]})
-    for offset in (1e5, 1e6, 1e7):
-        print(f"noise estimate: L({offset:.0e} Hz) = {sources.oscillator_dbc(offset):.1f} dBc/Hz at the oscillator, "
-              "free running", flush=True)
-    print(f"noise estimate: pump {np.sqrt(np.interp(5, np.log10(OFFSETS), pump_density)) * 1e12:.3g} pA/rtHz "
-          f"at 100 kHz, divider {divider_jitter * 1e15:.0f} fs, buffer {buffer_jitter * 1e15:.0f} fs rms", flush=True)
-    return sources
-
-
-def main():
-    import argparse
-    from model.params import Params
-    parser = argparse.ArgumentParser(description="noise sources at the corner of the environment")
-    parser.add_argument("--params", help="fitted parameters (JSON); otherwise give the lock point")
-    parser.add_argument("--band", type=int)
-    parser.add_argument("--vtune", type=float)
-    parser.add_argument("--kvco", type=float, help="local Kvco at vtune, Hz/V")
-    parser.add_argument("--trim", type=int)
-    arguments = parser.parse_args()
-    folder = spice.run_folder()
-    start = _child_cpu()
-    params = Params.from_json(arguments.params) if arguments.params else None
-    sources = measure(folder, params, band=arguments.band, vtune=arguments.vtune, kvco=arguments.kvco,
-                      trim=arguments.trim)
-    sources.cpu_s["ngspice_total"] = _child_cpu() - start
-    sources.to_json(folder / "noise.json")
-    print(f"noise: ngspice CPU {sources.cpu_s['ngspice_total']:.0f} s, sources in {folder / 'noise.json'}", flush=True)
-
-
-if __name__ == "__main__":
-    main()
+        # Take the line's voltage noise as the duty-weighted mean of the states' runs
+        total = sum(shares[name] * state.lines[line][device][0] for name, state in states.items())
+        flicker = sum(shares[name] * state.lines[line][device][1] for name, state in states.items())
+        transfer = {name: state.transfer[line] for name, state in states.items()}
+        result[device] = {
+            "line": line,
+            "flicker": switched_line(shares, first.frequency, transfer, flicker, fref, offsets),
+            "thermal": switched_line(shares, first.frequency, transfer, np.maximum(total - flicker, 0.0), fref, offsets)}
+    return result, errors

@@ -1,10 +1,17 @@
 """Noise source extraction"""
 import math
 
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model import noise
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import noise_sources  # noqa: E402
 
 FREQUENCY = 3.2e9
 PERIOD = 1 / FREQUENCY
@@ -17,7 +24,7 @@ def known_isf(phase):
 
 def kicked_run(isf=known_isf, charge=CHARGE, kicks=24):
     """Reference edges, edges of a run kicked at spread phases, and the kick times."""
-    kick_times = 20e-9 + PERIOD * (10 * np.arange(kicks) + noise.kick_offsets(kicks))
+    kick_times = 20e-9 + PERIOD * (10 * np.arange(kicks) + noise_sources.kick_offsets(kicks))
     reference = 5e-9 + PERIOD * np.arange(int(110e-9 / PERIOD))
     phases = 2 * np.pi * ((kick_times - 5e-9) / PERIOD % 1)
     shifts = isf(phases) * charge
@@ -122,24 +129,6 @@ def test_low_frequency_and_gate_parts():
         noise.phase_noise([1e9], 0.0, frequency, frequency, frequency, frequency, 1e8)
 
 
-def test_device_contributions(tmp_path):
-    print("reading each device's noise")
-    table = tmp_path / "contributions.txt"
-    table.write_text(" frequency frequency inoise_spectrum onoise.m.x1 onoise.m.x1.1overf onoise.m.x1.id"
-                     " onoise_r.r1 onoise_r.r1_thermal onoise_spectrum\n"
-                     " 1e3 1e3 1 2e-9 1e-9 1e-9 3e-9 3e-9 4e-9\n 1e4 1e4 1 1e-9 1e-10 1e-9 3e-9 3e-9 3e-9\n")
-    frequency, names, density = noise.read_contributions(table)
-    assert names == ["onoise.m.x1", "onoise_r.r1"]
-    assert density[0, 0] == pytest.approx(4e-18)
-    assert density[1, 1] == pytest.approx(9e-18)
-    table.write_text(" frequency frequency onoise_spectrum\n 1e3 1e3 1e-9\n")
-    with pytest.raises(noise.NoiseError, match="no device"):
-        noise.read_contributions(table)
-    table.write_text(" frequency frequency onoise.m.x1\n 1e3 1e3\n")
-    with pytest.raises(noise.NoiseError, match="fields"):
-        noise.read_contributions(table)
-
-
 def test_pump_shares_and_edge_jitter():
     print("pump duty in lock and the jitter of an edge")
     shares = noise.pump_on_share(70e-6, 21e-6, 150e-12, 100e6)
@@ -152,32 +141,6 @@ def test_pump_shares_and_edge_jitter():
     assert noise.edge_jitter(1e-22, -100e-6, 20e-12) == pytest.approx(math.sqrt(1e-33) / 1e-4)
 
 
-def test_missing_or_garbled_noise_output(tmp_path):
-    print("reading missing, empty and garbled .noise output")
-    good = tmp_path / "good.txt"
-    good.write_text(" 1.0e3  2.0e-10\n 1.0e4  1.0e-10\n")
-    frequency, density = noise.read_spectrum(good)
-    assert density[0] == pytest.approx(4e-20)
-    with pytest.raises(noise.NoiseError, match="not found"):
-        noise.read_spectrum(tmp_path / "absent.txt")
-    empty = tmp_path / "empty.txt"
-    empty.write_text("\n")
-    with pytest.raises(noise.NoiseError, match="no data"):
-        noise.read_spectrum(empty)
-    garbled = tmp_path / "garbled.txt"
-    garbled.write_text(" 1.0e3  2.0e-10\n 1.0e4  nan-ish\n")
-    with pytest.raises(noise.NoiseError, match="not a number"):
-        noise.read_spectrum(garbled)
-    short = tmp_path / "short.txt"
-    short.write_text(" 1.0e3  2.0e-10\n 1.0e4\n")
-    with pytest.raises(noise.NoiseError, match="fields"):
-        noise.read_spectrum(short)
-    backwards = tmp_path / "backwards.txt"
-    backwards.write_text(" 1.0e4  2.0e-10\n 1.0e3  1.0e-10\n")
-    with pytest.raises(noise.NoiseError, match="increase"):
-        noise.read_spectrum(backwards)
-
-
 def test_sources_round_trip(tmp_path):
     print("writing and reading the noise sources")
     sources = noise.NoiseSources(
@@ -185,7 +148,8 @@ def test_sources_round_trip(tmp_path):
         oscillator=[-60.0, -110.0, -150.0], oscillator_white=[0, 0, 0], oscillator_low=[0, 0, 0],
         oscillator_gate=[0, 0, 0], isf_phases=[0.0], isf_small=[1.0], isf_large=[1.0],
         isf_coefficients=[0.0, 1.0, 0.0], pump=[1e-22, 1e-22, 1e-22], pump_on_share={"up": 0.3},
-        divider_jitter_s=1e-13, buffer_jitter_s=5e-14)
+        divider_jitter_s=1e-13, buffer_jitter_s=5e-14,
+        pump_contributors={"iref line: xmref": {"line": "iref", "flicker": [1e-24] * 3, "thermal": [2e-24] * 3}})
     sources.to_json(tmp_path / "noise.json")
     again = noise.NoiseSources.from_json(tmp_path / "noise.json")
     assert again == sources
@@ -204,3 +168,168 @@ def test_lock_point_of_the_nominal_model():
     assert 1 <= trim <= 31
     with pytest.raises(noise.NoiseError, match="no band"):
         noise.lock_point(params, target=5e9)
+
+
+# Pump noise through its switch states
+
+FREF = 100e6
+SWEEP = np.logspace(3, 10, 36)
+LOCK = {"up": 0.3, "both": 0.05, "off": 0.65}
+
+
+def slow(level=1e-14, corner=2e7):
+    """A line's noise that has died away well below the first reference harmonic."""
+    return level / (1 + (SWEEP / corner) ** 8)
+
+
+def in_lock(up, bleed, down=None):
+    """Each state's transfer from one reference to the output: UP sources, DN and the bleed sink."""
+    down = up if down is None else down
+    return {"up": up - bleed, "both": up - down - bleed, "off": -bleed + 0 * up}
+
+
+def test_one_reference_through_equal_transfers_cancels_in_lock():
+    print("UP, DN and the bleed fed from one reference, in lock")
+    up = np.full(SWEEP.size, 1e-4 + 0j)
+    transfer = in_lock(up, LOCK["up"] * up)
+    density = slow(corner=5e6)
+    found = noise.switched_line(LOCK, SWEEP, transfer, density, FREF)[:16]
+    powers = sum(LOCK[state] * np.abs(transfer[state][:16]) ** 2 for state in LOCK) * density[:16]
+    print(f"cancelled to {np.max(found / powers):.2e} of the duty-weighted powers up to 1 MHz")
+    assert np.all(found < 1e-9 * powers)
+
+    # The bleed a tenth too strong leaves a tenth of UP's share
+    off_lock = in_lock(up, 1.1 * LOCK["up"] * up)
+    found = noise.switched_line(LOCK, SWEEP, off_lock, density, FREF)
+    assert found[0] == pytest.approx((0.1 * LOCK["up"] * 1e-4) ** 2 * density[0], rel=1e-6)
+
+
+def test_transfers_that_differ_above_a_corner_give_their_difference():
+    print("UP's mirror corner at 1 MHz, the bleed's at 10 MHz")
+    up = 1e-4 / (1 + 1j * SWEEP / 1e6)
+    bleed = LOCK["up"] * 1e-4 / (1 + 1j * SWEEP / 1e7)
+    density = slow()
+    found = noise.switched_line(LOCK, SWEEP, in_lock(up, bleed), density, FREF)
+    offsets = noise.OFFSETS
+    expected = np.abs(LOCK["up"] * 1e-4 / (1 + 1j * offsets / 1e6) - LOCK["up"] * 1e-4 / (1 + 1j * offsets / 1e7)) ** 2
+    expected *= noise.log_interp(offsets, SWEEP, density)
+    above = (offsets > 3e5) & (offsets < 1e7)
+    assert found[above] == pytest.approx(expected[above], rel=1e-3)
+    assert found[0] < 1e-4 * found[np.argmin(np.abs(offsets - 3e6))]
+
+    # The bleed's sign swapped adds what should cancel
+    swapped = noise.switched_line(LOCK, SWEEP, in_lock(up, -bleed), density, FREF)
+    assert swapped[0] == pytest.approx((2 * LOCK["up"] * 1e-4) ** 2 * density[0], rel=1e-3)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.05])
+def test_white_noise_at_duty_gives_duty_and_slow_noise_its_square(duty):
+    print(f"a cell on for {duty} of the period")
+    shares = {"up": duty, "both": 0.0, "off": 1 - duty}
+    on = {"up": np.full(26, 4e-22), "both": np.full(26, 4e-22), "off": np.zeros(26)}
+    cell_slow, cell_white = noise.switched_cell(shares, on, on)
+    assert cell_white == pytest.approx(np.full(26, duty * 4e-22))
+    assert cell_slow == pytest.approx(np.full(26, duty ** 2 * 4e-22))
+
+    # The same through a line, white up to the sweep's end or slow
+    transfer = {"up": np.ones(SWEEP.size, complex), "both": np.ones(SWEEP.size, complex),
+                "off": np.zeros(SWEEP.size, complex)}
+    white = noise.switched_line(shares, SWEEP, transfer, np.full(SWEEP.size, 4e-22), FREF)
+    assert white == pytest.approx(np.full(26, duty * 4e-22), rel=1e-6)
+    assert noise.switched_line(shares, SWEEP, transfer, slow(4e-22), FREF)[:20] == pytest.approx(
+        duty ** 2 * slow(4e-22)[:20], rel=1e-4)
+
+
+def test_state_coefficients_hold_the_duties():
+    print("Fourier coefficients of the switch states")
+    coefficients = noise.state_coefficients(LOCK, 400)
+    for state, share in LOCK.items():
+        assert coefficients[state][0] == pytest.approx(share)
+        power = share ** 2 + 2 * np.sum(np.abs(coefficients[state][1:]) ** 2)
+        assert power == pytest.approx(share, rel=0.01)
+    # The first harmonic of a 0.3 pulse from the reference edge
+    assert coefficients["up"][1] == pytest.approx((1 - np.exp(-2j * np.pi * 0.3)) / (2j * np.pi))
+    with pytest.raises(noise.NoiseError, match="sum"):
+        noise.state_coefficients({"up": 0.3, "both": 0.05, "off": 0.6}, 4)
+    with pytest.raises(noise.NoiseError, match="outside"):
+        noise.state_coefficients({"up": -0.1, "both": 0.05, "off": 1.05}, 4)
+
+
+def test_coherence_of_a_cancelling_and_a_single_line():
+    print("duty-weighted transfers against their rms")
+    assert noise.coherence(LOCK, in_lock(1e-4, LOCK["up"] * 1e-4)) == pytest.approx(0, abs=1e-12)
+    assert noise.coherence(LOCK, {"up": 0, "both": 0, "off": -2e-5}) == pytest.approx(math.sqrt(0.65))
+    with pytest.raises(noise.NoiseError):
+        noise.coherence(LOCK, {"up": 0, "both": 0, "off": 0})
+
+
+def made_up_pump(scale_reference=1.0):
+    """Three states on the sweep: a reference diode on line iref, and a bleed sink with its own noise."""
+    up = np.full(SWEEP.size, 1e-4 + 0j)
+    transfers = in_lock(up, LOCK["up"] * up)
+    line_noise = slow(1e-14, corner=5e6)
+    states = {}
+    for state in noise.PUMP_STATES:
+        through = np.abs(transfers[state]) ** 2 * line_noise
+        sink = np.full(SWEEP.size, 1e-24)
+        output = {"m.xcp.xmref.m": (scale_reference * through, 0.5 * scale_reference * through),
+                  "m.xcp.xmbm3.m": (sink, 0.25 * sink)}
+        lines = {"iref": {"m.xcp.xmref.m": (line_noise, 0.5 * line_noise), "m.xcp.xmbm3.m": (0 * sink, 0 * sink)}}
+        total = output["m.xcp.xmref.m"][0] + sink
+        states[state] = noise.PumpState(SWEEP, total, output, lines, {"iref": transfers[state]})
+    return states
+
+
+def test_pump_noise_keeps_the_sink_and_cancels_the_reference():
+    print("a made-up pump in lock")
+    states = made_up_pump()
+    assert noise.line_owners(states, FREF / 2) == {"m.xcp.xmref.m": "iref", "m.xcp.xmbm3.m": None}
+    parts, errors = noise.pump_noise(LOCK, states, FREF)
+    assert max(errors.values()) < 1e-9
+    assert parts["m.xcp.xmref.m"]["line"] == "iref"
+    reference = parts["m.xcp.xmref.m"]["flicker"] + parts["m.xcp.xmref.m"]["thermal"]
+    powers = sum(LOCK[state] * states[state].output["m.xcp.xmref.m"][0][:16] for state in LOCK)
+    assert np.all(reference[:16] < 1e-9 * powers)
+    # The sink is on in every state: flicker and white both keep their whole power
+    assert parts["m.xcp.xmbm3.m"]["flicker"] == pytest.approx(np.full(26, 0.25e-24))
+    assert parts["m.xcp.xmbm3.m"]["thermal"] == pytest.approx(np.full(26, 0.75e-24))
+
+
+def test_pump_noise_fails_when_the_parts_miss_the_total():
+    print("a reference whose output noise is not what its line carries")
+    with pytest.raises(noise.NoiseError, match="miss"):
+        noise.pump_noise(LOCK, made_up_pump(scale_reference=1.1), FREF, tolerance=0.05)
+    # Twice the reference's noise cannot be its line's, so it stays a device of its own
+    assert noise.line_owners(made_up_pump(scale_reference=2.0), FREF / 2)["m.xcp.xmref.m"] is None
+
+
+def test_pump_noise_rejects_missing_or_uneven_states():
+    print("pump states missing a state, a device or a frequency")
+    states = made_up_pump()
+    del states["both"]
+    with pytest.raises(noise.NoiseError, match="expected"):
+        noise.pump_noise(LOCK, states, FREF)
+    states = made_up_pump()
+    del states["off"].lines["iref"]["m.xcp.xmbm3.m"]
+    with pytest.raises(noise.NoiseError, match="differ"):
+        noise.pump_noise(LOCK, states, FREF)
+    states = made_up_pump()
+    states["up"].frequency = SWEEP * 1.01
+    with pytest.raises(noise.NoiseError, match="axis"):
+        noise.pump_noise(LOCK, states, FREF)
+    with pytest.raises(noise.NoiseError, match="below the reference"):
+        noise.switched_line(LOCK, SWEEP[:20], in_lock(np.ones(20), 0.3), np.ones(20), FREF)
+
+
+@pytest.mark.parametrize("order", [("iref", "nbleed"), ("nbleed", "iref")])
+def test_owner_is_the_line_that_matches_in_either_order(order):
+    print(f"a reference seen on two lines, listed as {order}")
+    states = made_up_pump()
+    for state in states.values():
+        carried = state.lines["iref"]
+        # The bleed line sees the reference at half its noise, through the same transfer
+        half = {device: (0.5 * total, 0.5 * flicker) for device, (total, flicker) in carried.items()}
+        both = {"iref": carried, "nbleed": half}
+        state.lines = {line: both[line] for line in order}
+        state.transfer = {line: state.transfer["iref"] for line in order}
+    assert noise.line_owners(states, FREF / 2)["m.xcp.xmref.m"] == "iref"

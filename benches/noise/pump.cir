@@ -1,13 +1,15 @@
 * ABALUN charge pump output current noise in one switch state
 * vctrl is held near the lock voltage and the noise current into the holding
 * source is read through a 1 V/A sensor. pump_setting.inc gives the models,
-* cells, trim bits, the UP and DN states and the held vctrl.
+* cells, a copy of cp with its shared gate lines as ports, the trim bits, the
+* UP and DN states, the held vctrl, one AC current source on each line and the
+* control lines. Each line's noise voltage and its transfer to the sensor in
+* this state are written beside the output noise.
 .include "pump_setting.inc"
 
 * Pump fed by the bias block's reference
 vdd_ip VDD 0 {vdd}
-xbias VDD 0 VDD nbias pbias iref_cp vlo vmid vhi vvar bias
-xcp VDD 0 up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 VDD vctrl cp
+xbias VDD 0 VDD bias_nbias bias_pbias iref_cp vlo vmid vhi vvar bias
 vup up 0 {up*vdd}
 vupb upb 0 {(1-up)*vdd}
 vdn dn 0 {dn*vdd}
@@ -24,12 +26,4 @@ hsense sense 0 vhold 1
 
 * KLU gives wrong .noise results, so the default solver stays.
 .options vntol=1e-5 abstol=1e-12
-.control
-op
-wrdata pump_current.txt vhold#branch
-noise v(sense) vhold dec 10 1e3 1e8
-setplot noise1
-wrdata pump_noise.txt onoise_spectrum
-quit
-.endc
 .end
