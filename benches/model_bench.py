@@ -124,7 +124,7 @@ def print_pump(setting, sources, frequency, label):
             print(f"#   {name}: {flicker * 1e12:.3f}, {thermal * 1e12:.3f}, {math.hypot(flicker, thermal) * 1e12:.3f}",
                   flush=True)
     small = [math.hypot(*part) for part in parts.values() if math.hypot(*part) < 0.01e-12]
-    print(f"#   {len(small)} others under 0.01 ps: {math.sqrt(sum(value ** 2 for value in small)) * 1e12:.3f} together",
+    print(f"#   {len(small)} more under 0.01 ps, {math.sqrt(sum(value ** 2 for value in small)) * 1e12:.3f} together",
           flush=True)
 
     # Sum each line and the cells
@@ -141,7 +141,7 @@ def print_pump(setting, sources, frequency, label):
 def sweep(params, sources, folder):
     """Modulator share from the edge model at each swept word, with the analog sources at ss_hot."""
     worst_spur = None
-    worst = None
+    words = []
     plot = {}
     for nint, fraction in jitter.SWEEP:
         frac = jitter.fraction_code(fraction)
@@ -178,14 +178,14 @@ def sweep(params, sources, folder):
         print("# shares, ps rms: " + ", ".join(f"{name} {value * 1e12:.3f}" for name, value in shares.items()),
               flush=True)
         spice.figure("jitter_ps", total * 1e12)
-        if worst is None or total > worst[0]:
-            worst = (total, setting, offsets, f"word {nint} + {fraction:g}")
+        words.append((total, setting, offsets, f"word {nint} + {fraction:g}"))
         plot[f"{nint}+{fraction:g}"] = {
             "offsets": offsets.tolist(), "modulator": modulator.tolist(),
             **{name: curve.tolist() for name, curve in curves.items()}, "total_ps": total * 1e12}
 
-    if worst is not None:
-        print_pump(worst[1], sources, worst[2], worst[3])
+    if words:
+        _, setting, offsets, label = max(words, key=lambda word: word[0])
+        print_pump(setting, sources, offsets, label)
     if plot:
         (folder / "phase_noise.json").write_text(json.dumps(
             {"source": f"model bench at {spice.corner()}, parameters from {params.source}", "words": plot}))

@@ -439,6 +439,17 @@ def pump_noise(shares, states, fref, offsets=OFFSETS, tolerance=DECOMPOSITION_TO
         if error > tolerance:
             raise NoiseError(f"state {name}: the lines' and devices' parts miss the .noise total by {error:.1%}")
 
+    # Require one noise voltage on each line whatever the state
+    inside = first.frequency <= top
+    for line in first.lines:
+        carried = [sum(state.lines[line][device][0] for device, owner in owners.items() if owner == line)
+                   for state in states.values()]
+        if np.isscalar(carried[0]):
+            continue
+        spread = np.max(carried, axis=0)[inside] / np.maximum(np.min(carried, axis=0)[inside], 1e-300) - 1
+        if np.max(spread) > tolerance:
+            raise NoiseError(f"line {line}: its noise differs by {np.max(spread):.1%} between switch states")
+
     result = {}
     for device, line in owners.items():
         if line is None:

@@ -70,3 +70,33 @@ def test_one_lock_point_against_a_hand_crossover():
     ratio = point["bandwidth"] / 496.7e3
     print(f"3.2 GHz: {point['bandwidth'] / 1e3:.1f} kHz, {ratio:.3f} of the R1-C1 loop alone")
     assert 0.93 < ratio < 0.98
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_pump_contributors_are_printed_largest_first(capsys, reverse):
+    from types import SimpleNamespace
+
+    import numpy as np
+
+    from model import loop
+    offsets = np.logspace(3, 8, 26).tolist()
+    parts = {"xmbm": {"line": "", "flicker": [1e-24] * 26, "thermal": [1e-24] * 26},
+             "nbleed line: xmlrm": {"line": "nbleed", "flicker": [4e-24] * 26, "thermal": [1e-24] * 26},
+             "nbleed line: xmlfm": {"line": "nbleed", "flicker": [1e-34] * 26, "thermal": [1e-34] * 26}}
+    if reverse:
+        parts = dict(reversed(parts.items()))
+    made_up = SimpleNamespace(offsets=offsets, pump_contributors=parts)
+    setting = loop.Setting(ip=75e-6, kvco=85e6, n=32, filter=params.nominal().filter)
+    frequency = np.logspace(4, np.log10(50e6), 400)
+    bench.print_pump(setting, made_up, frequency, "word 8 + 0.2")
+    printed = capsys.readouterr().out.splitlines()
+    rows = [line for line in printed if line.startswith("#   ")]
+    assert rows[0].startswith("#   nbleed line: xmlrm: ") and rows[1].startswith("#   xmbm: ")
+    assert rows[2] == "#   1 more under 0.01 ps, 0.000 together"
+
+    # Each row's parts add in power, and the line sums hold the same ratio
+    flicker, thermal, together = (float(value) for value in rows[0].split(": ")[-1].split(", "))
+    assert flicker == pytest.approx(2 * thermal, rel=0.01)
+    assert together == pytest.approx(np.hypot(flicker, thermal), abs=0.002)
+    summary = next(line for line in printed if line.startswith("# pump by line: "))
+    assert summary.startswith("# pump by line: nbleed line ") and "cells' own noise" in summary

@@ -63,3 +63,26 @@ def test_detection_limit_tracks_the_noise():
     per_bin = 10 * np.log10(2 * 1e-10 * 1.5 / (1 << 15) / 2)
     assert per_bin + 15 < limit < per_bin + 22
     assert jitter.spurs(phase) == []
+
+
+def test_pump_contributors_add_up_to_the_pump():
+    print("the pump's contributors through the loop")
+    frequency = np.logspace(np.log10(jitter.LOW), np.log10(jitter.HIGH), 400)
+    parts = {"nbleed line: xmlrm": {"line": "nbleed", "flicker": [3e-24] * 26, "thermal": [1e-24] * 26},
+             "xmbm": {"line": "", "flicker": [0.0] * 26, "thermal": [4e-24] * 26}}
+    made_up = sources(pump=8e-24)
+    made_up.pump_contributors = parts
+    found = jitter.pump_contributors(setting(), made_up, frequency)
+    whole = jitter.integrate(frequency, jitter.shaped_sources(setting(), made_up, 27, frequency)["pump"])
+
+    # Jitter goes as the root of the density, and the parts add in power to the whole
+    assert found["nbleed line: xmlrm"][0] == pytest.approx(whole * np.sqrt(3 / 8), rel=1e-6)
+    assert found["nbleed line: xmlrm"][1] == pytest.approx(whole * np.sqrt(1 / 8), rel=1e-6)
+    assert found["xmbm"][0] < 1e-20
+    assert sum(a ** 2 + b ** 2 for a, b in found.values()) == pytest.approx(whole ** 2, rel=1e-6)
+
+    made_up.pump_contributors = {}
+    with pytest.raises(ValueError, match="no pump contributors"):
+        jitter.pump_contributors(setting(), made_up, frequency)
+    with pytest.raises(ValueError, match="not positive"):
+        jitter.pump_curve(setting(), OFFSETS, [0.0] * 26, frequency)

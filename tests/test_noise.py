@@ -333,3 +333,14 @@ def test_owner_is_the_line_that_matches_in_either_order(order):
         state.lines = {line: both[line] for line in order}
         state.transfer = {line: state.transfer["iref"] for line in order}
     assert noise.line_owners(states, FREF / 2)["m.xcp.xmref.m"] == "iref"
+
+
+def test_pump_noise_needs_one_line_noise_in_every_state():
+    print("a line whose noise changes with the switch state")
+    states = made_up_pump()
+    total, flicker = states["both"].lines["iref"]["m.xcp.xmref.m"]
+    states["both"].lines["iref"]["m.xcp.xmref.m"] = (1.2 * total, 1.2 * flicker)
+    states["both"].output["m.xcp.xmref.m"] = tuple(1.2 * part for part in states["both"].output["m.xcp.xmref.m"])
+    states["both"].total = states["both"].output["m.xcp.xmref.m"][0] + states["both"].output["m.xcp.xmbm3.m"][0]
+    with pytest.raises(noise.NoiseError, match="between switch states"):
+        noise.pump_noise(LOCK, states, FREF)
