@@ -3,7 +3,7 @@
 
 module reset_tb;
 
-    localparam int OUTPUT_BITS = 55;
+    localparam int OUTPUT_BITS = 56;
     localparam int RESET_CYCLES = 6;
     localparam int CHECK_CYCLES = 400;
 
@@ -13,7 +13,7 @@ module reset_tb;
     logic [7:0]  paddr = '0;
     logic [31:0] pwdata = '0;
     logic [31:0] prdata;
-    logic        pready, pslverr, en, cp_en, locked, cal_done, cal_fail, mon_fail;
+    logic        pready, pslverr, en, cp_en, cp_fast, locked, cal_done, cal_fail, mon_fail;
     logic [3:0]  band, m;
     logic [4:0]  trim;
     logic [1:0]  vsel;
@@ -25,7 +25,7 @@ module reset_tb;
         .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .mon_clk(mon_clk),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .en(en), .band(band), .trim(trim), .m(m), .cp_en(cp_en), .vsel(vsel),
+        .en(en), .band(band), .trim(trim), .m(m), .cp_en(cp_en), .cp_fast(cp_fast), .vsel(vsel),
         .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .mon_fail(mon_fail)
     );
 
@@ -40,7 +40,7 @@ module reset_tb;
         forever #4.85 mon_clk = ~mon_clk;
     end
 
-    assign outputs = {prdata, pready, pslverr, en, band, trim, m, cp_en, vsel,
+    assign outputs = {prdata, pready, pslverr, en, band, trim, m, cp_en, cp_fast, vsel,
                       locked, cal_done, cal_fail, mon_fail};
 
     // Sample every output bit on each falling reference edge
@@ -96,7 +96,7 @@ module reset_tb;
         if (unknown[OUTPUT_BITS-1 -: 32] != 0)
             $display("reset_tb: unknown prdata bits %b", unknown[OUTPUT_BITS-1 -: 32]);
         if (unknown[OUTPUT_BITS-33:0] != 0)
-            $display("reset_tb: unknown bits of pready pslverr en band trim m cp_en vsel locked cal_done cal_fail mon_fail %b",
+            $display("reset_tb: unknown bits of pready pslverr en band trim m cp_en cp_fast vsel locked cal_done cal_fail mon_fail %b",
                      unknown[OUTPUT_BITS-33:0]);
         $display("reset_tb: samples %0d", samples);
         $display("reset_tb: unknown_outputs %0d", count);

@@ -39,7 +39,8 @@ Reset
 ``rst_n`` is asserted asynchronously and released in each clock domain on the second edge of
 that domain's clock. The div_clk and mon_clk domains stay in reset until their clocks run, which
 is after the bias is enabled. Every flip-flop has a reset value. After reset the outputs are
-``en`` = 0, ``band`` = 0, ``trim`` = 16, ``m`` = 8, ``cp_en`` = 0, ``vsel`` = 00 and every flag is 0.
+``en`` = 0, ``band`` = 0, ``trim`` = 16, ``m`` = 8, ``cp_en`` = 0, ``cp_fast`` = 1, ``vsel`` = 00 and
+every flag is 0.
 
 In a testbench, assert ``rst_n`` by an event (from 1 or X to 0). A ``rst_n`` that starts at 0
 by its declaration gives no falling edge, so the flops of a clock that is still stopped keep X.
@@ -312,6 +313,9 @@ every word and count.
    * - DCOUNT_FLOOR
      - 25
      - Smallest dcount that calibrates
+   * - FAST_WAIT
+     - 1,024
+     - Time that ``cp_fast`` stays high after the trim was loaded or last changed (see below)
    * - TIMEOUT
      - 64
      - Cycles that the monitor waits for mon_clk to close a window
@@ -327,6 +331,26 @@ Manual closing
 To close the loop on codes of your own, write MANUAL, then write CTRL with start = 1 and
 manual = 1. The bias settles at vmid for BIAS_WAIT cycles with the manual band, then the loop
 closes. While closed by hand, band and trim follow MANUAL at once, and ``cal_done`` stays 0.
+
+Pump bypass
+-----------
+
+The charge pump's mirror gate lines are low-passed (about 2 MΩ and 50 pF, a corner near 1.6 kHz),
+and a bypass closes the filters while ``cp_fast`` is high. The calibrator holds ``cp_fast`` high
+from reset and in every state before the trim is loaded (idle, bias settle, band search, Kvco
+counts, trim computation and a failed calibration). It falls exactly FAST_WAIT reference cycles
+after the trim output last changed, or after the loop closed if the trim did not change then.
+A counter reloads whenever the trim output changes or the loop is not closed, so the load at the
+end of calibration and every change of MANUAL.trim while closed by hand are covered. A MANUAL
+write that leaves the trim unchanged does not raise ``cp_fast``.
+
+A trim change is seen one cycle after it, so ``cp_fast`` rises on the cycle after the trim
+output moves, or after a new start opens the loop. A MANUAL.trim write therefore raises it two
+cycles after the write. ``cp_fast`` comes from a flip-flop that reset sets.
+
+FAST_WAIT is 10.24 µs. In a transistor transient at ss, 125 °C and 1.71 V, a trim step from 11
+to 20 with the bypass closed left every filtered line within 0.1 mV of its final value after
+1.7 to 4.1 µs, and the bleed current within 0.1 % after 4.6 µs.
 
 Lock detection
 --------------

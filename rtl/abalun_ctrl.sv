@@ -21,6 +21,7 @@ module abalun_ctrl #(
     output logic [4:0]  trim,
     output logic [3:0]  m,
     output logic        cp_en,
+    output logic        cp_fast,
     output logic [1:0]  vsel,
     output logic        locked,
     output logic        cal_done,
@@ -68,8 +69,8 @@ module abalun_ctrl #(
         .manual_band(manual_band), .manual_trim(manual_trim),
         .monitor_start(calibrator_start), .monitor_busy(monitor_busy),
         .monitor_done(monitor_done), .monitor_count(monitor_count),
-        .en(en), .band(band), .trim(trim), .cp_en(cp_en), .vsel(vsel),
-        .busy(busy), .cal_done(cal_done), .cal_fail(cal_fail),
+        .en(en), .band(band), .trim(trim), .cp_en(cp_en), .cp_fast(cp_fast),
+        .vsel(vsel), .busy(busy), .cal_done(cal_done), .cal_fail(cal_fail),
         .count_band(count_band), .count_vlo(count_vlo), .count_vhi(count_vhi), .dcount(dcount)
     );
 

@@ -6,6 +6,7 @@ module calibrator #(
     parameter int FORCE_WAIT = 2048,
     parameter int BAND_WAIT = 64,
     parameter int DCOUNT_FLOOR = 25,
+    parameter int FAST_WAIT = 1024,  // 10.24 us, over twice the 4.6 us the bleed needed to settle after a trim step at ss 125 C
     parameter logic [4:0] TRIM_DEFAULT = 5'd16
 ) (
     input  logic        clk,
@@ -26,6 +27,7 @@ module calibrator #(
     output logic [3:0]  band,
     output logic [4:0]  trim,
     output logic        cp_en,
+    output logic        cp_fast,
     output logic [1:0]  vsel,
     output logic        busy,
     output logic        cal_done,
@@ -36,6 +38,7 @@ module calibrator #(
     output logic [16:0] dcount
 );
 
+    localparam int FAST_BITS = $clog2(FAST_WAIT);
     localparam logic [1:0] VSEL_OFF = 2'b00, VSEL_VLO = 2'b01, VSEL_VMID = 2'b10, VSEL_VHI = 2'b11;
 
     typedef enum logic [4:0] {
@@ -57,6 +60,9 @@ module calibrator #(
     logic [39:0] divisor;
     logic [5:0]  quotient;
     logic [2:0]  divide_step;
+    logic        loaded, trim_moved;
+    logic [4:0]  trim_last;
+    logic [FAST_BITS-1:0] fast_count;
 
     // Compare counts with the word in units of 1/2048 count
     // The target count over 4,096 reference cycles is 512*(Nint + F). With F
@@ -279,6 +285,29 @@ module calibrator #(
                     default: ;
                 endcase
             end
+        end
+    end
+
+    // Hold the pump's bypass until the trim is loaded and for FAST_WAIT cycles after each change
+    // A change is seen one cycle after it through trim_last, so its reload is one short, and
+    // cp_fast falls exactly FAST_WAIT cycles after the edge that moved the trim.
+    assign loaded = state == CLOSED || state == MANUAL_CLOSED;
+    assign trim_moved = trim != trim_last;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_last <= TRIM_DEFAULT;
+            fast_count <= '0;
+            cp_fast <= 1'b1;
+        end else begin
+            trim_last <= trim;
+            if (!loaded)
+                fast_count <= FAST_BITS'(FAST_WAIT - 1);
+            else if (trim_moved)
+                fast_count <= FAST_BITS'(FAST_WAIT - 2);
+            else if (fast_count != 0)
+                fast_count <= fast_count - 1'b1;
+            cp_fast <= !loaded || trim_moved || fast_count != 0;
         end
     end
 

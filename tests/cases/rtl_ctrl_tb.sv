@@ -9,7 +9,7 @@ module rtl_ctrl_tb;
     logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]  paddr = '0;
     logic [31:0] pwdata = '0, prdata, value;
-    logic        pready, pslverr, en, cp_en, locked, cal_done, cal_fail, mon_fail;
+    logic        pready, pslverr, en, cp_en, cp_fast, locked, cal_done, cal_fail, mon_fail;
     logic [3:0]  band, m;
     logic [4:0]  trim;
     logic [1:0]  vsel;
@@ -21,7 +21,7 @@ module rtl_ctrl_tb;
         .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .mon_clk(mon_clk),
         .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
         .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .en(en), .band(band), .trim(trim), .m(m), .cp_en(cp_en), .vsel(vsel),
+        .en(en), .band(band), .trim(trim), .m(m), .cp_en(cp_en), .cp_fast(cp_fast), .vsel(vsel),
         .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .mon_fail(mon_fail)
     );
 
@@ -93,8 +93,8 @@ module rtl_ctrl_tb;
         access(1'b0, 8'h10, '0, kvco, error);
         access(1'b0, 8'h14, '0, counts, error);
         access(1'b0, 8'h18, '0, reading, error);
-        $display("%s band=%0d trim=%0d en=%0d vsel=%0d cp_en=%0d locked=%0d cal_done=%0d cal_fail=%0d mon_fail=%0d status_band=%0d status_trim=%0d count_vlo=%0d count_vhi=%0d dcount=%0d count_band=%0d monitor=%0d monitor_window=%0d monitor_valid=%0d monitor_locked=%0d",
-                 label, band, trim, en, vsel, cp_en, locked, cal_done, cal_fail, mon_fail,
+        $display("%s band=%0d trim=%0d en=%0d vsel=%0d cp_en=%0d cp_fast=%0d locked=%0d cal_done=%0d cal_fail=%0d mon_fail=%0d status_band=%0d status_trim=%0d count_vlo=%0d count_vhi=%0d dcount=%0d count_band=%0d monitor=%0d monitor_window=%0d monitor_valid=%0d monitor_locked=%0d",
+                 label, band, trim, en, vsel, cp_en, cp_fast, locked, cal_done, cal_fail, mon_fail,
                  status[11:8], status[20:16], kvco[15:0], kvco[31:16], $signed(counts[15:0]), counts[31:16],
                  reading[15:0], reading[17:16], reading[30], reading[31]);
     endtask
