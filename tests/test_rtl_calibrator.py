@@ -73,6 +73,7 @@ def compare(image, folder, table, word):
     assert (rtl["count_band"], rtl["count_vlo"], rtl["count_vhi"], rtl["dcount"]) == (
         model.count_band, model.count_vlo, model.count_vhi, model.dcount)
     assert rtl["busy"] == 0
+    assert rtl["cp_fast"] == 1, "the pump's bypass stays closed just after the sequence ends"
     if model.cal_fail:
         assert (rtl["vsel"], rtl["cp_en"]) == (2, 0), "a failed calibration leaves the loop open at vmid"
     else:

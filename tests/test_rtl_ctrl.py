@@ -57,7 +57,7 @@ def run(image, word):
 def test_reset_state_and_port_errors(image):
     states, flags = run(image, 8 * 2**20 + 26214)
     reset = states["reset"]
-    assert (reset["en"], reset["vsel"], reset["cp_en"], reset["locked"]) == (0, 0, 0, 0)
+    assert (reset["en"], reset["vsel"], reset["cp_en"], reset["cp_fast"], reset["locked"]) == (0, 0, 0, 1, 0)
     assert (reset["cal_done"], reset["cal_fail"], reset["mon_fail"], reset["trim"]) == (0, 0, 0, 16)
     assert {key: flags[key] for key in ("write_status_error", "unknown_address_error", "ctrl_error")} == {
         "write_status_error": 1, "unknown_address_error": 1, "ctrl_error": 0}
@@ -71,7 +71,7 @@ def test_calibrates_locks_and_reads(image, nint, frac):
     done = states["calibrated"]
     expect = calibrate(lambda band, level: ideal_count(oscillator(band, level)), nint, frac)
     print(f"model band {expect.band} trim {expect.trim}, logic band {done['band']} trim {done['trim']}")
-    assert (done["cal_done"], done["cal_fail"], done["vsel"], done["cp_en"]) == (1, 0, 0, 1)
+    assert (done["cal_done"], done["cal_fail"], done["vsel"], done["cp_en"], done["cp_fast"]) == (1, 0, 0, 1, 1)
     target_hz = 4 * (nint + frac / 2**20) * 100e6
     nearest = min(range(16), key=lambda band: abs(oscillator(band, "vmid") - target_hz))
     assert done["band"] == nearest == done["status_band"]
@@ -83,17 +83,17 @@ def test_calibrates_locks_and_reads(image, nint, frac):
     # The 16,384-cycle reading of the locked loop
     locked = states["locked"]
     target = 4 * (nint + frac / 2**20) * 100e6 / 32 * 16384 / 100e6
-    assert locked["locked"] == 1
+    assert (locked["locked"], locked["cp_fast"]) == (1, 0)
     assert (locked["monitor_window"], locked["monitor_valid"], locked["monitor_locked"]) == (2, 1, 1)
     assert abs(locked["monitor"] - target) <= 1
 
     # A restart drops the reading in flight and takes the same time as the first run
     again = states["recalibrated"]
-    assert (again["cal_done"], again["band"], again["trim"]) == (1, done["band"], done["trim"])
+    assert (again["cal_done"], again["band"], again["trim"], again["cp_fast"]) == (1, done["band"], done["trim"], 1)
     assert 33_400 <= flags["recalibration_cycles"] <= 33_410
 
     manual = states["manual"]
-    assert (manual["band"], manual["trim"], manual["vsel"], manual["cp_en"]) == (3, 20, 0, 1)
+    assert (manual["band"], manual["trim"], manual["vsel"], manual["cp_en"], manual["cp_fast"]) == (3, 20, 0, 1, 1)
     assert (manual["cal_done"], manual["cal_fail"]) == (0, 0)
 
 
@@ -102,4 +102,4 @@ def test_target_above_every_band_fails(image):
     states, _ = run(image, 9 << 20)
     failed = states["calibrated"]
     assert (failed["cal_fail"], failed["cal_done"], failed["band"]) == (1, 0, 0)
-    assert (failed["vsel"], failed["cp_en"], failed["en"], failed["locked"]) == (2, 0, 1, 0)
+    assert (failed["vsel"], failed["cp_en"], failed["cp_fast"], failed["en"], failed["locked"]) == (2, 0, 1, 1, 0)

@@ -45,6 +45,12 @@ def test_missing_trim_reset_is_counted(tmp_path):
     assert run_bench(tmp_path / "run", rtl) == (0, 10)
 
 
+def test_missing_fast_reset_is_counted(tmp_path):
+    # cp_fast drives one output and no register bit
+    rtl = broken_copy(tmp_path, "calibrator.sv", "            cp_fast <= 1'b1;\n", "")
+    assert run_bench(tmp_path / "run", rtl) == (0, 1)
+
+
 def test_missing_file_fails(tmp_path):
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
