@@ -9,6 +9,7 @@ from collections import namedtuple
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.types import LogicArray
 
 from plant import ROOT, Plant
 from model import calibration
@@ -38,6 +39,9 @@ FLAT_KVCO = 15e6
 # Headroom left below the band's top before the last step of the slip cases
 SLIP_HEADROOM = 2e6
 
+# Pump bypass: cycles that cp_fast stays high after the trim was loaded or last moved
+FAST_WAIT = 1024
+
 # Counts path: the calibrator alone with short waits, answered from a table
 COUNT_DELAY = 6
 TABLES = ("nominal", "tt", "ss_hot", "ff_cold")
@@ -46,7 +50,8 @@ Case = namedtuple("Case", "name toplevel")
 CASES = [Case(name, "abalun_ctrl") for name in (
     "calibration_low", "calibration_high", "calibration_mid", "calibration_mid_tt", "calibration_mid_ss_hot",
     "calibration_mid_ff_cold", "outside_every_band", "kvco_floor",
-    "reset_during_calibration", "slip_10mhz", "slip_3mhz", "word_change")] + [Case(f"trim_every_band_{table}", "calibrator") for table in TABLES]
+    "reset_during_calibration", "slip_10mhz", "slip_3mhz", "word_change", "bypass_calibration",
+    "bypass_manual_trim")] + [Case(f"trim_every_band_{table}", "calibrator") for table in TABLES]
 
 
 class CaseFailure(AssertionError):
@@ -384,8 +389,9 @@ async def reset_during_calibration(dut):
         # Assert reset without a clock edge in reach, then check every control output
         dut.rst_n.value = 0
         await Timer(1, "ns")
-        outputs = {name: bench.pin(name) for name in ("en", "cp_en", "vsel", "cal_done", "cal_fail", "locked")}
-        check(outputs == {"en": 0, "cp_en": 0, "vsel": 0, "cal_done": 0, "cal_fail": 0, "locked": 0},
+        outputs = {name: bench.pin(name) for name in ("en", "cp_en", "cp_fast", "vsel", "cal_done", "cal_fail",
+                                                      "locked")}
+        check(outputs == {"en": 0, "cp_en": 0, "cp_fast": 1, "vsel": 0, "cal_done": 0, "cal_fail": 0, "locked": 0},
               f"outputs under reset: {outputs}")
         await bench.cycles(16)
         dut.rst_n.value = 1
@@ -484,6 +490,113 @@ async def word_change(dut):
         frequency = bench.plant.loop.frequency()
         return f"locked at the new word, moduli average {mean:.4f}, oscillator {frequency / 1e9:.4f} GHz"
     finally:
+        bench.end()
+
+
+# Pump bypass after the trim load and after manual trim writes
+
+class Changes:
+    """Reference cycle and value of every change of some signals, from the plant's start."""
+
+    def __init__(self, bench, signals):
+        self.bench = bench
+        self.log = {name: [] for name in signals}
+        self.tasks = [cocotb.start_soon(self.watch(name, signal)) for name, signal in signals.items()]
+
+    async def watch(self, name, signal):
+        while True:
+            await signal.value_change
+            self.log[name].append((round(self.bench.plant.now() * FREF), str(signal.value)))
+
+    def stop(self):
+        for task in self.tasks:
+            task.cancel()
+
+    def only(self, name, value, after=-1):
+        """The cycle of the one change of a signal to a value after a cycle; a case failure otherwise."""
+        found = [cycle for cycle, seen in self.log[name] if cycle > after and seen == value]
+        check(len(found) == 1, f"{name} changed {self.log[name]}, not once to {value} after cycle {after}")
+        return found[0]
+
+
+async def fall_after(bench, changes, start):
+    """Wait for cp_fast to fall and return the reference cycles from a start cycle to the fall."""
+    waited = await bench.wait_until(lambda: not bench.pin("cp_fast"), FAST_WAIT + 4 * POLL)
+    check(waited is not None, f"cp_fast still high {FAST_WAIT + 4 * POLL} cycles after cycle {start}")
+    cycles = changes.only("cp_fast", "0", start) - start
+    bench.say(f"cp_fast fell {cycles} reference cycles after cycle {start}")
+    check(abs(cycles - FAST_WAIT) <= 1, f"cp_fast fell {cycles} cycles after cycle {start}, not {FAST_WAIT}")
+    return cycles
+
+
+@case
+async def bypass_calibration(dut):
+    params = nominal()
+    nint, frac = word_for(RANGE_MID)
+    bench = Bench(dut, params, "bypass_calibration")
+    changes = None
+    try:
+        await bench.begin()
+        check(bench.pin("cp_fast") == 1, "cp_fast low out of reset")
+        changes = Changes(bench, {"cp_fast": dut.cp_fast, "trim": dut.trim, "cal_done": dut.cal_done})
+        await bench.start(nint, frac)
+        result = await bench.finish_calibration()
+        check(result["cal_fail"] == 0, "calibration failed")
+
+        # High through the whole sequence, low FAST_WAIT cycles after the load
+        load = changes.only("cal_done", "1")
+        check(not changes.log["cp_fast"] or changes.log["cp_fast"][0][0] > load,
+              f"cp_fast moved during the calibration: {changes.log['cp_fast']}")
+        check(all(cycle == load for cycle, _ in changes.log["trim"]),
+              f"the trim moved away from the load at cycle {load}: {changes.log['trim']}")
+        cycles = await fall_after(bench, changes, load)
+
+        # Quiet in lock
+        await bench.wait_lock()
+        await bench.cycles(1024)
+        check(len(changes.log["cp_fast"]) == 1, f"cp_fast moved again in lock: {changes.log['cp_fast']}")
+        return (f"cp_fast high from reset through the calibration to trim {result['trim']}, fell {cycles} cycles "
+                f"after the load, low through lock")
+    finally:
+        if changes is not None:
+            changes.stop()
+        bench.end()
+
+
+@case
+async def bypass_manual_trim(dut):
+    params = nominal()
+    nint, frac = word_for(RANGE_MID)
+    bench = Bench(dut, params, "bypass_manual_trim")
+    changes = None
+    try:
+        expected = await manual_lock(bench, nint, frac)
+        check(bench.pin("cp_fast") == 0, "cp_fast still high in lock after the manual closing")
+        changes = Changes(bench, {"cp_fast": dut.cp_fast, "trim": dut.trim,
+                                  "manual_trim": dut.registers.manual_trim})
+
+        # Move the trim by hand
+        trim = expected.trim + 4 if expected.trim <= 27 else expected.trim - 4
+        await bench.write(MANUAL, expected.band | trim << 8)
+        await bench.cycles(4)
+        written = changes.only("manual_trim", str(LogicArray(trim, 5)))
+        moved = changes.only("trim", str(LogicArray(trim, 5)))
+        rose = changes.only("cp_fast", "1")
+        bench.say(f"trim {expected.trim} to {trim}: register at cycle {written}, output at {moved}, "
+                  f"cp_fast high at {rose}")
+        check(1 <= rose - written <= 2, f"cp_fast rose {rose - written} cycles after the write")
+        cycles = await fall_after(bench, changes, moved)
+
+        # Write the same codes again
+        await bench.write(MANUAL, expected.band | trim << 8)
+        await bench.hold(1024, nint, frac)
+        check(len(changes.log["cp_fast"]) == 2 and bench.pin("cp_fast") == 0,
+              f"cp_fast moved after a write of the same trim: {changes.log['cp_fast']}")
+        return (f"trim {expected.trim} to {trim} by hand: cp_fast rose {rose - written} cycles after the write "
+                f"and fell {cycles} cycles after the trim moved; the same write again left it low, still locked")
+    finally:
+        if changes is not None:
+            changes.stop()
         bench.end()
 
 

@@ -123,10 +123,11 @@ each corner (reference on time, 100 ps early and 100 ps late).
 The control logic (`rtl/`, registers and calibration sequence in `doc/registers.rst`) runs in
 the `logic` bench under cocotb around the edge model with the nominal table and the tables that
 the fit measured at each corner (`tests/cases/params_*.json`, each naming the run that made
-it). Its 16 cases cover calibration at both ends and the middle of the range, a target outside
+it). Its 18 cases cover calibration at both ends and the middle of the range, a target outside
 every band and a Kvco count below its floor (both ending in cal_fail with the loop parked at
 vmid), reset during calibration, loss of lock from 10 MHz and 3 MHz errors that slip cycles, a
-word change in lock, and the trim in every band against the model's. The monitor's self-test
+word change in lock, the pump bypass (`cp_fast`) through a calibration and after a manual trim
+write, and the trim in every band against the model's. The monitor's self-test
 (mon_fail) is not built yet.
 
 ## CML dividers
