@@ -4,14 +4,14 @@
 .include "output_chain.sp"
 
 .subckt abalun VDD VSS ref_clk clk_i clk_q clk_ib clk_qb div_clk mon_clk band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en vsel0 vsel1 en lp ln
++ trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en cp_fast vsel0 vsel1 en lp ln
 
 * Bias and ladder
 xbias VDD VSS en nbias pbias iref_cp vlo vmid vhi vvar bias
 
 * Detector, pump, forcing switches and filter
-xpfd VDD VSS ref_clk div_clk cp_en up upb dn dnb pfd
-xcp VDD VSS up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 cp_en vctrl cp
+xpfd VDD VSS ref_clk div_clk up upb dn dnb pfd
+xcp VDD VSS up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 cp_en cp_fast vctrl cp
 xvforce VDD VSS vctrl vlo vmid vhi vsel0 vsel1 vforce
 xfilter vctrl vtune VSS loop_filter
 

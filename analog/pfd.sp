@@ -1,5 +1,5 @@
 * pfd: three-state phase detector
-.subckt pfd VDD VSS ref fb en up upb dn dnb
+.subckt pfd VDD VSS ref fb up upb dn dnb
 
 * flip-flops with D tied high
 Xtie VSS VSS VDD VDD one nc_lo sky130_fd_sc_hd__conb_1 $ tie-high for both D inputs
@@ -13,14 +13,7 @@ Xnand qup qdn VSS VSS VDD VDD rst0 sky130_fd_sc_hd__nand2_1 $ reset decode
 XMNr1 rst1 rst0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long L as the pull-up, releases in about 140 ps at tt
 XMPr1 rst1 rst0 VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak long-L pull-up sets the reset delay
 XMNr2 rstb rst1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ inv_1 size, sharp edge into both reset pins
-XMPr2 rstp rst1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 size, in series with XMPr3
-
-* hold both flip-flops reset while the pump is disabled
-* UP and DN then rest in the pump's dummy branch, so the cells keep their current.
-XMNen enb en VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, static line
-XMPen enb en VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, static line
-XMNr3 rstb enb VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ resets while disabled
-XMPr3 rstb enb rstp VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on while enabled
+XMPr2 rstb rst1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inv_1 size
 
 * up and upb, aligned by a weak cross-coupled pair
 * The PMOS are pfet_01v8 at the kit's 1 um fingers and about 30 % stronger than its hvt devices.

@@ -21,6 +21,9 @@ ENABLE_EDGE = 0
 COUNT_EDGE = 4
 # Reference cycles after the enable over which its effect on iref and vctrl is judged
 ENABLE_CYCLES = COUNT_EDGE
+# Open the pump's gate-line bypass half a cycle after reference edge 2, in lock
+RELEASE_EDGE = 2.5
+FILTERED_LINES = ["v(xdut.xcp.ireff)", "v(xdut.xcp.nbiasf)", "v(xdut.xcp.nbleedf)"]
 ERROR_SAMPLES = 400
 # A run is in lock when it holds the target within 300 ppm and the divider does not drift
 PREMISE_PPM = 300
@@ -40,7 +43,7 @@ def pump_devices(instance, raw=False):
 
 
 PROBED = ["v(lp)", "v(ln)", "v(div_clk)", "v(ref_clk)", "v(xdut.vctrl)", "v(xdut.up)", "v(xdut.dn)",
-          "v(xdut.iref_cp)", "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
+          "v(xdut.iref_cp)", *FILTERED_LINES, "v(m0)", "v(m1)", "v(m2)", "v(m3)", "i(vip)"]
 SAVED = [*PROBED, *pump_devices("xdut.xcp")]
 READ = [*PROBED, *pump_devices("xdut.xcp", raw=True)]
 
@@ -92,10 +95,10 @@ def pump_current(trim, vctrl):
     deck = spice.deck_head("pump current") + f"""
 vdd_ip VDD 0 {{vdd}}
 xbias_on VDD 0 VDD nbias_on pbias_on iref_on vlo_on vmid_on vhi_on vvar_on bias
-xpump_on VDD 0 VDD 0 0 VDD iref_on {trim_nodes} VDD out_on cp
+xpump_on VDD 0 VDD 0 0 VDD iref_on {trim_nodes} VDD 0 out_on cp
 von out_on 0 {vctrl:.5f}
 xbias_off VDD 0 VDD nbias_off pbias_off iref_off vlo_off vmid_off vhi_off vvar_off bias
-xpump_off VDD 0 0 VDD 0 VDD iref_off {trim_nodes} VDD out_off cp
+xpump_off VDD 0 0 VDD 0 VDD iref_off {trim_nodes} VDD 0 out_off cp
 voff out_off 0 {vctrl:.5f}
 .control
 save all {" ".join(probes)}
@@ -174,11 +177,16 @@ def main():
           f", pump {current * 1e6:.2f} uA, bleed {bleed * 1e6:.2f} uA", flush=True)
 
     # Correct the lock voltage on the whole IP with the pump off, and time the divider
-    offset = ip.reference_offset(NINT, FRAC, SEED, 40, spice.run_folder())
     deviation = cosim.divider_deviation(spice.run_folder(), NINT, FRAC, SEED, ip.ALIGN_EDGE, 40) / ip.REFERENCE
     vlock, injection, sink = ip.lock_voltage(target, tuned["vlock"], tuned["kvco_local"], codes, word)
-    aligned = ip.divider_timing("timing", vlock, injection, codes, word, sink)
+    lag = ip.sink_lag(sink, trim, vdd)
+    offset = ip.reference_offset(NINT, FRAC, SEED, 40, spice.run_folder(), lag)
+    print(f"# divider lags {lag * 1e12:.1f} ps more for the varactors' DC current", flush=True)
+    aligned = ip.divider_timing("timing", vlock, injection, codes, word, sink, fast_until=2 * ip.TIMING_RUN)
     enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
+    release_at = aligned + offset + RELEASE_EDGE / ip.REFERENCE
+    if release_at < ip.TIMING_RUN:
+        raise spice.SimulationError(f"the bypass opens at {release_at * 1e9:.1f} ns, inside the timing run")
     count_from = aligned + offset + COUNT_EDGE / ip.REFERENCE
     stop = aligned + offset + (COUNT_EDGE + CYCLES + 1) / ip.REFERENCE + 2e-9
 
@@ -187,8 +195,7 @@ def main():
     for name, shift in (("on_time", 0.0), ("early", -SHIFT), ("late", SHIFT)):
         pulses = ip.reference_pulses(aligned, offset + shift, stop)
         folder, log = ip.run(name, **codes, **word, vlock=vlock, injection=injection, sink=sink, stop=stop, saved=SAVED,
-                             pulses=pulses,
-                             enable_at=enable_at)
+                             pulses=pulses, enable_at=enable_at, fast_until=release_at)
         runs[name] = read_raw(folder / "ip.raw", READ)
         ip.check_alignment(name, runs[name]["time"], runs[name]["v(div_clk)"], aligned)
         if name == "on_time":
@@ -215,6 +222,7 @@ def main():
                   f"{widths.mean() * ip.REFERENCE:.3f} of a reference period", flush=True)
             report_enable(run, enable_at, reference[:ENABLE_CYCLES + 1], reference[-ENABLE_CYCLES - 1:],
                           current, bleed, network, vdd)
+            report_release(run, release_at, bounds[0], current, bleed, network, vdd)
 
     # Compare the vctrl difference with the filter's response to the measured pump charge difference
     time, early, late = common_grid(pump_charge(runs["early"], enable_at, current, vdd),
@@ -258,6 +266,33 @@ def report_enable(run, enable_at, first, last, current, bleed, network, vdd):
           f"and {moves['lock'] * 1e3:+.3f} mV over the last {last.size - 1} cycles, so the enable adds "
           f"{(abs(moves['enable']) - abs(moves['lock'])) * 1e3:+.3f} mV", flush=True)
     return iref_move, moves
+
+
+def report_release(run, release_at, until, current, bleed, network, vdd):
+    """Print how far opening the bypass moves the filtered gate lines and vctrl in one run.
+
+    Each line is judged by its means over whole reference cycles after the release against
+    its mean over the cycle before it, so each mean holds one UP pulse. vctrl is judged as at
+    the enable, by the filter's response to the pump's current error from the release to `until`.
+    """
+    period = 1 / ip.REFERENCE
+    cycles = int((run["time"][-1] - release_at) / period)
+    if cycles < 1:
+        raise spice.SimulationError("no whole reference cycle after the bypass opens")
+    edges = release_at + period * np.arange(cycles + 1)
+    moves = {}
+    for node in FILTERED_LINES:
+        before = ip.window_mean(run["time"], run[node], release_at - period, release_at)
+        after = ip.cycle_means(run["time"], run[node], edges) - before
+        moves[node] = float(after[np.argmax(np.abs(after))])
+    charge = pump_charge(run, run["time"][0], current, vdd, bleed)
+    inside = (charge["time"] >= release_at) & (charge["time"] <= until)
+    moves["v(xdut.vctrl)"] = vctrl_error(charge["time"][inside], (charge["pump"] - charge["detector"])[inside],
+                                         network)
+    print("# bypass release: " + ", ".join(f"{node[2:-1]} {move * 1e3:+.3f} mV" for node, move in moves.items())
+          + f" at most, lines over {cycles} cycles, vctrl from the pump's current error until the count",
+          flush=True)
+    return moves
 
 
 def vctrl_error(time, error, network):

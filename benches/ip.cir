@@ -13,7 +13,7 @@ rbench_load vdd_bench 0 1k
 
 * IP with its coil, loop closed and forcing switches open
 xdut VDD 0 ref_clk clk_i clk_q clk_ib clk_qb div_clk mon_clk band0 band1 band2 band3
-+ trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en 0 0 vdd_bench lp ln abalun
++ trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en cp_fast 0 0 vdd_bench lp ln abalun
 xcoil lp ln 0 coil
 
 * Start the tank with a short current kick
@@ -45,7 +45,7 @@ xbuf_m1 bridge_m1 0 0 vdd_bench vdd_bench m1 sky130_fd_sc_hd__buf_1
 xbuf_m2 bridge_m2 0 0 vdd_bench vdd_bench m2 sky130_fd_sc_hd__buf_1
 xbuf_m3 bridge_m3 0 0 vdd_bench vdd_bench m3 sky130_fd_sc_hd__buf_1
 
-* Reference through 50 ohm and two kit inverters, pump enable through a kit buffer
+* Reference through 50 ohm and two kit inverters, pump enable and bypass through kit buffers
 rref ref_source ref_in 50
 rref_high ref_source vdd_bench 5k
 rref_low ref_source 0 5k
@@ -54,6 +54,9 @@ renable_low enable_source 0 5k
 xref1 ref_in 0 0 vdd_bench vdd_bench ref_mid sky130_fd_sc_hd__inv_1
 xref2 ref_mid 0 0 vdd_bench vdd_bench ref_clk sky130_fd_sc_hd__inv_1
 xbuf_en enable_source 0 0 vdd_bench vdd_bench cp_en sky130_fd_sc_hd__buf_1
+rfast_high fast_source vdd_bench 5k
+rfast_low fast_source 0 5k
+xbuf_fast fast_source 0 0 vdd_bench vdd_bench cp_fast sky130_fd_sc_hd__buf_1
 
 * Preset the filter at the lock point
 .ic v(xdut.vctrl)={vctrl0} v(xdut.xfilter.zero)={vzero0} v(xdut.vtune)={vtune0}

@@ -24,16 +24,23 @@ ALIGN_EDGE = cosim.RESET_EDGES + 2
 LEAD = 0.3 / REFERENCE
 # Enable the pump where the locked vctrl ripple crosses its mean, half way down the bleed's ramp
 ENABLE_LEAD = (1 / REFERENCE - LEAD) / 2
+# Hold the pump's gate-line bypass closed from the start, as the logic does until the trim is
+# loaded, and open it here
+# At ff_cold the operating point of the whole IP failed with the filtered lines open (Design
+# failures, Operating point with the pump's filtered lines) and converged with the bypass closed.
+FAST_RELEASE = 5e-9
 # Clearing pulse of the detector after the aligning divider edge
 # Every divider edge before the reference leaves DN set. Without this pulse the first
 # reference edge would only reset it, and the detector would pair each divider edge
 # with the next reference edge.
 CLEAR = 1e-9
 
-# Whole-IP run with the pump off that corrects the lock voltage
-# The tank's start is judged over INJECTION_WINDOW. Over LOCK_WINDOW vtune drifts by a few
-# millivolts as the varactors draw their DC current, so the same run gives the local Kvco
-# and that current (see lock_point).
+# Whole-IP runs with the pump off that correct the lock voltage
+# The first, of FIRST_OPEN_LOOP, moves the tuning run's lock voltage by the tuning run's Kvco.
+# The second starts there. Its tank's start is judged over INJECTION_WINDOW, and over
+# LOCK_WINDOW vtune drifts by a few millivolts as the varactors draw their DC current, so the
+# same run gives the local Kvco and that current (see lock_point).
+FIRST_OPEN_LOOP = 100e-9
 OPEN_LOOP = 300e-9
 INJECTION_WINDOW = (70e-9, 100e-9)
 LOCK_WINDOW = (150e-9, 300e-9)
@@ -43,13 +50,21 @@ KVCO_AGREEMENT = (0.5, 2.0)
 OPEN_LOOP_SAVED = ["v(lp)", "v(ln)", "v(div_clk)", "v(xdut.vvar)", "v(xdut.nbias)", "v(xdut.pbias)",
                    "v(xdut.xvco.gp)", "v(xdut.xvco.gn)", "v(xdut.xfilter.zero)", "v(xdut.vctrl)", "v(xdut.vtune)"]
 BIAS_SAVED = OPEN_LOOP_SAVED[3:8]
+# Nominal R3 and the pump's unit current at NOMINAL_VDD (analog/loop_filter.sp, analog/cp.sp)
+NOMINAL_R3 = 10e3
+UNIT_CURRENT = 4.7e-6
+NOMINAL_VDD = 1.8
 # Capacitors of the loop filter (analog/loop_filter.sp): C1, C2 on vctrl, C3 on vtune
 FILTER_CAPS = {"v(xdut.xfilter.zero)": 123e-12, "v(xdut.vctrl)": 4.7e-12, "v(xdut.vtune)": 1.33e-12}
 # When the tank starts, the varactors push 40 to 100 fC into vtune. It reaches C2 through R3
 # within about 30 ns and C1 through R1 only over microseconds, so vctrl and vtune are preset
 # below C1 by that charge (lock_voltage measures it).
 # In lock the varactors also draw about 0.2 uA of DC from vtune, which the pump supplies
-# through R3 and not through R1, so C1 and vctrl sit above vtune by R3 times that current.
+# through R3 and not through R1, so C1 and vctrl sit above vtune by R3 times that current, and
+# the divider lags by that current's share of Ip more (sink_lag). The current builds up over
+# some 100 to 200 ns after the tank starts, so a bench whose window falls in that time presets
+# vctrl with vtune and places the reference with the lag, and a bench that runs for microseconds
+# presets vctrl with C1 and lets the loop take up the lag (see the design failures).
 # Open-loop run that times the divider from the presets of the closed-loop runs
 # Divider edge ALIGN_EDGE came at 50 to 62 ns in every run so far.
 TIMING_RUN = 80e-9
@@ -68,10 +83,20 @@ def bits(value, count):
     return [value >> bit & 1 for bit in range(count)]
 
 
-def reference_offset(nint, frac, seed, edges, folder):
-    """Reference edge 0 after the aligning divider edge, so that the divider lags by LEAD on average."""
+def reference_offset(nint, frac, seed, edges, folder, extra=0.0):
+    """Reference edge 0 after the aligning divider edge, so that the divider lags by LEAD + extra on average."""
     deviation = cosim.divider_deviation(folder, nint, frac, seed, ALIGN_EDGE, edges)
-    return (1 + deviation.mean()) / REFERENCE - LEAD
+    return (1 + deviation.mean()) / REFERENCE - LEAD - extra
+
+
+def sink_lag(sink, trim, vdd):
+    """Extra divider lag in lock by which UP supplies the varactors' DC current, sink / R3.
+
+    The pump's unit current is k*VDD over a res_high_po reference, so the nominal R3 and unit
+    current hold their ratio at every corner.
+    """
+    current = sink / NOMINAL_R3
+    return current / (trim * UNIT_CURRENT * vdd / NOMINAL_VDD) / REFERENCE
 
 
 def reference_pulses(aligned, offset, stop, step_edge=None, step=0.0):
@@ -104,7 +129,17 @@ def pulse_pwl(pulses, stop):
     return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
 
 
-def setting(*, band, trim, vlock, injection, sink, stop, image, saved, pulses, enable_at):
+def release_pwl(release, stop):
+    """PWL points of a signal at VDD from the start that falls with a RISE edge centred on `release`."""
+    if not release > RISE:
+        raise ValueError(f"a release at {release * 1e9:.3f} ns leaves no time high from the start")
+    points = [(0.0, 1)]
+    if release + RISE / 2 < stop:
+        points += [(release - RISE / 2, 1), (release + RISE / 2, 0)]
+    return " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+
+
+def setting(*, band, trim, vlock, injection, sink, raised, stop, image, saved, pulses, enable_at, fast_until):
     """The include that ip.cir reads: models, cells, codes, presets, stimulus and saved vectors."""
     enable = [(enable_at, 2 * stop)] if enable_at is not None else []
     lines = ["* Setting of one whole-IP run",
@@ -114,29 +149,32 @@ def setting(*, band, trim, vlock, injection, sink, stop, image, saved, pulses, e
              f'.include "{spice.ROOT / "analog" / "abalun.sp"}"',
              *(f"rband{bit} band{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(bits(band, 4))),
              *(f"rtrim{bit} trim{bit} {'VDD' if level else '0'} 1" for bit, level in enumerate(bits(trim, 5))),
-             f".param vctrl0={vlock + sink - injection:.6f} vzero0={vlock + sink:.6f} "
+             f".param vctrl0={vlock + raised - injection:.6f} vzero0={vlock + sink:.6f} "
              f"vtune0={vlock - injection:.6f}",
              f".param tstep={TIME_STEP:.4g} tstop={stop:.6g}",
              f'.model modulator d_cosim simulation="ivlng" sim_args=["{image}"] delay={cosim.RTL_DELAY:g}',
              f"vref_source ref_source 0 pwl({pulse_pwl(pulses, stop)})",
              f"venable_source enable_source 0 pwl({pulse_pwl(enable, stop)})",
+             f"vfast_source fast_source 0 pwl({release_pwl(fast_until, stop)})",
              ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
 
 
 def run(name, *, band, trim, nint, frac, seed, vlock, stop, saved, pulses=(), enable_at=None, minutes=60,
-        injection=0.0, sink=0.0):
-    """Run ip.cir in its own folder from vtune preset at vlock - injection, C1 at vlock + sink and
-    vctrl at vlock + sink - injection; return the folder and the log.
+        injection=0.0, sink=0.0, raised=0.0, fast_until=FAST_RELEASE):
+    """Run ip.cir in its own folder from vtune preset at vlock - injection, vctrl at
+    vlock + raised - injection and C1 at vlock + sink; return the folder and the log.
 
-    pulses are the reference's (rise, fall) times; the pump is enabled at enable_at (never for None).
+    pulses are the reference's (rise, fall) times; the pump is enabled at enable_at (never for None)
+    and its gate-line bypass opens at fast_until.
     """
     folder = spice.run_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     image = cosim.build(folder, nint, frac, seed)
     (folder / "setting.inc").write_text(setting(band=band, trim=trim, vlock=vlock, injection=injection, sink=sink,
+                                                raised=raised,
                                                 stop=stop, image=image, saved=saved, pulses=pulses,
-                                                enable_at=enable_at))
+                                                enable_at=enable_at, fast_until=fast_until))
     shutil.copy(DECK, folder / "ip.cir")
     log = spice.run_deck(folder, "ip.cir", minutes=minutes)
     return folder, log
@@ -224,27 +262,44 @@ def lock_point(time, tank, vctrl, vtune, window, target, block=LOCK_BLOCK):
     return (target - intercept) / kvco, float(kvco), float(sink)
 
 
+def check_bias_settled(name, data, windows):
+    """Fail an open-loop run whose bias nodes move by more than BIAS_DRIFT over any window."""
+    for window in windows:
+        for node in BIAS_SAVED:
+            drift = window_drift(data["time"], data[node], window)
+            if abs(drift) > BIAS_DRIFT:
+                raise spice.SimulationError(f"{name}: {node} moves {drift * 1e3:.1f} mV over "
+                                            f"{window[0] * 1e9:.0f}..{window[1] * 1e9:.0f} ns, "
+                                            "so the oscillator is not settled")
+
+
 def lock_voltage(target, vlock, kvco, codes, word):
     """Correct the tuning run's lock voltage on the whole IP with the pump off.
 
     Returns the lock voltage of vtune; the charge that the tank's start pushed into the filter,
-    as the voltage by which vctrl and vtune are preset below their lock values so that they
-    reach them once that charge has arrived; and the offset of C1 and vctrl above vtune that
-    carries the varactors' DC current through R3.
+    as the voltage by which vctrl and vtune are preset below it so that they reach it once that
+    charge has arrived; and the offset of C1 above vtune that carries the varactors' DC current
+    through R3.
     """
-    folder, _ = run("open_loop", **codes, **word, vlock=vlock, stop=OPEN_LOOP, saved=OPEN_LOOP_SAVED)
+    # Move the tuning run's lock voltage by the tuning run's Kvco
+    folder, _ = run("open_loop_first", **codes, **word, vlock=vlock, stop=FIRST_OPEN_LOOP, saved=OPEN_LOOP_SAVED)
     data = read_raw(folder / "ip.raw", OPEN_LOOP_SAVED)
-    for window in (INJECTION_WINDOW, LOCK_WINDOW):
-        for node in BIAS_SAVED:
-            drift = window_drift(data["time"], data[node], window)
-            if abs(drift) > BIAS_DRIFT:
-                raise spice.SimulationError(f"open loop: {node} moves {drift * 1e3:.1f} mV over "
-                                            f"{window[0] * 1e9:.0f}..{window[1] * 1e9:.0f} ns, "
-                                            "so the oscillator is not settled")
+    check_bias_settled("first open loop", data, [INJECTION_WINDOW])
+    oscillator = crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0, "rise")
+    frequency = edge_frequency(oscillator, *INJECTION_WINDOW)
+    tuned = window_mean(data["time"], data["v(xdut.vtune)"], *INJECTION_WINDOW)
+    start = tuned + (target - frequency) / kvco
+    print(f"# first open loop from {vlock:.5f} V: vtune {tuned:.5f} V, {(frequency / target - 1) * 1e6:+.0f} ppm; "
+          f"second from {start:.5f} V", flush=True)
+
+    # Run again from there, long enough for the varactors' DC current
+    folder, _ = run("open_loop", **codes, **word, vlock=start, stop=OPEN_LOOP, saved=OPEN_LOOP_SAVED)
+    data = read_raw(folder / "ip.raw", OPEN_LOOP_SAVED)
+    check_bias_settled("open loop", data, [INJECTION_WINDOW, LOCK_WINDOW])
 
     # Take the tank's start charge once it has spread over C2 and C3
     means = {node: window_mean(data["time"], data[node], *INJECTION_WINDOW) for node in FILTER_CAPS}
-    charge = sum(capacitance * (means[node] - vlock) for node, capacitance in FILTER_CAPS.items())
+    charge = sum(capacitance * (means[node] - start) for node, capacitance in FILTER_CAPS.items())
     injection = charge / (FILTER_CAPS["v(xdut.vctrl)"] + FILTER_CAPS["v(xdut.vtune)"])
 
     # Find the lock point of vtune and the varactors' DC offset from the later drift
@@ -253,8 +308,8 @@ def lock_voltage(target, vlock, kvco, codes, word):
     if not KVCO_AGREEMENT[0] * kvco <= local <= KVCO_AGREEMENT[1] * kvco:
         raise spice.SimulationError(f"open loop: local Kvco {local / 1e6:.1f} MHz/V against {kvco / 1e6:.1f} MHz/V "
                                     "from the tuning run")
-    print(f"# open loop from {vlock:.5f} V: lock voltage of vtune {corrected:.5f} V by a local Kvco of "
-          f"{local / 1e6:.1f} MHz/V; vctrl above vtune by {sink * 1e3:.2f} mV; tank start put "
+    print(f"# open loop from {start:.5f} V: lock voltage of vtune {corrected:.5f} V by a local Kvco of "
+          f"{local / 1e6:.1f} MHz/V; C1 above vtune by {sink * 1e3:.2f} mV in lock; tank start put "
           f"{charge * 1e15:.1f} fC into the filter, so vctrl and vtune start {injection * 1e3:.2f} mV low",
           flush=True)
     return corrected, injection, sink
@@ -268,7 +323,7 @@ def aligning_edge(time, divider, name):
     return found[ALIGN_EDGE - 1]
 
 
-def divider_timing(name, vlock, injection, codes, word, sink=0.0):
+def divider_timing(name, vlock, injection, codes, word, sink=0.0, fast_until=FAST_RELEASE, raised=0.0):
     """Time of divider edge ALIGN_EDGE in an open-loop run from the presets at vlock.
 
     The dividers start from an operating point that changes with the presets: a few
@@ -276,8 +331,8 @@ def divider_timing(name, vlock, injection, codes, word, sink=0.0):
     closed-loop run from the same presets is the same deck until its first reference
     or enable edge, so it repeats this edge.
     """
-    folder, _ = run(name, **codes, **word, vlock=vlock, injection=injection, sink=sink, stop=TIMING_RUN,
-                    saved=["v(div_clk)"])
+    folder, _ = run(name, **codes, **word, vlock=vlock, injection=injection, sink=sink, raised=raised,
+                    stop=TIMING_RUN, saved=["v(div_clk)"], fast_until=fast_until)
     data = read_raw(folder / "ip.raw", ["v(div_clk)"])
     aligned = aligning_edge(data["time"], data["v(div_clk)"], name)
     print(f"# {name}: divider edge {ALIGN_EDGE} at {aligned * 1e9:.3f} ns from vtune {vlock:.5f} V", flush=True)

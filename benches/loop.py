@@ -51,12 +51,12 @@ def main():
 def transistor_run(tuned, trim):
     """Closed loop from the lock point with the step at reference edge STEP_EDGE, checked for a settled bias."""
     word = {"nint": NINT, "frac": FRAC, "seed": SEED}
-    offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
     # Correct the lock voltage on the whole IP with the pump off, and time the divider
     codes = {"band": tuned["band"], "trim": trim}
     vlock, injection, sink = ip.lock_voltage(TARGET, tuned["vlock"], tuned["kvco_local"], codes, word)
-    aligned = ip.divider_timing("timing", vlock, injection, codes, word, sink)
+    aligned = ip.divider_timing("timing", vlock, injection, codes, word, sink, raised=sink)
+    offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
     # Run the closed loop from the lock point with the step at reference edge STEP_EDGE
     stop = aligned + offset + STEP_EDGE / ip.REFERENCE + AFTER
@@ -64,7 +64,7 @@ def transistor_run(tuned, trim):
     enable_at = aligned + offset + ENABLE_EDGE / ip.REFERENCE - ip.ENABLE_LEAD
     print(f"# reference edge 0 at {(aligned + offset) * 1e9:.3f} ns, pump on at {enable_at * 1e9:.3f} ns, "
           f"run to {stop * 1e6:.4f} us", flush=True)
-    folder, log = ip.run("loop", **codes, **word, vlock=vlock, injection=injection, sink=sink, stop=stop, saved=SAVED,
+    folder, log = ip.run("loop", **codes, **word, vlock=vlock, injection=injection, sink=sink, raised=sink, stop=stop, saved=SAVED,
                          pulses=pulses,
                          enable_at=enable_at, minutes=90)
     seconds, points = spice.usage(log)

@@ -32,11 +32,13 @@ WHITE_FREQUENCY = 3.2e9
 PUMP_SWITCHES = {"up": (1, 0), "both": (1, 1), "off": (0, 0)}
 
 # Gate lines inside the pump whose noise reaches the output through more than one cell, as cp names them
-PUMP_LINES = ("iref", "nbias", "nbleed", "pcas", "ncas", "nsimp")
+# The output cells hang on the filtered lines, so the references' and the filters' own noise reaches
+# them there.
+PUMP_LINES = ("ireff", "nbiasf", "nbleedf", "pcasf", "ncasf", "nsimp")
 # Top-level nets of the pump deck for cp's ports, so a port not named here fails the deck
 PUMP_PORTS = {"VDD": "VDD", "VSS": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "iref": "iref_cp",
               "trim0": "trim0", "trim1": "trim1", "trim2": "trim2", "trim3": "trim3", "trim4": "trim4",
-              "en": "VDD", "vctrl": "vctrl"}
+              "en": "VDD", "fast": "0", "vctrl": "vctrl"}
 # The pump's .noise and AC runs reach the 100th reference harmonic, because line noise near each harmonic folds down
 PUMP_SWEEP = "dec 5 1e3 1e10"
 

@@ -11,8 +11,8 @@ rbench_load vdd_bench 0 1k
 
 * Bias, detector, pump, forcing switches and filter as the IP wires them
 xbias VDD 0 vdd_bench nbias pbias iref_cp vlo vmid vhi vvar bias
-xpfd VDD 0 ref_clk div_clk cp_en up upb dn dnb pfd
-xcp VDD 0 up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 cp_en vctrl cp
+xpfd VDD 0 ref_clk div_clk up upb dn dnb pfd
+xcp VDD 0 up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 cp_en 0 vctrl cp
 xvforce VDD 0 vctrl vlo vmid vhi 0 0 vforce
 xfilter vctrl vtune 0 loop_filter
 

@@ -157,7 +157,8 @@ def search_lead(codes, vlock, current_guess):
     measured charge, which is linear in the lag while UP outlasts the reset pulse.
     """
     edges = measured_edges()
-    capacitance = sum(FILTER_CAPS.values())
+    # Judge the charge on C2 and C3, which it moves first, not on the whole filter
+    capacitance = FILTER_CAPS["v(vctrl)"] + FILTER_CAPS["v(vtune)"]
     lead = 0.3 * PERIOD
     tried = []
     for attempt in range(SEARCH_RUNS):
@@ -166,7 +167,7 @@ def search_lead(codes, vlock, current_guess):
         charge = charge_per_cycle(data, edges)
         tried.append((lead, charge))
         print(f"# lock{attempt}: divider {lead * 1e9:.4f} ns behind the reference, {charge * 1e15:+.2f} fC a cycle "
-              f"({charge / capacitance * 1e3:+.4f} mV a cycle on the filter)", flush=True)
+              f"({charge / capacitance * 1e3:+.4f} mV a cycle on C2 and C3)", flush=True)
         if abs(charge) / capacitance < DRIFT_LIMIT / 2:
             return lead, data
         if len(tried) == 1:

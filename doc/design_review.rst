@@ -561,3 +561,83 @@ dividers. Its findings and their state in this landing are below.
        loop 35.4, quadrature 19.8, model 19.1, monitor 18.0, vco 10.9, spur 9.6, logic, reset and
        track 3.1, the divider configurations 2.5, the faults 34.9 with the swap at 14.0 against
        18.7, tests 0.8).
+
+Pump noise and the loop's margins
+---------------------------------
+
+The findings of the third review on the pump and the loop's margins, and the plan's DR22 and
+DR27 behind them, stand as follows in this landing. The figures come from ``signoff sim`` runs
+of one bench at one corner on this landing's code, unless a row names the clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R9
+     - The always-on bleed in weak inversion made most of the pump's 2.0 to 2.3 ps, and the
+       model added the switch states' noise powers by duty, counting the iref line's noise
+       that cancels in lock and weighting slow noise by duty instead of duty squared.
+     - high
+     - Every mirror gate line of the pump (iref, nbias, nbleed, pcas, ncas) is low-passed by
+       2 MΩ of res_high_po and 50 pF of cap_mim_m3_1 (10 pF on the cascode lines), with a
+       transmission-gate bypass that ``fast`` closes, and the bleed's fingers and reference are
+       long and narrow (1 by 4 µm a finger) for strong inversion. The model sums each shared
+       line's noise through every switch state's signed transfer before squaring, folds the
+       reference harmonics, and weights a cell's own flicker by duty squared and its white
+       noise by duty.
+     - ``model`` at ss_hot: the pump 0.70 to 0.77 ps and the jitter 1.66 to 1.74 ps over the
+       eight swept words (1.46 to 1.63 and 2.10 to 2.25 ps with the corrected sums on the old
+       pump, 2.02 to 2.26 and 2.52 to 2.74 before). Known-answer tests of the sums; the bleed's
+       ratio 0.2981 to 0.3024 from vctrl 0.50 to 1.20 V at ss_hot, tt and ff_cold (scratch DC
+       sweep at trim 11).
+   * - R10
+     - Enabling the pump switched the cascodes of every trimmed cell, kicked the reference line
+       and dipped vctrl, and the benches absorbed the dip with an enable run and preset
+       corrections.
+     - high
+     - The cascodes follow the trim alone. ``en`` steers UP, DN and the bleed between vctrl and
+       the dummy branch, through a series switch before each steering pair and a path into the
+       dummy while disabled, so the cells never stop. The enable runs, the second timing runs and both corrections are gone.
+       The logic drives ``cp_fast`` from reset until the trim is loaded and for 1,024
+       reference cycles after the trim last changed.
+     - ``incycle`` prints iref_cp's move at the enable (0.05 mV at most in its cycle means at
+       ss_hot), what the enable adds to vctrl against the lock's own cycles (0.39 mV), and the
+       filtered lines' moves when the bypass opens in lock (0.005 mV at most). The ``logic``
+       cases ``bypass_calibration`` and ``bypass_manual_trim``.
+   * - R15
+     - lock_typical, agreement and settle_time had thin margins.
+     - medium
+     - Traced (Design failures, Loop's last microsecond without the enable dip): the window
+       reads the step's own tail through the 77 kHz zero, +11.9 ppm in the model, plus any C1
+       preset error at about 4 ppm a millivolt in the model and about twice that on
+       transistors. The presets had missed the varactors' DC current, which holds C1 2 to 3 mV
+       above vtune in lock, and had moved the lock voltage by the tuning run's Kvco. Both are
+       now measured on the whole IP. A larger C1 would shorten the tail's share in the window
+       (+6.5 ppm at 1.5 times) but lengthens the settling time by the same ratio, which reads
+       the same tail from 50 mV off (model: 6.0 µs as built, 8.8 µs at 1.5 times), so C1 stays.
+     - ``loop`` at tt: 14.4 ppm with the new presets against 25.6 ppm without them. The model's
+       window error and settling time against C1 (scratch linear model of the fitted tt lock
+       point).
+   * - R16
+     - The modulator's share is about three times its white quantization.
+     - medium
+     - Open (``case_edge_model_bleed_floor``): not traced in this landing.
+     - ``model`` prints the modulator's share at every swept word (0.55 to 0.64 ps at ss_hot).
+   * - DR22
+     - The jitter row had about 2 dB left for the oscillator, and the model's sums of shared
+       noise were wrong.
+     - high
+     - The sums as in R9. With the pump at 0.70 to 0.77 ps the oscillator's 1.29 to 1.37 ps is
+       the largest share, and the row holds 0.26 ps of margin at the worst word.
+     - ``model`` at ss_hot with the pump's contributors printed at the worst word.
+   * - DR27
+     - A pulsed bleed keeps its offset only by giving up most of its noise saving.
+     - medium
+     - The continuous bleed in strong inversion, as the plan prefers. No pulsed bleed was built.
+     - ``incycle`` prints the mean UP width at every corner (3.48 ns at tt and 3.67 ns at
+       ss_hot, with the reset pulse).

@@ -330,8 +330,17 @@ Reference line kicked by the pump enable
    that run. The ``incycle`` bench counts from edge 4, while vctrl is still some 10 mV low
    from the enable (see "Counted cycles in the enable's dip"), so it raises the presets by the
    frequency error of that run over the same ten cycles. In the product the pump is enabled once, at loop closing, so the transient costs a
-   few microseconds of settling there. Keeping the cells on and steering their currents into
-   the dummy branch while the pump is disabled would remove it.
+   few microseconds of settling there. The cells' cascodes now follow the trim alone, and
+   ``en`` steers UP, DN and the bleed between vctrl and the dummy branch, so the cells never
+   stop. The benches' enable runs and preset corrections are gone. In the in-lock runs iref_cp
+   now moves by at most 0.003 mV in its cycle means after the enable.
+
+Enable at the detector
+   The first form of the enable repair held the detector's flip-flops in reset through a new
+   ``en`` pin on ``pfd``. The detector's ports are fixed by the plan, and the block check
+   refused it. The steering is now inside the pump: a series switch on ``en`` between the
+   cells and each steering pair of UP and DN, and a path that takes the cells' current into
+   the dummy while the pump is disabled.
 
 Dummy branch pulled up
    The buffer's output sink could not absorb the UP current steered into the dummy branch, and
@@ -354,6 +363,16 @@ Pump noise at the jitter corner
    The pump's output noise in lock, weighted by its duty, is 11 to 16 pA/√Hz at 100 kHz, and
    the always-on bleed gives about 9.6 pA/√Hz of it at ss_hot. It adds 2.0 to 2.3 ps to the
    integrated jitter (``model`` bench at ss_hot, schematic fit), more than the 0.7 ps budget.
+   With the model's sums corrected (each shared line's noise through every switch state's
+   signed transfer before squaring) the same pump gives 1.46 to 1.63 ps, of which the bleed's
+   reference line gives 1.17 ps and its fingers 0.95 ps. Every mirror gate line (iref, nbias,
+   nbleed, pcas, ncas) is now low-passed by 2 MΩ of res_high_po and 50 pF (10 pF on the
+   cascode lines) with a bypass that ``fast`` closes, and the bleed's fingers and reference are
+   long and narrow (1 µm by 4 µm a finger, the same area) so that they run in strong
+   inversion. The pump's noise at 100 kHz falls from 9.5 to 4.0 pA/√Hz and its share of the
+   jitter to 0.70 to 0.77 ps (``model`` bench at ss_hot through ``signoff sim``, schematic fit).
+   The bleed's ratio stays within 0.2981 to 0.3024 of UP from vctrl 0.50 to 1.20 V at ss_hot,
+   tt and ff_cold at trim 11 (a scratch DC sweep of bias and pump).
 
 Bias
 ----
@@ -486,19 +505,57 @@ Shorter oscillator characterisations
    model row. The characterisation keeps its holds.
 
 Loop's last microsecond without the enable dip
-   A prototype of the pump's enable repair (branch ``t25-pump``: the cascodes follow the trim
-   alone, en steers the bleed, and a disabled detector holds its flip-flops in reset) kept
-   iref_cp within 0.035 mV at enable in a scratch cell deck at tt (schematic bias, detector,
-   pump and filter), where the landed pump kicks it 98 mV. With the loaded oscillator decks too
-   (branch ``t25-try``, ``signoff sim`` of ``loop`` at tt, transistors with the merged extracted
-   dividers), the loop bench's enable run moved C1 by 0.00 mV, but the frequency error over the
-   last microsecond read 25.4 ppm against ±20 and the peak-to-peak TIE 25.8 ps. The step
-   response now starts as the model's (0.088 against 0.091 of the step at 0.1 µs, where the landed
-   run reads 0.207) but overshoots more (1.217 at 1.0 µs and 1.088 at 2.0 µs, against the model's
-   1.136 and 1.087). The enable dip's start transient had been offsetting the step's tail, so the
-   row is met on main only through that transient (``case_loop_margin``). In the model at that
-   lock point, the same window reads +11.9 ppm as built, +6.5 ppm with C1 1.5 times larger and
-   +4.3 ppm with C1 doubled; a larger C1 slows the tail that the settling time reads.
+   With the enable repaired and nothing else changed, the ``loop`` bench at tt (``signoff sim``,
+   transistors with the merged extracted dividers) read 25.6 ppm over the last microsecond
+   against ±20, and the ``incycle`` bench at ff_cold failed its premise (the late run 393 ppm
+   off target). Two errors of the presets, which the enable dip's corrections had been hiding,
+   set both. The open-loop run moved the tuning run's lock voltage by the tuning run's Kvco,
+   which missed the whole IP's local Kvco by enough to leave the counted cycles 212 ppm off at
+   ff_cold. And the varactors draw about 0.2 µA of DC from vtune in lock (0.05 µA from an
+   ideal source, 0.15 µA through R3 and C3 in an oscillator deck, where the second harmonic
+   on vtune rectifies), which the pump supplies through R3, so C1 and vctrl sit 2 to 3 mV
+   above vtune. The closed loop then had to raise C1 by about 2 mV, and the step's tail read
+   that slow move. A second open-loop run now starts from the first one's correction and runs
+   300 ns, and over its last 150 ns vtune drifts by a few millivolts as that current builds,
+   so a line through the frequency against vtune gives the local Kvco and the lock voltage,
+   and vctrl less vtune, fitted with a term in vtune's slope, gives the offset by which C1 is
+   preset above vtune. The pump supplies that current in lock, so the divider lags by the
+   current's share of Ip times the period more than the bleed alone asks (38 ps at tt and
+   58 ps at ff_cold). Without that lag the in-lock runs at ff_cold still counted 162 ppm low,
+   with it 65 ppm (``incycle`` through ``signoff sim``).
+
+   The current builds up over some 100 to 200 ns after the tank starts, so no preset is the
+   lock state from the first point, and the ``loop`` bench at tt (``signoff sim``) reads its
+   rows against the choice:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Presets
+        - Last microsecond (ppm)
+        - Agreement (%)
+      * - C1, vctrl and vtune at the open-loop lock voltage, one Newton step
+        - 25.6
+        - 10.6
+      * - C1 and vctrl above vtune by the offset
+        - 14.4
+        - 17.9
+      * - C1 above vtune, vctrl with vtune, the reference placed with the lag
+        - 11.9
+        - 23.4
+
+   The ``loop`` bench uses the second, and the ``incycle`` bench, whose counted cycles fall
+   inside the build-up, the third. The agreement row's margin rests on that choice
+   (``case_loop_margin``).
+
+Operating point with the pump's filtered lines
+   With the gate-line filters in place and the bypass open, ngspice found no operating point
+   of the whole IP at ff_cold (gmin and source stepping failed, and the transient operating
+   point alternated with the co-simulated modulator until ngspice gave up). With the bypass
+   closed it converged by source stepping. The benches hold ``cp_fast`` high from the start,
+   as the logic does until the trim is loaded, and release it at 5 ns, before the pump is
+   enabled. The in-lock runs release it half a cycle after reference edge 2, in lock, and
+   print how far the filtered lines and vctrl move.
 
 Runaway watch ending at 3 µs
    The third try at the fourth review's 180 CPU-minutes. The settling run's watch armed from 2 µs

@@ -110,3 +110,18 @@ def test_report_enable_known_answers():
     assert kicked[0] == pytest.approx(-1e-3, rel=0.01)
     assert 10e-15 / (incycle.NOMINAL["C1"] + incycle.NOMINAL["C2"]) < kicked[1]["enable"] < 10e-15 / incycle.NOMINAL["C2"]
     assert kicked[1]["lock"] == pytest.approx(0.0, abs=1e-7)
+
+
+def test_report_release_known_answers():
+    run = enable_run(0.0, 0.0)
+    time = run["time"]
+    release = 30e-9
+    steps = {"v(xdut.xcp.ireff)": 0.5e-3, "v(xdut.xcp.nbiasf)": -0.2e-3, "v(xdut.xcp.nbleedf)": 0.0}
+    for node, step in steps.items():
+        run[node] = np.where(time < release, 0.7, 0.7 + step)
+    moves = incycle.report_release(run, release, 60e-9, 50e-6, 10e-6, incycle.NOMINAL, 1.8)
+    for node, step in steps.items():
+        assert moves[node] == pytest.approx(step, abs=1e-6)
+    assert moves["v(xdut.vctrl)"] == pytest.approx(0.0, abs=1e-7)
+    with pytest.raises(incycle.spice.SimulationError, match="no whole reference cycle"):
+        incycle.report_release(run, time[-1] - 5e-9, time[-1], 50e-6, 10e-6, incycle.NOMINAL, 1.8)

@@ -147,8 +147,8 @@ def test_pump_setting_runs_every_line(monkeypatch):
     assert [setting[index + 1] for index in runs] == ["setplot noise1", "setplot noise3", "setplot noise5", "setplot noise7"]
     assert setting[runs[1]].startswith("noise v(iref_cp) vhold")
     assert "wrdata pump_transfer_nbleed.txt vhold#branch v(nbleed)" in setting
-    with pytest.raises(noise.NoiseError, match="fast"):
-        noise_sources.pump_setting(ports + ["fast"], 13, 0.76, 1, 0)
+    with pytest.raises(noise.NoiseError, match="spare"):
+        noise_sources.pump_setting(ports + ["spare"], 13, 0.76, 1, 0)
 
 
 def test_pump_part_names():

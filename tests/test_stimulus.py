@@ -157,3 +157,28 @@ def test_lock_point_fails_without_drift_or_cycles():
     time, tank, vctrl, vtune = drifting_open_loop()
     with pytest.raises(ip.spice.SimulationError, match="blocks"):
         ip.lock_point(time, tank, vctrl, vtune, (150e-9, 160e-9), 3.21e9)
+
+
+def test_release_pwl_is_high_from_the_start_and_falls_once():
+    points = ip.release_pwl(5e-9, 100e-9).split()
+    times = [float(value) for value in points[0::2]]
+    levels = points[1::2]
+    assert times == pytest.approx([0.0, 5e-9 - ip.RISE / 2, 5e-9 + ip.RISE / 2])
+    assert levels == ["{1*vdd}", "{1*vdd}", "{0*vdd}"]
+    assert ip.release_pwl(200e-9, 100e-9) == "0.000000e+00 {1*vdd}"
+    with pytest.raises(ValueError, match="no time high"):
+        ip.release_pwl(0.0, 100e-9)
+
+
+def test_sink_lag_known_answer_and_scaling():
+    # 2 mV over 10 kOhm is 0.2 uA, 0.4 % of 50 uA, so 40 ps of a 10 ns period
+    assert ip.sink_lag(2e-3, 10, 1.8 * 50 / 47) == pytest.approx(40e-12, rel=1e-9)
+    assert ip.sink_lag(4e-3, 10, 1.8 * 50 / 47) == pytest.approx(80e-12, rel=1e-9)
+    assert ip.sink_lag(2e-3, 20, 1.8 * 50 / 47) == pytest.approx(20e-12, rel=1e-9)
+    assert ip.sink_lag(-2e-3, 10, 1.8 * 50 / 47) == pytest.approx(-40e-12, rel=1e-9)
+
+
+def test_reference_offset_moves_by_the_extra_lag(tmp_path):
+    plain = ip.reference_offset(8, 0, 0, 30, tmp_path)
+    assert plain == pytest.approx(1 / ip.REFERENCE - ip.LEAD)
+    assert ip.reference_offset(8, 0, 0, 30, tmp_path, 40e-12) == pytest.approx(plain - 40e-12)

@@ -15,11 +15,11 @@ PORTS = {
     "div23": "VDD VSS clk p modin out modout",
     "mmd": "VDD VSS clk m0 m1 m2 m3 out",
     "pfd": "VDD VSS ref fb up upb dn dnb",
-    "cp": "VDD VSS up upb dn dnb iref trim0 trim1 trim2 trim3 trim4 en vctrl",
+    "cp": "VDD VSS up upb dn dnb iref trim0 trim1 trim2 trim3 trim4 en fast vctrl",
     "vforce": "VDD VSS vctrl vlo vmid vhi sel0 sel1",
     "loop_filter": "vctrl vtune VSS",
     "abalun": "VDD VSS ref_clk clk_i clk_q clk_ib clk_qb div_clk mon_clk band0 band1 band2 band3 "
-              "trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en vsel0 vsel1 en lp ln",
+              "trim0 trim1 trim2 trim3 trim4 m0 m1 m2 m3 cp_en cp_fast vsel0 vsel1 en lp ln",
     "tank_load": "VDD VSS lp ln half_p half_n ip in qp qn nbias",
     "phase_buffers": "VDD VSS ip in qp qn clk_i clk_q clk_ib clk_qb nbias",
     "monitor_divider": "VDD VSS clk out",

@@ -13,9 +13,9 @@ xfb1 clock_in 0 0 VDD VDD fb_mid sky130_fd_sc_hd__inv_1
 xfb2 fb_mid 0 0 VDD VDD fb sky130_fd_sc_hd__inv_1
 
 * Detector into the pump at trim 16, vctrl held at vmid
-xpfd VDD 0 ref fb VDD up upb dn dnb pfd
+xpfd VDD 0 ref fb up upb dn dnb pfd
 xbias VDD 0 VDD nbias pbias iref_cp vlo vmid vhi vvar bias
-xcp VDD 0 up upb dn dnb iref_cp 0 0 0 0 VDD VDD vctrl cp
+xcp VDD 0 up upb dn dnb iref_cp 0 0 0 0 VDD VDD 0 vctrl cp
 vctrl vctrl 0 {0.85*vdd/1.8}
 
 * Wire loads as estimated in the IP

@@ -6,7 +6,7 @@ vdd VDD 0 {vdd}
 
 * Pump idle at trim 16, switches open
 xbias VDD 0 VDD nbias pbias iref_cp vlo vmid_tap vhi vvar bias
-xcp VDD 0 0 VDD 0 VDD iref_cp 0 0 0 0 VDD VDD vctrl cp
+xcp VDD 0 0 VDD 0 VDD iref_cp 0 0 0 0 VDD VDD 0 vctrl cp
 xvforce VDD 0 vctrl vlo vmid_tap vhi 0 0 vforce
 xfilter vctrl vtune 0 loop_filter
 cw_vctrl vctrl 0 10f

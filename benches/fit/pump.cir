@@ -23,7 +23,7 @@ ven en 0 {enable*vdd}
 
 * Pump with its bias block and the open forcing switches on vctrl
 xbias VDD 0 VDD nbias pbias iref_cp vlo vmid vhi vvar bias
-xcp VDD 0 up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 en vctrl cp
+xcp VDD 0 up upb dn dnb iref_cp trim0 trim1 trim2 trim3 trim4 en 0 vctrl cp
 xvforce VDD 0 vctrl vlo vmid vhi 0 0 vforce
 
 * Hold vctrl through an ammeter: a current into the pump is positive

@@ -98,8 +98,9 @@ The phase-noise plot comes from the `model` bench at ss_hot in the same CI run, 
 `tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
 estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
-`.noise` at 16 bias points of its cycle, and the pump's part is its `.noise` weighted by its duty
-in lock.
+`.noise` at 16 bias points of its cycle. The pump's part adds the noise of each shared gate line
+through every switch state's signed transfer (from an AC injection on the line) before it is
+squared, and each cell's own flicker by its duty squared and its white noise by its duty.
 
 ![Lock transient at tt](doc/lock_tt.png)
 
