@@ -14,6 +14,8 @@ from model import calibration, jitter, loop
 LOWEST, HIGHEST = 3.12e9, 3.28e9
 TARGET_STEP = 1e6
 JITTER_CORNER = "ss_hot"
+# Pump contributors drawn in the phase-noise plot
+PLOTTED_PUMP_PARTS = 3
 
 
 def word_of(frequency, fref):
@@ -186,6 +188,13 @@ def sweep(params, sources, folder):
     if words:
         _, setting, offsets, label = max(words, key=lambda word: word[0])
         print_pump(setting, sources, offsets, label)
+
+        # Keep the oscillator's parts and the pump's largest contributors at the worst word
+        worst = max(plot, key=lambda name: plot[name]["total_ps"])
+        parts = {f"oscillator {name}": curve for name, curve in jitter.oscillator_parts(setting, sources, offsets).items()}
+        parts.update({f"pump {name}": curve for name, curve in jitter.pump_part_curves(setting, sources, offsets,
+                                                                                       PLOTTED_PUMP_PARTS).items()})
+        plot[worst]["parts"] = {name: curve.tolist() for name, curve in parts.items()}
     if plot:
         (folder / "phase_noise.json").write_text(json.dumps(
             {"source": f"model bench at {spice.corner()}, parameters from {params.source}", "words": plot}))

@@ -148,6 +148,32 @@ def pump_curve(setting, offsets, density, frequency):
     return 10 * np.log10(current * gain ** 2 / 2)
 
 
+def oscillator_parts(setting, sources, frequency):
+    """L(f) at the output (dBc/Hz) of the oscillator's white, upconverted low-frequency and
+    varactor-gate parts, shaped by the loop as the whole oscillator is."""
+    shaping = 20 * np.log10(np.abs(loop.oscillator_transfer(setting, frequency)) / OUTPUT_DIVISION)
+    offsets = np.log10(sources.offsets)
+    parts = {}
+    for name, values in (("white", sources.oscillator_white), ("upconverted", sources.oscillator_low),
+                         ("varactor gate", sources.oscillator_gate)):
+        density = np.maximum(np.asarray(values, float), 1e-300)
+        if density.size != len(sources.offsets):
+            raise ValueError(f"the oscillator's {name} part has {density.size} points for {len(sources.offsets)} offsets")
+        parts[name] = np.interp(np.log10(frequency), offsets, 10 * np.log10(density)) + shaping
+    return parts
+
+
+def pump_part_curves(setting, sources, frequency, count):
+    """L(f) at the output (dBc/Hz) of the pump's `count` largest contributors, flicker and thermal together."""
+    if not sources.pump_contributors:
+        raise ValueError("the noise sources carry no pump contributors")
+    curves = {name: pump_curve(setting, sources.offsets,
+                               np.maximum(np.asarray(part["flicker"]) + np.asarray(part["thermal"]), 1e-300), frequency)
+              for name, part in sources.pump_contributors.items()}
+    ranked = sorted(curves, key=lambda name: -integrate(frequency, curves[name]))
+    return {name: curves[name] for name in ranked[:count]}
+
+
 def pump_contributors(setting, sources, frequency):
     """rms jitter (s) of each of the pump's contributors, as (flicker, thermal), at one lock point."""
     if not sources.pump_contributors:

@@ -86,3 +86,43 @@ def test_pump_contributors_add_up_to_the_pump():
         jitter.pump_contributors(setting(), made_up, frequency)
     with pytest.raises(ValueError, match="not positive"):
         jitter.pump_curve(setting(), OFFSETS, [0.0] * 26, frequency)
+
+
+def test_oscillator_parts_add_up_to_the_oscillator():
+    # Parts of -130, -126 and -140 dBc/Hz free running, in linear units, add up to the whole
+    linear = {"oscillator_white": 1e-13, "oscillator_low": 10 ** -12.6, "oscillator_gate": 1e-14}
+    made_up = sources(oscillator_dbc=10 * np.log10(sum(linear.values())))
+    for name, value in linear.items():
+        setattr(made_up, name, [value] * len(OFFSETS))
+    frequency = np.array([1e5, 1e8])
+    whole = jitter.shaped_sources(setting(), made_up, 27, frequency)["oscillator"]
+    parts = jitter.oscillator_parts(setting(), made_up, frequency)
+    assert set(parts) == {"white", "upconverted", "varactor gate"}
+    summed = 10 * np.log10(sum(10 ** (curve / 10) for curve in parts.values()))
+    assert summed == pytest.approx(whole, abs=0.01)
+    assert parts["upconverted"][1] == pytest.approx(-126 - 20 * np.log10(4), abs=0.1)
+
+
+def test_oscillator_parts_refuse_a_short_part():
+    made_up = sources()
+    made_up.oscillator_white, made_up.oscillator_low = [1e-13] * len(OFFSETS), [1e-13] * len(OFFSETS)
+    made_up.oscillator_gate = [1e-13] * 3
+    with pytest.raises(ValueError, match="varactor gate"):
+        jitter.oscillator_parts(setting(), made_up, np.array([1e5]))
+
+
+def test_pump_part_curves_rank_the_largest_in_either_order():
+    loud = {"line": None, "flicker": [3e-24] * len(OFFSETS), "thermal": [1e-24] * len(OFFSETS)}
+    quiet = {"line": None, "flicker": [1e-26] * len(OFFSETS), "thermal": [1e-26] * len(OFFSETS)}
+    middle = {"line": "ireff", "flicker": [1e-25] * len(OFFSETS), "thermal": [1e-25] * len(OFFSETS)}
+    frequency = np.logspace(4, 7, 31)
+    for order in (("loud", "quiet", "middle"), ("quiet", "middle", "loud")):
+        made_up = sources()
+        made_up.pump_contributors = {name: {"loud": loud, "quiet": quiet, "middle": middle}[name] for name in order}
+        curves = jitter.pump_part_curves(setting(), made_up, frequency, 2)
+        assert list(curves) == ["loud", "middle"]
+        expected = jitter.pump_curve(setting(), OFFSETS.tolist(), np.full(len(OFFSETS), 4e-24), frequency)
+        assert curves["loud"] == pytest.approx(expected, abs=1e-9)
+    made_up.pump_contributors = {}
+    with pytest.raises(ValueError, match="no pump contributors"):
+        jitter.pump_part_curves(setting(), made_up, frequency, 2)
