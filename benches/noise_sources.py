@@ -87,25 +87,9 @@ def read_spectrum(path):
 
 def read_contributions(path):
     """Frequency, device names and each device's total noise PSD from a wrdata file with names."""
-    path = Path(path)
-    if not path.is_file():
-        raise noise.NoiseError(f"{path}: ngspice output not found")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise noise.NoiseError(f"{path}: no data")
-    names = lines[0].split()
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise noise.NoiseError(f"{path}:{number}: {len(fields)} fields, {len(names)} expected")
-        try:
-            rows.append([float(value) for value in fields])
-        except ValueError:
-            raise noise.NoiseError(f"{path}:{number}: not a number: {line.strip()!r}") from None
-    table = np.array(rows)
-    if not np.all(np.isfinite(table)) or np.any(table[:, 1:] < 0):
-        raise noise.NoiseError(f"{path}: NaN, infinite or negative values")
+    names, table = _named_table(path)
+    if np.any(table[:, 1:] < 0):
+        raise noise.NoiseError(f"{path}: negative values")
 
     # Keep device totals, dropping the parts that extend a total's name
     devices = [name for name in names if name.startswith("onoise") and name != "onoise_spectrum"]

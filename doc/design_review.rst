@@ -590,8 +590,8 @@ of one bench at one corner on this landing's code, unless a row names the clean-
        line's noise through every switch state's signed transfer before squaring, folds the
        reference harmonics, and weights a cell's own flicker by duty squared and its white
        noise by duty.
-     - ``model`` at ss_hot: the pump 0.70 to 0.77 ps and the jitter 1.66 to 1.74 ps over the
-       eight swept words (1.46 to 1.63 and 2.10 to 2.25 ps with the corrected sums on the old
+     - ``model`` at ss_hot (clean-clone CI run of 440e1f6): the pump 0.70 to 0.77 ps and the
+       jitter 1.66 to 1.74 ps over the eight swept words (1.46 to 1.63 and 2.10 to 2.25 ps with the corrected sums on the old
        pump, 2.02 to 2.26 and 2.52 to 2.74 before). Known-answer tests of the sums; the bleed's
        ratio 0.2981 to 0.3024 from vctrl 0.50 to 1.20 V at ss_hot, tt and ff_cold (scratch DC
        sweep at trim 11).
@@ -605,9 +605,10 @@ of one bench at one corner on this landing's code, unless a row names the clean-
        dummy while disabled, so the cells never stop. The enable runs, the second timing runs and both corrections are gone.
        The logic drives ``cp_fast`` from reset until the trim is loaded and for 1,024
        reference cycles after the trim last changed.
-     - ``incycle`` prints iref_cp's move at the enable (0.05 mV at most in its cycle means at
-       ss_hot), what the enable adds to vctrl against the lock's own cycles (0.39 mV), and the
-       filtered lines' moves when the bypass opens in lock (0.005 mV at most). The ``logic``
+     - ``incycle`` prints iref_cp's move at the enable (0.05 to 0.11 mV in its cycle means), what
+       the enable adds to vctrl against the lock's own cycles (0.27 mV at tt and ss_hot), and the
+       filtered lines' moves when the bypass opens in lock (0.010 mV at most), clean-clone CI run
+       of 440e1f6. The ``logic``
        cases ``bypass_calibration`` and ``bypass_manual_trim``.
    * - R15
      - lock_typical, agreement and settle_time had thin margins.
@@ -620,9 +621,10 @@ of one bench at one corner on this landing's code, unless a row names the clean-
        now measured on the whole IP. A larger C1 would shorten the tail's share in the window
        (+6.5 ppm at 1.5 times) but lengthens the settling time by the same ratio, which reads
        the same tail from 50 mV off (model: 6.0 µs as built, 8.8 µs at 1.5 times), so C1 stays.
-     - ``loop`` at tt: 14.4 ppm with the new presets against 25.6 ppm without them. The model's
-       window error and settling time against C1 (scratch linear model of the fitted tt lock
-       point).
+     - ``loop`` at tt: 18.1 ppm and 6.6 % in the clean-clone CI run of 440e1f6, 25.6 ppm without
+       the new presets (``signoff sim``); the margins stay listed (``case_loop_margin``). The
+       model's window error and settling time against C1 (scratch linear model of the fitted tt
+       lock point).
    * - R16
      - The modulator's share is about three times its white quantization.
      - medium

@@ -35,6 +35,13 @@ SIGNOFF PASS with zero DRC errors, an LVS match of the merged netlist and the cr
 caught. Each finds the highest input its divider follows by bisection and followed the top of
 its grid, so those figures are lower bounds.
 
+The rows of the jitter, reference spur, in-lock, settling, loop and logic benches come from the
+clean-clone `.ci/run` of 440e1f6, the first with the repaired pump, in which `signoff run
+signoff/abalun.toml` ended SIGNOFF FAIL: every row that ran was met, but the `monitor` bench at
+ff_cold did not finish in its 30 minutes (`case_monitor_ff_cold_stall` in `signoff/pending`), so
+its row has no figure at ff_cold in that run. The other rows are unchanged by that landing's
+circuits and come from the run of 1e0b0c4.
+
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
 | Lowest band at 0.50 V (GHz) | ≤ 3.12 | 2.916 | 2.783 | 3.044 | `vco`, transistors |
@@ -44,9 +51,9 @@ its grid, so those figures are lower bounds.
 | vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.5 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
 | Bandwidth after trim, every lock point (kHz) | 375 to 625 | 458 to 511 | 444 to 494 | 475 to 526 | `model`, model fitted at the corner |
 | Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.1 to 58.8 | 63.3 to 63.5 | `model`, model fitted at the corner |
-| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | **2.52 to 2.74** | | `model`, estimate from .noise and the ISF, CI run of the table |
+| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | 1.66 to 1.74 | | `model`, estimate from .noise and the ISF, CI run of 440e1f6 |
 | Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.5 | `model`, edge model (no tone above the noise) |
-| Reference spur at the oscillator (dBc) | ≤ −40 | −67.5 | −72.8 | −63.0 | `spur`, transistors |
+| Reference spur at the oscillator (dBc) | ≤ −40 | −67.9 | −72.8 | −62.7 | `spur`, transistors |
 | Quadrature spacing, no mismatch (°) | 87 to 93 | 89.49 to 90.59 | 89.35 to 90.71 | 89.61 to 90.48 | `quadrature`, extracted dividers, schematic buffers |
 | Duty cycle, no mismatch (%) | 48 to 52 | 50.71 to 50.76 | 50.47 to 50.51 | 50.22 to 50.27 | `quadrature`, extracted dividers, schematic buffers |
 | Quadrature spacing, 20 mismatch samples (°) | 87 to 93 (tt) | 87.95 to 92.07 | | | `quadrature`, extracted dividers, schematic buffers |
@@ -57,24 +64,24 @@ its grid, so those figures are lower bounds.
 | Monitor reading against the model (ppm) | within ±200 | −35.7 to −12.2 | −25.1 to +48.7 | −35.7 to −12.2 | `monitor`, logic against the model |
 | Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.944 | 0.937 | 0.909 | `incycle`, transistors, from the pump's measured output current |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.953 | 0.923 | 0.928 | `incycle`, transistors, from the pump's measured output current |
 | Supply power in lock (mW) | ≤ 45 (tt) | 23.8 | 21.8 | 27.5 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | −6.7 | −2.3 | −0.6 | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.17 | 7.46 | 4.38 | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 15.7 | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 14.2 | | | `loop`, transistors |
-| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.44 | | | `loop`, transistors |
-| Model against transistors on the step (%) | ≤ 20 (tt) | 14.1 | | | `loop`, model against transistors |
-| Logic bench: failures, cases | 0, ≥ 8 | 0, 16 | | | `logic`, logic against the model |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −3.2 | −1.8 | +6.6 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.00 | 7.48 | 3.91 | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 18.1 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 18.4 | | | `loop`, transistors |
+| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.56 | | | `loop`, transistors |
+| Model against transistors on the step (%) | ≤ 20 (tt) | 6.6 | | | `loop`, model against transistors |
+| Logic bench: failures, cases | 0, ≥ 8 | 0, 18 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 
-The jitter row is not met and stays in `signoff/pending`. In the `model` bench at ss_hot of the
-CI run of the table, its estimate over the eight swept words adds the pump with its always-on
-bleed (2.02 to 2.26 ps), the oscillator (1.28 to 1.37 ps, -108.6 dBc/Hz at 1 MHz free
-running), the modulator (0.55 to 0.64 ps), the buffers (0.37 ps) and R1 and R3 (0.17 to
-0.21 ps each).
-The pbias filter of the bias block was the first recorded attempt at it, and the pump's noise is
-next (see Design failures, Detector and pump). The monitor row's band comparison counts a band as
+The jitter row is met. In the `model` bench at ss_hot of the CI run of 440e1f6, its estimate
+over the eight swept words adds the oscillator (1.29 to 1.37 ps, -108.6 dBc/Hz at 1 MHz free
+running), the pump with its filtered gate lines and strong-inversion bleed (0.70 to 0.77 ps,
+where the same bench read 2.02 to 2.26 ps before the repair), the modulator (0.55 to 0.64 ps),
+the buffers (0.37 ps) and R1 and R3 (0.17 to 0.21 ps each). The pump's largest contributors at
+the worst word are its bleed fingers, UP sources and DN sinks (see Design failures, Detector
+and pump). The monitor row's band comparison counts a band as
 right where its vmid count lies as far from the target as the model's band within one count,
 because each count is quantised by its window's phase. In the previous landing's CI run this
 happened once, at ss_hot for 3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the
