@@ -664,6 +664,17 @@ Correction ratio below one
 Model and logic
 ---------------
 
+Logic bench stalled at ff_cold
+   In the clean-clone CI run of 440e1f6 the ``monitor`` bench at ff_cold did not finish in its
+   30 minutes: the logic's first word never ended its calibration. The edge model splits an
+   advance where the control voltage crosses a level of the oscillator's tuning table, and the
+   forced taps are such levels. Settling onto a tap, the voltage could cross the level by a
+   rounding error on every step, so the bisection gave steps of 1 fs and the advance never
+   ended. Which fitted tables do it is a matter of rounding: that run's oscillator, pump and
+   filter fits together stalled it, and any two of them with the older table did not. A crossing
+   closer than 1 ps is now taken whole, because the table's segments meet at the level. With the
+   fix the same logic run with that run's fitted table ended all three words.
+
 Lock detector missing slips
    The first lock detector kept one base value of the difference between divider and reference
    edges. When the difference dithered between two values it could not see one slip, and two

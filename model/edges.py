@@ -8,6 +8,8 @@ FORCE_RESISTANCE = 1e3
 # Reference phase of clk_q behind clk_i, in oscillator cycles
 QUADRATURE_CYCLES = 1.0
 CLK_I_CYCLES = 4
+# Shortest step into which a tuning-level crossing splits an advance
+MIN_SPLIT = 1e-12
 MONITOR_CYCLES = 32
 
 # Phase history kept for the monitor, longer than its 16,384-cycle window
@@ -166,6 +168,10 @@ class Loop:
             step = dt
             if np.searchsorted(levels, end, side="right") != np.searchsorted(levels, voltage, side="right"):
                 step = self._crossing(network, b, voltage, dt)
+                # A voltage settling onto a level (a forced tap is one) would split dt without end,
+                # and the segments meet at the level, so a crossing this close is taken whole.
+                if step < MIN_SPLIT:
+                    step = dt
                 state, area = network.advance(self.state, b, step)
             self.phase += intercept * step + slope * area
             self.state = state

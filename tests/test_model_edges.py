@@ -159,3 +159,27 @@ def test_integrate_flat_floor():
 def test_short_record_fails():
     with pytest.raises(ValueError):
         jitter.spectrum(np.zeros(100))
+
+
+def test_a_crossing_closer_than_the_shortest_split_is_taken_whole(monkeypatch):
+    # A control voltage settling onto a tuning level can put every crossing a hair away,
+    # which split the advance into ever shorter steps and stalled the logic bench at ff_cold
+    model = Loop(params.nominal())
+    model.set(band=5, force="vmid")
+    model.next_divider_edge(8)
+    start, points = model.time, len(model.history_time)
+    calls = []
+
+    def crossing(network, b, voltage, dt):
+        calls.append(dt)
+        if len(calls) > 100:
+            raise AssertionError("the advance keeps splitting at a crossing")
+        return 1e-16
+
+    monkeypatch.setattr(model, "_crossing", crossing)
+    levels = model.params.oscillator.levels
+    monkeypatch.setattr(np, "searchsorted", lambda values, value, side="left": float(value) if values is levels else
+                        np.core.fromnumeric.searchsorted(values, value, side=side))
+    model._advance(10e-9)
+    assert model.time == pytest.approx(start + 10e-9, abs=1e-15)
+    assert len(model.history_time) - points <= 2

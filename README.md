@@ -38,8 +38,9 @@ its grid, so those figures are lower bounds.
 The rows of the jitter, reference spur, in-lock, settling, loop and logic benches come from the
 clean-clone `.ci/run` of 440e1f6, the first with the repaired pump, in which `signoff run
 signoff/abalun.toml` ended SIGNOFF FAIL: every row that ran was met, but the `monitor` bench at
-ff_cold did not finish in its 30 minutes (`case_monitor_ff_cold_stall` in `signoff/pending`), so
-its row has no figure at ff_cold in that run. The other rows are unchanged by that landing's
+ff_cold did not finish in its 30 minutes, so its row has no figure at ff_cold in that run. The
+edge model stalled on that run's fitted table and is mended since (Design failures, Logic bench
+stalled at ff_cold). The other rows are unchanged by that landing's
 circuits and come from the run of 1e0b0c4.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
