@@ -90,7 +90,7 @@ target. In the CI run of the table above the logic chose the model's band for ev
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt in the CI run of the table above,
+The tuning curves come from the `vco` bench at tt in the clean-clone CI run of 440e1f6,
 plotted by `tools/plot_tuning.py` from that run's folder (the PNG is generated, not drawn by
 hand). The grey band is the specified range.
 
@@ -102,7 +102,7 @@ at tt and ss_hot and about 3 % at ff_cold.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 
-The phase-noise plot comes from the `model` bench at ss_hot in the same CI run, drawn by
+The phase-noise plot comes from the `model` bench at ss_hot in the clean-clone CI run of 440e1f6, drawn by
 `tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
 estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
@@ -120,7 +120,7 @@ the CI run of 2c50669 read 7.8 ms on the same deck and 8.4 ms the landing before
 finger-by-finger dividers; the figure follows the machine's load). The same bench
 fits the pump, the filter and the oscillator's tuning step at tt, in a second thread beside its
 whole-IP runs, and compares the linear model's response to the same step (agreement_pct). The
-lock plot is from the same CI run, drawn by `tools/plot_lock.py` (generated).
+lock plot is from the clean-clone CI run of 440e1f6, drawn by `tools/plot_lock.py` (generated).
 
 The `settle` figures come from the detector, pump, filter, bias and forcing switches on
 transistors with the MASH in co-simulation, and an oscillator and loop divider that are
