@@ -95,8 +95,12 @@ def sink_lag(sink, trim, vdd):
     The pump's unit current is k*VDD over a res_high_po reference, so the nominal R3 and unit
     current hold their ratio at every corner.
     """
-    current = sink / NOMINAL_R3
-    return current / (trim * UNIT_CURRENT * vdd / NOMINAL_VDD) / REFERENCE
+    return sink / NOMINAL_R3 / nominal_pump(trim, vdd) / REFERENCE
+
+
+def nominal_pump(trim, vdd):
+    """UP current of a trim code from the nominal unit current, which scales with VDD."""
+    return trim * UNIT_CURRENT * vdd / NOMINAL_VDD
 
 
 def reference_pulses(aligned, offset, stop, step_edge=None, step=0.0):

@@ -31,7 +31,6 @@ SEARCH_RUNS = 5
 FILTER_CAPS = {"v(xfilter.zero)": 123e-12, "v(vctrl)": 4.7e-12, "v(vtune)": 1.33e-12}
 BIAS_NODES = ["v(nbias)", "v(pbias)", "v(iref_cp)", "v(vvar)"]
 SAVED = [*FILTER_CAPS, *BIAS_NODES, "v(ref_clk)", "v(div_clk)", "v(up)", "v(dn)"]
-UNIT_CURRENT = 4.7e-6
 
 
 def clock_pulses(start, count):
@@ -198,7 +197,7 @@ def main():
           f"{tuned['kvco_secant'] / 1e6:.2f} MHz/V secant", flush=True)
 
     # Find the divider phase that holds vctrl
-    lead, data = search_lead(codes, vlock, trim * UNIT_CURRENT * vdd / 1.8)
+    lead, data = search_lead(codes, vlock, ip.nominal_pump(trim, vdd))
 
     # Check the periodic steady state and the bias
     edges = measured_edges()

@@ -342,6 +342,22 @@ Enable at the detector
    cells and each steering pair of UP and DN, and a path that takes the cells' current into
    the dummy while the pump is disabled.
 
+Enable switches in each branch
+   The first pump with ``en`` at the steering put a series enable switch in the vctrl branch of
+   UP and of DN and an always-on twin in each dummy branch. The ``settle`` bench at ff_cold
+   (``signoff sim``, schematic) then read the output's 1 µs frequency error wandering by about
+   ±20 ppm from window to window, and 20.3 ppm at the end against ±20, where the landed pump
+   wandered by about ±11 ppm. One series switch between the cells and each steering pair, so
+   that both branches share one switching node as before, brought it back to about ±11 ppm
+   (11.7 ppm at the end in ``signoff sim``, 6.6 ppm in the clean-clone CI run of 440e1f6).
+
+Phase search of the spur bench at ff_cold
+   With the repaired pump the ``spur`` bench at ff_cold (``signoff sim``, schematic) failed its
+   premise: vtune drifted 0.154 mV a cycle against 0.10. Its phase search had stopped at half
+   the drift limit judged on the whole filter's capacitance, where a charge left each cycle
+   moves C2 and C3 first. The search now judges the charge on C2 and C3 and took four runs
+   instead of two; vtune then drifted 0.087 mV a cycle and the spur read -62.9 dBc.
+
 Dummy branch pulled up
    The buffer's output sink could not absorb the UP current steered into the dummy branch, and
    vdum rose to 1.09 V when fb led. The sink was doubled and the PMOS output stage widened.
