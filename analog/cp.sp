@@ -169,9 +169,18 @@ XMsb vctrl en xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 XMsbd vdum enb xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bleed from the dummy, matches XMsb
 
 * hold vdum at vctrl with a unity-gain buffer
+* A standard NMOS pair leaves its tail in triode below vctrl of about 0.7 V when cold, so a
+* PMOS pair folded into the same loads takes over there.
 XMbt btail nsimp VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit tail
-XMb1 b1 vdum btail VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ weak inversion, tracks down to 0.5 V
-XMb2 b2 vctrl btail VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ weak inversion, tracks down to 0.5 V
+XMb1 b1 vdum btail VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ carries the upper range
+XMb2 b2 vctrl btail VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ carries the upper range
+XMpt ptail iref VDD VDD sky130_fd_pr__pfet_01v8 W=16 L=1 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two-unit tail off the pump reference
+XMp1 q1 vdum ptail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ low Vt, so it still conducts above 0.7 V when cold, where the NMOS pair takes over
+XMp2 q2 vctrl ptail VDD sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ low Vt, so it still conducts above 0.7 V when cold, where the NMOS pair takes over
+XMq1 q1 q1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folds XMp1 into b2
+XMq2 q2 q2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ folds XMp2 into b1
+XMq3 b2 q1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same sign as XMb2
+XMq4 b1 q2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same sign as XMb1
 XMb3 b1 b1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 XMb4 b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 XMb5 vdum b2 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources the DN current during UP pulses
