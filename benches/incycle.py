@@ -222,7 +222,7 @@ def main():
                   f"{widths.mean() * ip.REFERENCE:.3f} of a reference period", flush=True)
             report_enable(run, enable_at, reference[:ENABLE_CYCLES + 1], reference[-ENABLE_CYCLES - 1:],
                           current, bleed, network, vdd)
-            report_release(run, release_at, bounds[0], current, bleed, network, vdd)
+            report_release(run, release_at, bounds[0], reference[-1], current, bleed, network, vdd)
 
     # Compare the vctrl difference with the filter's response to the measured pump charge difference
     time, early, late = common_grid(pump_charge(runs["early"], enable_at, current, vdd),
@@ -268,12 +268,14 @@ def report_enable(run, enable_at, first, last, current, bleed, network, vdd):
     return iref_move, moves
 
 
-def report_release(run, release_at, until, current, bleed, network, vdd):
+def report_release(run, release_at, until, lock_end, current, bleed, network, vdd):
     """Print how far opening the bypass moves the filtered gate lines and vctrl in one run.
 
     Each line is judged by its means over whole reference cycles after the release against
     its mean over the cycle before it, so each mean holds one UP pulse. vctrl is judged as at
-    the enable, by the filter's response to the pump's current error from the release to `until`.
+    the enable, by the filter's response to the pump's current error from the release to `until`,
+    beside the same over as long a span in lock ending at `lock_end`, so the lock's own
+    cycles are left out of the release's share.
     """
     period = 1 / ip.REFERENCE
     cycles = int((run["time"][-1] - release_at) / period)
@@ -285,13 +287,22 @@ def report_release(run, release_at, until, current, bleed, network, vdd):
         before = ip.window_mean(run["time"], run[node], release_at - period, release_at)
         after = ip.cycle_means(run["time"], run[node], edges) - before
         moves[node] = float(after[np.argmax(np.abs(after))])
+
+    # Compare vctrl's response after the release with as long a span in lock
+    span = until - release_at
+    if not span > 0 or lock_end - span < until:
+        raise spice.SimulationError(f"no span in lock as long as the {span * 1e9:.1f} ns after the release")
     charge = pump_charge(run, run["time"][0], current, vdd, bleed)
-    inside = (charge["time"] >= release_at) & (charge["time"] <= until)
-    moves["v(xdut.vctrl)"] = vctrl_error(charge["time"][inside], (charge["pump"] - charge["detector"])[inside],
-                                         network)
-    print("# bypass release: " + ", ".join(f"{node[2:-1]} {move * 1e3:+.3f} mV" for node, move in moves.items())
-          + f" at most, lines over {cycles} cycles, vctrl from the pump's current error until the count",
-          flush=True)
+    error = charge["pump"] - charge["detector"]
+    spans = {}
+    for label, (begin, finish) in (("release", (release_at, until)), ("lock", (lock_end - span, lock_end))):
+        inside = (charge["time"] >= begin) & (charge["time"] <= finish)
+        spans[label] = vctrl_error(charge["time"][inside], error[inside], network)
+    moves["v(xdut.vctrl)"] = abs(spans["release"]) - abs(spans["lock"])
+    print("# bypass release: " + ", ".join(f"{node[2:-1]} {moves[node] * 1e3:+.3f} mV" for node in FILTERED_LINES)
+          + f" at most in cycle means over {cycles} cycles; the pump's current error moves vctrl by at most "
+          f"{spans['release'] * 1e3:+.3f} mV until the count and {spans['lock'] * 1e3:+.3f} mV over as long in "
+          f"lock, so the release adds {moves['v(xdut.vctrl)'] * 1e3:+.3f} mV", flush=True)
     return moves
 
 

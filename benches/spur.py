@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Reference spur bench."""
+import re
 import sys
 
 import numpy as np
@@ -24,13 +25,21 @@ SAMPLES_PER_CYCLE = 200
 # Premise limits: vtune's cycle mean and each bias node over the measured cycles
 DRIFT_LIMIT = 0.1e-3
 BIAS_LIMIT = 2e-3
-# Stop the phase search at half the drift limit, after at most this many runs
-SEARCH_RUNS = 5
 
 # Capacitors that hold the filter's charge (analog/loop_filter.sp)
 FILTER_CAPS = {"v(xfilter.zero)": 123e-12, "v(vctrl)": 4.7e-12, "v(vtune)": 1.33e-12}
 BIAS_NODES = ["v(nbias)", "v(pbias)", "v(iref_cp)", "v(vvar)"]
 SAVED = [*FILTER_CAPS, *BIAS_NODES, "v(ref_clk)", "v(div_clk)", "v(up)", "v(dn)"]
+
+# Phase search
+# A charge left each cycle moves C2 and C3 first, so the search judges it on them.
+# The first run lags by 0.3 of a period, where UP meets a bleed of 0.3 of UP.
+FAST_CAPACITANCE = FILTER_CAPS["v(vctrl)"] + FILTER_CAPS["v(vtune)"]
+FIRST_LEAD = 0.3 * PERIOD
+
+# Operating points of the block fit's pump deck, by the level of UP
+PUMP_DECK = spice.ROOT / "benches" / "fit" / "pump.cir"
+PUMP_STATES = {"idle": 0, "up": 1}
 
 
 def clock_pulses(start, count):
@@ -149,37 +158,91 @@ def check_bias(data, edges):
     return moves
 
 
-def search_lead(codes, vlock, current_guess):
-    """Divider lag behind the reference at which the pump's charge balances the bleed.
+def pump_current(trim, level):
+    """UP current and bleed of the pump at one trim code with vctrl held at `level`, from two operating points."""
+    lines = ["* Pump current at the lock voltage", *spice.models(),
+             f".param code={trim} up=0 dn=0 enable=1 level={level:.6f}", ".control"]
+    for state, up in PUMP_STATES.items():
+        lines += [f"alterparam up={up}", "reset", "op", f"echo pump {state}", "print i(vsense)", "destroy all"]
+    lines += ["quit", ".endc"]
+    log = spice.run_plain(PUMP_DECK, "\n".join(lines) + "\n", spice.run_folder() / "pump")
+    currents = read_pump(log)
 
-    The first step uses the nominal pump current, the next ones the secant of the
-    measured charge, which is linear in the lag while UP outlasts the reset pulse.
+    # Take UP against the bleed, both as currents into the pump's vctrl pin
+    up, bleed = currents["idle"] - currents["up"], currents["idle"]
+    if not (np.isfinite(up) and up > 0 and np.isfinite(bleed) and bleed > 0):
+        raise spice.SimulationError(f"the pump gives UP {up * 1e6:.3g} uA against a bleed of {bleed * 1e6:.3g} uA")
+    return up, bleed
+
+
+def read_pump(log):
+    """Current into the pump in each state of PUMP_STATES, as the log prints them."""
+    found = re.findall(r"^pump (\w+)\s*$\s*^i\(vsense\)\s*=\s*(\S+)\s*$", log, re.M | re.I)
+    if [state for state, _ in found] != list(PUMP_STATES):
+        raise spice.SimulationError(f"pump currents of {[state for state, _ in found]} in the log, "
+                                    f"not of {list(PUMP_STATES)}")
+    try:
+        return {state: float(value) for state, value in found}
+    except ValueError as error:
+        raise spice.SimulationError(f"garbled pump current: {error}") from None
+
+
+def balancing_lag(lag, charge, current):
+    """Divider lag that cancels the `charge` a cycle that a run at `lag` left, for a pump of UP `current`.
+
+    A longer lag keeps UP on for longer, so the charge a cycle grows by the UP current times the lag.
     """
+    if not (np.isfinite(charge) and charge != 0):
+        raise spice.SimulationError(f"a charge of {charge!r} C a cycle gives no correction of the lag")
+    if not (np.isfinite(current) and current > 0):
+        raise spice.SimulationError(f"a pump current of {current!r} A gives no correction of the lag")
+    return lag - charge / current
+
+
+def lock_run(name, codes, vlock, lead):
+    """One lock run at a divider lag; return its vectors and the charge it leaves a cycle."""
+    data = run(name, **codes, vlock=vlock, lead=lead)
+    check_presets(data, vlock)
+    charge = charge_per_cycle(data, measured_edges())
+    print(f"# {name}: divider {lead * 1e9:.4f} ns behind the reference, {charge * 1e15:+.2f} fC a cycle "
+          f"({charge / FAST_CAPACITANCE * 1e3:+.4f} mV a cycle on C2 and C3)", flush=True)
+    return data, charge
+
+
+def search_lead(codes, vlock, current):
+    """Divider lag behind the reference at which the pump's charge balances the bleed, and its run.
+
+    A first run whose charge moves C2 and C3 by less than half the drift limit a cycle is
+    measured. Otherwise one more run at the lag that cancels its charge through the pump's
+    UP current is measured, whatever it leaves, and the premise check judges it.
+    """
+    lead = FIRST_LEAD
+    data, charge = lock_run("lock0", codes, vlock, lead)
+    if abs(charge) / FAST_CAPACITANCE < DRIFT_LIMIT / 2:
+        print("# phase search: 1 lock run", flush=True)
+        return lead, data
+
+    # Correct the lag in one step
+    lead = balancing_lag(lead, charge, current)
+    if not 0 < lead < 0.8 * PERIOD:
+        raise spice.SimulationError(f"the phase search left the reference period ({lead * 1e9:.3f} ns)")
+    data, _ = lock_run("lock1", codes, vlock, lead)
+    print("# phase search: 2 lock runs", flush=True)
+    return lead, data
+
+
+def check_premise(data):
+    """Fail a measured run that is not in a periodic steady state; return vtune's drift a cycle."""
     edges = measured_edges()
-    # Judge the charge on C2 and C3, which it moves first, not on the whole filter
-    capacitance = FILTER_CAPS["v(vctrl)"] + FILTER_CAPS["v(vtune)"]
-    lead = 0.3 * PERIOD
-    tried = []
-    for attempt in range(SEARCH_RUNS):
-        data = run(f"lock{attempt}", **codes, vlock=vlock, lead=lead)
-        check_presets(data, vlock)
-        charge = charge_per_cycle(data, edges)
-        tried.append((lead, charge))
-        print(f"# lock{attempt}: divider {lead * 1e9:.4f} ns behind the reference, {charge * 1e15:+.2f} fC a cycle "
-              f"({charge / capacitance * 1e3:+.4f} mV a cycle on C2 and C3)", flush=True)
-        if abs(charge) / capacitance < DRIFT_LIMIT / 2:
-            return lead, data
-        if len(tried) == 1:
-            slope = current_guess
-        else:
-            (lead_a, charge_a), (lead_b, charge_b) = tried[-2:]
-            slope = (charge_b - charge_a) / (lead_b - lead_a)
-            if slope <= 0:
-                raise spice.SimulationError("the pump's charge does not grow with the divider's lag")
-        lead -= charge / slope
-        if not 0 < lead < 0.8 * PERIOD:
-            raise spice.SimulationError(f"the phase search left the reference period ({lead * 1e9:.3f} ns)")
-    raise spice.SimulationError(f"no balancing phase after {SEARCH_RUNS} runs")
+    drift = cycle_slope(data["time"], data["v(vtune)"], edges)
+    control_drift = cycle_slope(data["time"], data["v(vctrl)"], edges)
+    moves = check_bias(data, edges)
+    print(f"# premise: vtune drifts {drift * 1e3:+.4f} mV a cycle, vctrl {control_drift * 1e3:+.4f} mV a cycle "
+          f"(limit {DRIFT_LIMIT * 1e3:.2f}); bias moves " +
+          ", ".join(f"{node} {move * 1e3:.3f} mV" for node, move in moves.items()) +
+          f" (limit {BIAS_LIMIT * 1e3:.0f})", flush=True)
+    check_drift("vtune", drift, DRIFT_LIMIT)
+    return drift
 
 
 def main():
@@ -196,19 +259,17 @@ def main():
     print(f"# band {tuned['band']}, trim {trim}, lock voltage {vlock:.4f} V, Kvco {kvco / 1e6:.2f} MHz/V local, "
           f"{tuned['kvco_secant'] / 1e6:.2f} MHz/V secant", flush=True)
 
+    # Measure the pump's UP current at the lock voltage
+    current, bleed = pump_current(trim, vlock)
+    print(f"# pump at trim {trim}, vctrl {vlock:.4f} V: UP {current * 1e6:.3f} uA, bleed {bleed * 1e6:.3f} uA "
+          f"({bleed / current:.4f} of UP)", flush=True)
+
     # Find the divider phase that holds vctrl
-    lead, data = search_lead(codes, vlock, ip.nominal_pump(trim, vdd))
+    lead, data = search_lead(codes, vlock, current)
 
     # Check the periodic steady state and the bias
+    check_premise(data)
     edges = measured_edges()
-    drift = cycle_slope(data["time"], data["v(vtune)"], edges)
-    control_drift = cycle_slope(data["time"], data["v(vctrl)"], edges)
-    moves = check_bias(data, edges)
-    print(f"# premise: vtune drifts {drift * 1e3:+.4f} mV a cycle, vctrl {control_drift * 1e3:+.4f} mV a cycle "
-          f"(limit {DRIFT_LIMIT * 1e3:.2f}); bias moves " +
-          ", ".join(f"{node} {move * 1e3:.3f} mV" for node, move in moves.items()) +
-          f" (limit {BIAS_LIMIT * 1e3:.0f})", flush=True)
-    check_drift("vtune", drift, DRIFT_LIMIT)
 
     # Take the ripple on vtune and the spur
     amplitudes, mean, _ = ripple(data["time"], data["v(vtune)"], edges[0], REFERENCE, MEASURED)

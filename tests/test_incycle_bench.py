@@ -119,9 +119,31 @@ def test_report_release_known_answers():
     steps = {"v(xdut.xcp.ireff)": 0.5e-3, "v(xdut.xcp.nbiasf)": -0.2e-3, "v(xdut.xcp.nbleedf)": 0.0}
     for node, step in steps.items():
         run[node] = np.where(time < release, 0.7, 0.7 + step)
-    moves = incycle.report_release(run, release, 60e-9, 50e-6, 10e-6, incycle.NOMINAL, 1.8)
+    moves = incycle.report_release(run, release, 60e-9, 110e-9, 50e-6, 10e-6, incycle.NOMINAL, 1.8)
     for node, step in steps.items():
         assert moves[node] == pytest.approx(step, abs=1e-6)
     assert moves["v(xdut.vctrl)"] == pytest.approx(0.0, abs=1e-7)
     with pytest.raises(incycle.spice.SimulationError, match="no whole reference cycle"):
-        incycle.report_release(run, time[-1] - 5e-9, time[-1], 50e-6, 10e-6, incycle.NOMINAL, 1.8)
+        incycle.report_release(run, time[-1] - 5e-9, time[-1], time[-1], 50e-6, 10e-6, incycle.NOMINAL, 1.8)
+    with pytest.raises(incycle.spice.SimulationError, match="no span in lock"):
+        incycle.report_release(run, release, 60e-9, 80e-9, 50e-6, 10e-6, incycle.NOMINAL, 1.8)
+
+
+def test_report_release_subtracts_the_lock_share():
+    # 1 uA too much for 10 ns after a release at 30 ns, and 0.5 uA for 10 ns in lock, in either order
+    release, until, lock_end = 30e-9, 60e-9, 115e-9
+    for after, in_lock in ((1e-6, 0.5e-6), (0.5e-6, 1e-6)):
+        run = enable_run(0.0, 0.0)
+        time = run["time"]
+        up = next(name for name in run if "xmsu" in name)
+        run[up] = (np.where((time >= release) & (time < release + 10e-9), after, 0.0)
+                   + np.where((time >= lock_end - 20e-9) & (time < lock_end - 10e-9), in_lock, 0.0))
+        for node in incycle.FILTERED_LINES:
+            run[node] = np.full_like(time, 0.7)
+        moves = incycle.report_release(run, release, until, lock_end, 50e-6, 10e-6, incycle.NOMINAL, 1.8)
+        alone = incycle.vctrl_error(time[(time >= release) & (time <= until)],
+                                    run[up][(time >= release) & (time <= until)], incycle.NOMINAL)
+        shared = moves["v(xdut.vctrl)"]
+        print(f"release {after * 1e6:.1f} uA, lock {in_lock * 1e6:.1f} uA: the release adds {shared * 1e3:+.4f} mV")
+        assert alone > 0
+        assert shared == pytest.approx(alone * (1 - in_lock / after), rel=0.02)

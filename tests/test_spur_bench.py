@@ -103,35 +103,103 @@ def test_missing_vector_raises(tmp_path):
 
 
 def fake_run(balance, current):
-    """A stand-in for one lock run whose pump leaves current * (lead - balance) on C1 each cycle."""
+    """A stand-in for one lock run whose pump leaves current * (lead - balance) on C2 and C3 each cycle."""
     calls = []
 
     def run(name, *, band, trim, vlock, lead):
         calls.append(lead)
         time = np.linspace(0.0, spur.START + spur.CYCLES * spur.PERIOD + 0.2e-9, 20001)
         charge = current * (lead - balance)
-        data = {"time": time, "v(vctrl)": np.full(time.size, vlock), "v(vtune)": np.full(time.size, vlock),
-                "v(xfilter.zero)": vlock + charge / 123e-12 * time / spur.PERIOD}
+        ramp = vlock + charge / spur.FAST_CAPACITANCE * time / spur.PERIOD
+        data = {"time": time, "v(vctrl)": ramp, "v(vtune)": ramp.copy(),
+                "v(xfilter.zero)": np.full(time.size, vlock)}
+        data.update({node: np.full(time.size, 0.6) for node in spur.BIAS_NODES})
         return data
 
     return run, calls
 
 
+def test_balancing_lag_known_answer():
+    print("5 fC a cycle left at 3 ns of lag by a 50 uA pump")
+    assert spur.balancing_lag(3e-9, 5e-15, 50e-6) == pytest.approx(2.9e-9, abs=1e-15)
+
+
+def test_balancing_lag_moves_the_other_way_for_a_charge_of_the_other_sign():
+    print("-5 fC a cycle left at 3 ns of lag by a 50 uA pump")
+    assert spur.balancing_lag(3e-9, -5e-15, 50e-6) == pytest.approx(3.1e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("charge, current", [(0.0, 50e-6), (float("nan"), 50e-6), (float("inf"), 50e-6),
+                                             (5e-15, 0.0), (5e-15, float("nan")), (5e-15, float("inf")),
+                                             (5e-15, -50e-6)])
+def test_balancing_lag_refuses_a_charge_or_current_it_cannot_use(charge, current):
+    print(f"correcting with {charge} C a cycle and {current} A")
+    with pytest.raises(spur.spice.SimulationError, match="no correction"):
+        spur.balancing_lag(3e-9, charge, current)
+
+
 @pytest.mark.parametrize("balance", [2.2e-9, 3.6e-9])
-def test_lead_search_converges_from_either_side(monkeypatch, balance):
-    print(f"searching a pump that balances at {balance * 1e9:.1f} ns")
+def test_lead_search_lands_on_the_balance_in_one_step(monkeypatch, balance):
+    print(f"searching a 50 uA pump that balances at {balance * 1e9:.1f} ns")
     run, calls = fake_run(balance, 50e-6)
     monkeypatch.setattr(spur, "run", run)
-    lead, _ = spur.search_lead({"band": 7, "trim": 12}, 0.9, 80e-6)
+    lead, data = spur.search_lead({"band": 7, "trim": 12}, 0.9, 50e-6)
     assert lead == pytest.approx(balance, abs=0.05e-12)
-    assert 2 <= len(calls) <= 3
+    assert calls == [pytest.approx(spur.FIRST_LEAD), pytest.approx(balance, abs=0.05e-12)]
+    assert abs(spur.check_premise(data)) < 1e-9
+
+
+def test_lead_search_measures_a_first_run_that_balances(monkeypatch):
+    print("searching a pump that balances 2 ps after the first lag")
+    run, calls = fake_run(spur.FIRST_LEAD + 2e-12, 50e-6)
+    monkeypatch.setattr(spur, "run", run)
+    lead, _ = spur.search_lead({"band": 7, "trim": 12}, 0.9, 50e-6)
+    assert lead == spur.FIRST_LEAD
+    assert len(calls) == 1
+
+
+def test_lead_search_stops_after_two_runs_when_the_current_is_wrong(monkeypatch):
+    print("searching a 50 uA pump with 80 uA")
+    run, calls = fake_run(2.2e-9, 50e-6)
+    monkeypatch.setattr(spur, "run", run)
+    lead, data = spur.search_lead({"band": 7, "trim": 12}, 0.9, 80e-6)
+    assert len(calls) == 2
+    assert lead == pytest.approx(2.5e-9, abs=0.05e-12)
+    with pytest.raises(spur.spice.SimulationError, match="drifts"):
+        spur.check_premise(data)
 
 
 def test_lead_search_refuses_a_pump_of_the_wrong_sign(monkeypatch):
-    run, _ = fake_run(2.8e-9, -50e-6)
+    run, calls = fake_run(2.8e-9, -50e-6)
     monkeypatch.setattr(spur, "run", run)
+    with pytest.raises(spur.spice.SimulationError, match="drifts"):
+        _, data = spur.search_lead({"band": 7, "trim": 12}, 0.9, 50e-6)
+        spur.check_premise(data)
+    assert len(calls) == 2
+
+
+def pump_log(idle, up):
+    return (f"Circuit: * pump current at the lock voltage\npump idle\ni(vsense) = {idle:.9e}\n"
+            f"ngspice-45 done\npump up\ni(vsense) = {up:.9e}\n")
+
+
+def test_pump_current_from_the_two_operating_points(monkeypatch):
+    print("reading 19.5 uA of bleed and 64.5 uA of UP from a pump log")
+    monkeypatch.setattr(spur.spice, "run_plain", lambda deck, setting, folder: pump_log(19.5e-6, -45e-6))
+    monkeypatch.setattr(spur.spice, "models", lambda: [])
+    up, bleed = spur.pump_current(11, 1.0094)
+    assert up == pytest.approx(64.5e-6, rel=1e-9)
+    assert bleed == pytest.approx(19.5e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", [pump_log(19.5e-6, 25e-6), pump_log(-19.5e-6, -45e-6),
+                                 pump_log(19.5e-6, -45e-6).replace("pump up", "pump down"),
+                                 pump_log(19.5e-6, -45e-6).replace("-4.5", "-4.x")])
+def test_pump_current_refuses_a_log_it_cannot_use(monkeypatch, log):
+    monkeypatch.setattr(spur.spice, "run_plain", lambda deck, setting, folder: log)
+    monkeypatch.setattr(spur.spice, "models", lambda: [])
     with pytest.raises(spur.spice.SimulationError):
-        spur.search_lead({"band": 7, "trim": 12}, 0.9, 50e-6)
+        spur.pump_current(11, 1.0094)
 
 
 def test_preset_check_passes_a_run_that_starts_at_its_presets():
