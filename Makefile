@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(wildcard analog/*.sp)
 
-.PHONY: all rtl netlists layout layout-plots test pytest signoff loop lock crossings tables phase-noise temperature quadrature-mc clean
+.PHONY: all rtl netlists layout layout-plots test pytest signoff loop loop-presets pump-buffer lock crossings tables phase-noise temperature quadrature-mc clean
 
 all: rtl netlists layout
 
@@ -94,6 +94,25 @@ signoff:
 # Run the whole transistor loop at tt by itself, outside CI
 loop:
 	signoff sim signoff/abalun.toml loop --corner tt --out build/loop
+
+# Run the whole transistor loop at tt with its presets as built and moved by +1 and -1 mV, outside CI
+# The three runs go side by side, each with its fit in a second thread.
+PRESET_SHIFTS := 0 1 -1
+loop-presets:
+	@mkdir -p build
+	@for shift in $(PRESET_SHIFTS); do \
+		echo "loop at tt, presets moved by $$shift mV, log in build/loop-presets$$shift.log"; \
+		LOOP_PRESET_SHIFT_MV=$$shift signoff sim signoff/abalun.toml loop --corner tt --out build/loop-presets$$shift \
+			> build/loop-presets$$shift.log 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for shift in $(PRESET_SHIFTS); do \
+		echo "presets moved by $$shift mV:"; grep -E '^row |^# the model puts|^SIGNOFF' build/loop-presets$$shift.log || status=1; \
+	done; exit $$status
+
+# Check the pump's dummy buffer and steering currents at the cold and hot ends, outside CI
+pump-buffer:
+	$(PYTHON) benches/pump_buffer.py --out build/pump-buffer
+	$(PYTHON) benches/pump_buffer.py --currents --out build/pump-buffer-currents
 
 # Run each block's shortest bench at the corner crossings, outside CI
 crossings:

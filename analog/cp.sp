@@ -57,14 +57,14 @@ XCnbleed2 nbleedf VSS sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5 $ 12.5 pF plate, 
 XCnbleed3 nbleedf VSS sky130_fd_pr__cap_mim_m3_1 w=78.5 l=78.5 $ 12.5 pF plate, four give a 1.6 kHz corner
 XMfnnbleed nbleed fast nbleedf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while fast
 XMfpnbleed nbleed fastb nbleedf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass while fast, with XMfn a transmission gate for every line level
-XRpcasa pcas pcasr VSS sky130_fd_pr__res_high_po_0p35 l=899 $ 1 MOhm, half the line's resistor
-XRpcasb pcasr pcasf VSS sky130_fd_pr__res_high_po_0p35 l=899 $ 1 MOhm, 2 MOhm in all
-XCpcas0 pcasf VDD sky130_fd_pr__cap_mim_m3_1 w=70.2 l=70.2 $ 10 pF, 8 kHz corner; a cascode gate adds little noise
+XRpcasa pcas pcasr VSS sky130_fd_pr__res_high_po_0p35 l=45 $ 50 kOhm, half the line's resistor
+XRpcasb pcasr pcasf VSS sky130_fd_pr__res_high_po_0p35 l=45 $ 50 kOhm, 100 kOhm in all; the off bits' switches leak about 0.1 uA into the line at ff and 125 C
+XCpcas0 pcasf VDD sky130_fd_pr__cap_mim_m3_1 w=70.2 l=70.2 $ 10 pF, 160 kHz corner; a cascode gate adds little noise
 XMfnpcas pcas fast pcasf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while fast
 XMfppcas pcas fastb pcasf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass while fast, with XMfn a transmission gate for every line level
-XRncasa ncas ncasr VSS sky130_fd_pr__res_high_po_0p35 l=899 $ 1 MOhm, half the line's resistor
-XRncasb ncasr ncasf VSS sky130_fd_pr__res_high_po_0p35 l=899 $ 1 MOhm, 2 MOhm in all
-XCncas0 ncasf VSS sky130_fd_pr__cap_mim_m3_1 w=70.2 l=70.2 $ 10 pF, 8 kHz corner; a cascode gate adds little noise
+XRncasa ncas ncasr VSS sky130_fd_pr__res_high_po_0p35 l=45 $ 50 kOhm, half the line's resistor
+XRncasb ncasr ncasf VSS sky130_fd_pr__res_high_po_0p35 l=45 $ 50 kOhm, 100 kOhm in all; the off bits' switches leak about 0.1 uA into the line at ff and 125 C
+XCncas0 ncasf VSS sky130_fd_pr__cap_mim_m3_1 w=70.2 l=70.2 $ 10 pF, 160 kHz corner; a cascode gate adds little noise
 XMfnncas ncas fast ncasf VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bypass while fast
 XMfpncas ncas fastb ncasf VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bypass while fast, with XMfn a transmission gate for every line level
 
@@ -170,7 +170,9 @@ XMsbd vdum enb xb VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd
 
 * hold vdum at vctrl with a unity-gain buffer
 * A standard NMOS pair leaves its tail in triode below vctrl of about 0.7 V when cold, so a
-* PMOS pair folded into the same loads takes over there.
+* PMOS pair folded into the same loads takes over there. The output is class A with a sink of
+* twice the top trim, because a missing reference edge holds DN on and leaves the whole UP
+* current in the dummy for as long as the edges stay away.
 XMbt btail nsimp VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two-unit tail
 XMb1 b1 vdum btail VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ carries the upper range
 XMb2 b2 vctrl btail VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ carries the upper range
@@ -183,9 +185,9 @@ XMq3 b2 q1 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.5
 XMq4 b1 q2 VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same sign as XMb1
 XMb3 b1 b1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
 XMb4 b2 b1 VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load
-XMb5 vdum b2 VDD VDD sky130_fd_pr__pfet_01v8 W=32 L=0.5 nf=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ sources the DN current during UP pulses
-XMb6 vdum nsimp VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=1 nf=8 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ eight units, sinks UP current while DN leads
-XRz b2 bz VSS sky130_fd_pr__res_high_po_0p35 l=10 $ nulling zero, ~10 kOhm
-XCc bz vdum sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ Miller capacitor, ~0.8 pF
-XCd vdum VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ holds vdum during pulses, ~3.2 pF
+XMb5 vdum b2 VDD VDD sky130_fd_pr__pfet_01v8 W=256 L=0.5 nf=32 ad=38.28 as=38.28 pd=264.58 ps=264.58 $ 64 units at XMb3's density, so b2 sits at b1 when balanced, and wide for gm
+XMb6 vdum nsimp VSS VSS sky130_fd_pr__nfet_01v8 W=256 L=1 nf=64 ad=37.7 as=37.7 pd=260.58 ps=260.58 $ 64 units, twice trim 31, sinks the whole UP current while DN is held
+XRz b2 bz VSS sky130_fd_pr__res_high_po_0p35 l=3 $ nulling zero, ~3.3 kOhm; 10 kOhm let vdum overshoot a falling step by 28 % at ff 125 C
+XCc bz vdum sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ Miller capacitor, ~1.25 pF, keeps the loop damped with XCd
+XCd vdum VSS sky130_fd_pr__cap_mim_m3_1 w=89 l=89 $ ~16 pF, holds vdum within 50 mV through a 3 ns pulse at trim 31
 .ends
