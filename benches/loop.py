@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Whole transistor IP: lock, hold and settling after a 200 ps reference step."""
+"""Whole transistor IP: lock, hold and settling after a reference phase step."""
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,7 +11,7 @@ import ip
 import spice
 import tuning
 from measure import crossings, freq_error_ppm, read_raw, settle_time, tie
-from measure.agreement import agreement_pct, step_response
+from measure.agreement import agreement_pct, step_response, tail_ppm
 from model import loop as linear
 
 NINT, FRAC, SEED = 8, 26214, 0xACE1
@@ -18,10 +19,12 @@ RATIO = ip.PRESCALE * (NINT + FRAC / 2**20)
 TARGET = RATIO * ip.REFERENCE
 # Period of clk_i, a quarter of the oscillator's frequency
 PERIOD = ip.PRESCALE / TARGET
-STEP = 200e-12
+# The step's own frequency tail must fall under a quarter of the lock row by the last microsecond
+STEP = 100e-12
+LOCK_ROW_PPM = 20.0
 STEP_EDGE = 8
 ENABLE_EDGE = 0
-AFTER = 2.2e-6
+AFTER = 2.7e-6
 WINDOW = 1e-6
 SETTLE_BAND = 25e-12
 SAVED = ["v(clk_i)", "v(div_clk)", "v(ref_clk)", "v(lp)", "v(ln)", "v(xdut.vctrl)", "v(xdut.vtune)",
@@ -55,6 +58,10 @@ def transistor_run(tuned, trim):
     # Correct the lock voltage on the whole IP with the pump off, and time the divider
     codes = {"band": tuned["band"], "trim": trim}
     vlock, injection, sink = ip.lock_voltage(TARGET, tuned["vlock"], tuned["kvco_local"], codes, word)
+    shift = preset_shift()
+    if shift:
+        vlock += shift
+        print(f"# every preset moved by {shift * 1e3:+.2f} mV, vtune now {vlock:.5f} V", flush=True)
     aligned = ip.divider_timing("timing", vlock, injection, codes, word, sink, raised=sink)
     offset = ip.reference_offset(NINT, FRAC, SEED, int((0.2e-6 + AFTER) * ip.REFERENCE), spice.run_folder())
 
@@ -110,6 +117,11 @@ def compare(run, step_at, last, seconds, points, tuned, trim, model_time, model_
     # Compare the phase-step response with the model's
     response_time, response = step_response(whole, drift, step_at, STEP)
     agreement = agreement_pct(response_time, response, model_time, model_response)
+    own_tail = tail_ppm(model_time, model_response, STEP, (last[0] - step_at, last[1] - step_at))
+    print(f"# the model puts the step's own tail at {own_tail:+.2f} ppm over the last microsecond", flush=True)
+    if abs(own_tail) > LOCK_ROW_PPM / 4:
+        raise spice.SimulationError(f"the step's own tail is {own_tail:+.2f} ppm over the last microsecond, "
+                                    f"more than a quarter of the lock row's {LOCK_ROW_PPM:.0f} ppm")
     for at in (0.1e-6, 0.3e-6, 0.6e-6, 1.0e-6, 2.0e-6):
         near = int(np.argmin(np.abs(response_time - at)))
         print(f"# step response at {response_time[near] * 1e6:.2f} us: transistors {response[near]:.3f}, "
@@ -139,6 +151,18 @@ def model_step(tuned, trim):
           flush=True)
     times = np.linspace(0.0, AFTER + 0.2e-6, 4001)
     return times, linear.step_response(setting, 1.0, times)
+
+
+def preset_shift():
+    """Shift (V) of every preset from LOOP_PRESET_SHIFT_MV, which make loop-presets sets."""
+    text = os.environ.get("LOOP_PRESET_SHIFT_MV", "0")
+    try:
+        shift = float(text)
+    except ValueError:
+        raise ValueError(f"LOOP_PRESET_SHIFT_MV is {text!r}, not a number of millivolts") from None
+    if not abs(shift) <= 5:
+        raise ValueError(f"LOOP_PRESET_SHIFT_MV is {text}, outside +-5 mV")
+    return shift * 1e-3
 
 
 def step_edge(run):

@@ -50,3 +50,29 @@ def agreement_pct(time, response, model_time, model_response):
                          f"{model_time[0]:.3e}..{model_time[-1]:.3e} s")
     predicted = np.interp(time, model_time, model_response)
     return float(np.max(np.abs(response - predicted)) * 100.0)
+
+
+def tail_ppm(time, response, step, window):
+    """Frequency error (ppm) that a normalised step response leaves over a window after the step.
+
+    The response is the delay of the output's edges as a share of a reference delay of `step`
+    seconds, so edges falling further behind read as a negative frequency error. The slope is
+    fitted by regression over the points inside window = (begin, end), times from the step.
+    """
+    time = np.asarray(time, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if time.ndim != 1 or time.shape != response.shape:
+        raise ValueError("the response needs as many instants as values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(response))):
+        raise ValueError("the response holds NaN or infinite values")
+    if step == 0 or not np.isfinite(step):
+        raise ValueError(f"step must be finite and non-zero, got {step}")
+    begin, end = window
+    if not begin < end or begin < time[0] or end > time[-1]:
+        raise ValueError(f"window {begin:.3e}..{end:.3e} s does not lie inside the response's "
+                         f"{time[0]:.3e}..{time[-1]:.3e} s")
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 3:
+        raise ValueError(f"{inside.sum()} points in the window, at least 3 needed")
+    slope = np.polyfit(time[inside], response[inside] * step, 1)[0]
+    return float(-slope * 1e6)

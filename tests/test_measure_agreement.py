@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from measure.agreement import agreement_pct, step_response  # noqa: E402
+from measure.agreement import agreement_pct, step_response, tail_ppm  # noqa: E402
 
 STEP = 200e-12
 PERIOD = 1.25e-9
@@ -88,3 +88,45 @@ def test_garbled_inputs_fail():
         agreement_pct(time, response, np.linspace(0, 0.5e-6, 100), np.zeros(100))
     with pytest.raises(ValueError):
         agreement_pct(time, response * np.nan, np.linspace(0, 2e-6, 100), np.zeros(100))
+
+
+def test_tail_of_a_known_ramp():
+    time = np.linspace(0, 3e-6, 3001)
+    # edges gaining 1 ps per microsecond on a 100 ps step: 1 ppm fast
+    response = 0.5 - 0.01 * time / 1e-6
+    figure = tail_ppm(time, response, 100e-12, (1.2e-6, 2.2e-6))
+    print(f"ramp tail: {figure:.4f} ppm")
+    assert figure == pytest.approx(1.0, rel=1e-6)
+
+
+def test_tail_sign_and_step_size():
+    time = np.linspace(0, 3e-6, 3001)
+    falling_behind = 0.5 + 0.01 * time / 1e-6
+    assert tail_ppm(time, falling_behind, 100e-12, (1.2e-6, 2.2e-6)) == pytest.approx(-1.0, rel=1e-6)
+    assert tail_ppm(time, falling_behind, 200e-12, (1.2e-6, 2.2e-6)) == pytest.approx(-2.0, rel=1e-6)
+
+
+def test_tail_of_a_settling_response_reads_the_window_it_is_given():
+    time = np.linspace(0, 6e-6, 6001)
+    response = 1 - np.exp(-time / 1e-6)
+    early = tail_ppm(time, response, 200e-12, (1.0e-6, 2.0e-6))
+    late = tail_ppm(time, response, 200e-12, (3.0e-6, 4.0e-6))
+    print(f"tail early {early:.3f} ppm, late {late:.3f} ppm")
+    assert early < late < 0
+    assert abs(early) == pytest.approx(200e-12 / 1e-6 * 1e6 * np.exp(-1.5), rel=0.05)
+
+
+def test_tail_rejects_bad_input():
+    time = np.linspace(0, 3e-6, 3001)
+    response = np.ones_like(time)
+    for window in ((2.0e-6, 4.0e-6), (2.0e-6, 1.0e-6), (-1e-6, 1e-6)):
+        with pytest.raises(ValueError):
+            tail_ppm(time, response, 100e-12, window)
+    with pytest.raises(ValueError):
+        tail_ppm(time, response, 0.0, (1e-6, 2e-6))
+    with pytest.raises(ValueError):
+        tail_ppm(time[:-1], response, 100e-12, (1e-6, 2e-6))
+    broken = response.copy()
+    broken[1500] = np.nan
+    with pytest.raises(ValueError):
+        tail_ppm(time, broken, 100e-12, (1e-6, 2e-6))
