@@ -643,3 +643,62 @@ of one bench at one corner on this landing's code, unless a row names the clean-
      - The continuous bleed in strong inversion, as the plan prefers. No pulsed bleed was built.
      - ``incycle`` prints the mean UP width at every corner (3.48 ns at tt and 3.67 ns at
        ss_hot, with the reset pulse).
+
+Review of the fifth landing
+---------------------------
+
+A review of the fifth landing ran CI on a clean clone alone on 8 cores and swept the pump's
+dummy buffer and the loop's start by hand. Its findings and their state in this landing are
+below. The figures come from ``signoff sim`` runs of one bench at one corner and from scratch
+DC sweeps on this landing's code, unless a row names the clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R25
+     - The pump's dummy buffer starved its tail below vctrl of about 0.7 V when cold, so vdum
+       could stray from vctrl in a cycle without an UP pulse and kick vctrl at the next edge.
+     - medium
+     - A low-Vt PMOS pair on a two-unit tail, folded into the buffer's loads, carries vctrl
+       below the NMOS pair's reach (Design failures, Dummy buffer starved when cold). The
+       output sink is 64 units, twice the top trim, because a missing reference edge holds DN
+       on and leaves all of UP in the dummy; with the old 8-unit sink vdum ran to the rail and
+       the returning edge put 45 to 70 % of a cycle's bleed charge into vctrl at 0.50 V. The
+       same bench found the cascode lines pulled up at ff and 125 °C (Design failures, Cascode
+       line pulled up at ff and 125 °C).
+     - ``make pump-buffer`` (schematic, this landing's pump): DC sweeps at ss and tt at -40 °C
+       and ff and tt at 125 °C (1.71 V), where one of the two tails carries at least 96.5 % of
+       its nominal current from 0.45 to 1.25 V and vdum stays within 4.5 mV of vctrl; transients
+       at vctrl 0.50 and 1.20 V, trims 9 and 31, with ten reference edges and then ten divider
+       edges removed, where vdum strays at most 33.2 mV and the returning edge puts at most
+       1.6 % of a cycle's bleed charge into vctrl; the bleed 0.2994 to 0.3017 of UP and DN
+       within 0.54 % of UP at trim 15 with the bypass open. 560 s and 156 s of CPU.
+   * - R26
+     - The lock row read the 200 ps step's own frequency tail (9 to 12 ppm in the model over
+       the last microsecond) and the presets' error, not the hold of lock.
+     - medium
+     - The step is 100 ps and the run ends 2.7 µs after it. The bench prints the model's tail
+       over the row's window for its own fitted lock point and fails a run where it exceeds a
+       quarter of the row (Design failures, Lock row read the step's own tail).
+     - ``make loop-presets``, three ``loop`` runs at tt side by side on the pump before its
+       output sink was widened (commit f15dd7b with this landing's bench): as built 3.4 ppm,
+       4.5 ps, 0.46 µs and 15.6 %; presets 1 mV higher 3.0 ppm, 7.0 ps, 0.50 µs and 9.7 %;
+       1 mV lower 6.3 ppm, 7.1 ps, 0.43 µs and 18.6 %. The model's tail read +4.68 ppm in
+       each. The agreement moves about 4.5 % a millivolt of preset (``case_loop_margin``).
+   * - R27
+     - CI took about 352 CPU-minutes against the plan's 180, and the ``spur`` bench ran three
+       whole lock runs a corner to find the divider's phase.
+     - high while CI may get 2 cores
+     - The ``spur`` bench measures the pump's UP current at the corner and trim and moves the
+       lag once by the first run's charge, so it makes two lock runs at most (Design
+       failures, Phase search of the spur bench at ff_cold). The 180 CPU-minutes stay listed
+       (``case_ci_time``).
+     - ``spur`` at each corner: 2 lock runs, 346 to 389 s of CPU a corner against about 600;
+       the closing note's clean-clone CI run, with each bench's CPU time.
+

@@ -355,8 +355,42 @@ Phase search of the spur bench at ff_cold
    With the repaired pump the ``spur`` bench at ff_cold (``signoff sim``, schematic) failed its
    premise: vtune drifted 0.154 mV a cycle against 0.10. Its phase search had stopped at half
    the drift limit judged on the whole filter's capacitance, where a charge left each cycle
-   moves C2 and C3 first. The search now judges the charge on C2 and C3 and took four runs
-   instead of two; vtune then drifted 0.087 mV a cycle and the spur read -62.9 dBc.
+   moves C2 and C3 first. The search then judged the charge on C2 and C3 and took four runs
+   instead of two; vtune drifted 0.087 mV a cycle and the spur read -62.9 dBc. Its first step
+   had used the nominal unit current, 56.0 µA at ff_cold where the pump gives 64.5 µA, so the
+   secant needed more runs. The bench now measures the UP current at the corner and trim with
+   vctrl at the lock voltage (two operating points of the pump fit's deck) and moves the lag
+   once by the first run's charge over that current. The second run is the measured one and
+   its premise judges it. In ``signoff sim`` runs at each corner (schematic, 2 lock runs each)
+   vtune drifted 0.009 to 0.019 mV a cycle against 0.10, and the spur read -67.4, -72.7 and
+   -62.8 dBc at tt, ss_hot and ff_cold, in 346 to 389 s of CPU a corner.
+
+Dummy buffer starved when cold
+   The buffer that holds vdum at vctrl had an NMOS input pair (10 by 0.5 µm a finger) on a
+   two-unit tail. In a DC sweep of the pump and its bias block at 1.71 V with trim 15, vctrl at
+   0.50 V left the tail 1.1 % of its nominal current at ss and -40 °C and 15 % at tt and 27 °C,
+   and it reached 90 % only near 0.75 V when cold. A slow buffer lets vdum stray from vctrl in a
+   cycle without an UP pulse, and the steering nodes then dump that difference into vctrl at the
+   next edge. A low-Vt NMOS pair still left 23 % at 0.50 V at ss and -40 °C, because its Vgs
+   there is about 0.56 V. A PMOS pair of the standard device on a two-unit tail, folded into
+   the same loads, covered the low end but left a gap near 0.60 V at ss and -40 °C, where the
+   two tails carried 18 % and 30 %. The PMOS pair is now of the low-Vt device, so it conducts up
+   to about 0.75 V when cold and overlaps the NMOS pair. From 0.45 to 1.25 V at ss and tt at
+   -40 °C and ff and tt at 125 °C, one of the two tails carries at least 96.5 % of its nominal
+   current, and vdum stays within 2.3 mV of vctrl up to 1.20 V (scratch DC sweeps, schematic).
+
+Cascode line pulled up at ff and 125 °C
+   With the gate-line bypass open, as in lock, the pump's UP current at ff, 125 °C and 1.71 V
+   read 25 % below DN at every trim (47.3 against 63.4 µA at trim 15), so the bleed came to
+   0.40 of UP. The switches of each trim bit that is off hold the cascode gate at VDD, and their
+   PMOS at zero gate drive leaks about 0.1 µA from there into the filtered pcas line, which
+   its 2 MΩ turned into 220 mV. ss at 125 °C and every cold corner leak far less, and the
+   sign-off corners did not show it. The two cascode lines now have 100 kΩ. A cascode gate's
+   noise reaches the output little, so the lower corner (160 kHz with 10 pF) costs little. In
+   scratch DC sweeps with the bypass open (schematic, trims 9 and 20, vctrl 0.50 to 1.20 V, at
+   tt, ss_hot, ff_cold and the crossings ss and tt at -40 °C and tt and ff at 125 °C) the bleed
+   holds 0.2994 to 0.3018 of UP and DN matches UP within 0.56 %. The
+   ``make pump-buffer`` target repeats the check at trim 15 at its four corners.
 
 Dummy branch pulled up
    The buffer's output sink could not absorb the UP current steered into the dummy branch, and
@@ -563,6 +597,38 @@ Loop's last microsecond without the enable dip
    The ``loop`` bench uses the second, and the ``incycle`` bench, whose counted cycles fall
    inside the build-up, the third. The agreement row's margin rests on that choice
    (``case_loop_margin``).
+
+Lock row read the step's own tail
+   The ``loop`` bench read the lock row over the last microsecond of a run that ended 2.2 µs
+   after a 200 ps reference step, where the model of its own fitted lock point still puts the
+   step's frequency tail at about 9 to 12 ppm through the 77 kHz zero. The row then measured
+   that tail and the presets' error, not the hold of lock. The bench now prints the model's
+   tail over the row's window and fails a run where it exceeds a quarter of the row (5 ppm).
+   Two ``signoff sim`` runs at tt, side by side on the same code (schematic with the merged
+   extracted dividers), chose the step:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step, run after it
+        - Model's tail (ppm)
+        - Last microsecond (ppm)
+        - Agreement (%)
+        - Bench CPU (s)
+      * - 50 ps, 2.2 µs
+        - +3.11
+        - 12.6
+        - 18.0
+        - 1,726
+      * - 100 ps, 2.7 µs
+        - +4.68
+        - 3.4
+        - 15.6
+        - 2,024
+
+   With 50 ps the start's own drift (clk_i moved 60 ps from before the step to the last
+   microsecond) outweighs the step, and the agreement keeps 2 % of margin. The bench uses
+   100 ps and 2.7 µs.
 
 Operating point with the pump's filtered lines
    With the gate-line filters in place and the bypass open, ngspice found no operating point
