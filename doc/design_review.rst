@@ -584,8 +584,8 @@ of one bench at one corner on this landing's code, unless a row names the clean-
        that cancels in lock and weighting slow noise by duty instead of duty squared.
      - high
      - Every mirror gate line of the pump (iref, nbias, nbleed, pcas, ncas) is low-passed by
-       2 MΩ of res_high_po and 50 pF of cap_mim_m3_1 (10 pF on the cascode lines), with a
-       transmission-gate bypass that ``fast`` closes, and the bleed's fingers and reference are
+       2 MΩ of res_high_po and 50 pF of cap_mim_m3_1 (100 kΩ and 10 pF on the cascode lines,
+       see R25), with a transmission-gate bypass that ``fast`` closes, and the bleed's fingers and reference are
        long and narrow (1 by 4 µm a finger) for strong inversion. The model sums each shared
        line's noise through every switch state's signed transfer before squaring, folds the
        reference harmonics, and weights a cell's own flicker by duty squared and its white
@@ -691,6 +691,8 @@ DC sweeps on this landing's code, unless a row names the clean-clone CI run.
        4.5 ps, 0.46 µs and 15.6 %; presets 1 mV higher 3.0 ppm, 7.0 ps, 0.50 µs and 9.7 %;
        1 mV lower 6.3 ppm, 7.1 ps, 0.43 µs and 18.6 %. The model's tail read +4.68 ppm in
        each. The agreement moves about 4.5 % a millivolt of preset (``case_loop_margin``).
+       The clean-clone CI run of 4b05899 (this landing's pump): 5.0 ppm, 8.0 ps, 0.46 µs and
+       14.6 %, the model's tail +4.69 ppm.
    * - R27
      - CI took about 352 CPU-minutes against the plan's 180, and the ``spur`` bench ran three
        whole lock runs a corner to find the divider's phase.
@@ -699,6 +701,19 @@ DC sweeps on this landing's code, unless a row names the clean-clone CI run.
        lag once by the first run's charge, so it makes two lock runs at most (Design
        failures, Phase search of the spur bench at ff_cold). The 180 CPU-minutes stay listed
        (``case_ci_time``).
-     - ``spur`` at each corner: 2 lock runs, 346 to 389 s of CPU a corner against about 600;
-       the closing note's clean-clone CI run, with each bench's CPU time.
+     - ``spur`` at each corner: 2 lock runs, 346 to 389 s of CPU a corner against about 600.
+       The clean-clone CI run of 4b05899: 54.3 minutes of wall time and 306.4 CPU-minutes of
+       printed bench CPU (settle 65.4, incycle 41.9, loop 40.3, quadrature 24.7, model 24.4,
+       monitor 23.2, spur 19.5, vco 14.4, logic 4.7, the dividers 3.6, track 0.3; faults
+       trim_half_weight 23.0, updn_swap 16.5, band_search_wrong_way 4.5), against about 352
+       in the review's run.
+   * - Small repairs
+     - ``case_oscillator_loads`` spoke of the work's history, and the in-lock
+       bench's bypass-release line printed vctrl's whole in-lock motion.
+     - low
+     - The pending row says what is built and what is not. The release line subtracts as long
+       a span in lock, as the enable line does, with a known-answer test in either order.
+     - ``incycle`` in the clean-clone CI run of 4b05899: the release adds 0.35, 0.33 and
+       0.60 mV to vctrl at tt, ss_hot and ff_cold, the filtered lines move 0.010 mV at most,
+       and the enable adds 0.42, 0.17 and 0.14 mV.
 

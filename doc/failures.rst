@@ -417,7 +417,8 @@ Pump noise at the jitter corner
    signed transfer before squaring) the same pump gives 1.46 to 1.63 ps, of which the bleed's
    reference line gives 1.17 ps and its fingers 0.95 ps. Every mirror gate line (iref, nbias,
    nbleed, pcas, ncas) is now low-passed by 2 MΩ of res_high_po and 50 pF (10 pF on the
-   cascode lines) with a bypass that ``fast`` closes, and the bleed's fingers and reference are
+   cascode lines, whose resistor later fell to 100 kΩ, see Cascode line pulled up at ff and
+   125 °C) with a bypass that ``fast`` closes, and the bleed's fingers and reference are
    long and narrow (1 µm by 4 µm a finger, the same area) so that they run in strong
    inversion. The pump's noise at 100 kHz falls from 9.5 to 4.0 pA/√Hz and its share of the
    jitter to 0.70 to 0.77 ps (``model`` bench at ss_hot through ``signoff sim``, schematic fit).

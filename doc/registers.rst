@@ -335,7 +335,8 @@ closes. While closed by hand, band and trim follow MANUAL at once, and ``cal_don
 Pump bypass
 -----------
 
-The charge pump's mirror gate lines are low-passed (about 2 MΩ and 50 pF, a corner near 1.6 kHz),
+The charge pump's mirror gate lines are low-passed (about 2 MΩ and 50 pF, a corner near 1.6 kHz, on the
+mirror lines, and 100 kΩ with 10 pF on the cascode lines),
 and a bypass closes the filters while ``cp_fast`` is high. The calibrator holds ``cp_fast`` high
 from reset and in every state before the trim is loaded (idle, bias settle, band search, Kvco
 counts, trim computation and a failed calibration). It falls exactly FAST_WAIT reference cycles

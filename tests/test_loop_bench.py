@@ -1,4 +1,4 @@
-"""The loop bench's own step finder: where the 200 ps reference step lands."""
+"""The loop bench's own step finder: where the reference step lands."""
 import sys
 from pathlib import Path
 

@@ -41,7 +41,7 @@ def main(folder, output, title):
     upper.axhspan(-25, 25, color="0.9", zorder=0)
     upper.set(ylabel="TIE of clk_i (ps)", title=title)
     lower.plot((middles - step_at) * 1e6, np.array(vtune) * 1e3, lw=1)
-    lower.set(xlabel="time after the 200 ps reference step (us)", ylabel="vtune, cycle mean (mV)")
+    lower.set(xlabel=f"time after the {loop.STEP * 1e12:.0f} ps reference step (us)", ylabel="vtune, cycle mean (mV)")
     plots.finish(figure, (upper, lower), output)
 
 

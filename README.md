@@ -27,21 +27,14 @@ simulates their extracted netlists (capacitance only, parallel fingers merged): 
 `quadrature`, `spur`, `incycle`, `loop`, and the block decks that `model`, `monitor` and `settle`
 fit, where the first divider loads the oscillator. Every other block is schematic transistors
 with the kit's models, and the model is fitted to them. Each figure names the bench that made
-it. Unless the text says otherwise, each is from the clean-clone `.ci/run` of 1e0b0c4 (8
-cores, empty HOME; every bench at every corner it runs), in which `signoff run
-signoff/abalun.toml` ended SIGNOFF OPEN. The two divider rows come from `signoff run
-signoff/cml_div2.toml` and `signoff run signoff/cml_quad_div2.toml` in the same run, both
-SIGNOFF PASS with zero DRC errors, an LVS match of the merged netlist and the crossed-clock fault
-caught. Each finds the highest input its divider follows by bisection and followed the top of
-its grid, so those figures are lower bounds.
-
-The rows of the jitter, reference spur, in-lock, settling, loop and logic benches come from the
-clean-clone `.ci/run` of 440e1f6, the first with the repaired pump, in which `signoff run
-signoff/abalun.toml` ended SIGNOFF FAIL: every row that ran was met, but the `monitor` bench at
-ff_cold did not finish in its 30 minutes, so its row has no figure at ff_cold in that run. The
-edge model stalled on that run's fitted table and is mended since (Design failures, Logic bench
-stalled at ff_cold). The other rows are unchanged by that landing's
-circuits and come from the run of 1e0b0c4.
+it. Each is from the clean-clone `.ci/run` of 4b05899 (8 cores, empty HOME; every bench at
+every corner it runs), in which `signoff run signoff/abalun.toml` ended SIGNOFF OPEN with 40 of
+42 spec items met and only slack and route open, and all three planted faults caught. The two
+divider rows come from `signoff run signoff/cml_div2.toml` and `signoff run
+signoff/cml_quad_div2.toml` in the same run, both SIGNOFF PASS with zero DRC errors, an LVS
+match of the merged netlist and the crossed-clock fault caught. Each finds the highest input
+its divider follows by bisection and followed the top of its grid, so those figures are lower
+bounds.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -50,11 +43,11 @@ circuits and come from the run of 1e0b0c4.
 | Overlap of adjacent bands (%) | ≥ 30 | 53.5 to 61.0 | 44.8 to 49.5 | 58.9 to 69.6 | `vco`, transistors |
 | Kvco count difference, vlo to vhi | ≥ 25 | 50.2 to 70.1 | 40.2 to 56.2 | 59.7 to 84.4 | `vco`, transistors |
 | vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.5 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
-| Bandwidth after trim, every lock point (kHz) | 375 to 625 | 458 to 511 | 444 to 494 | 475 to 526 | `model`, model fitted at the corner |
-| Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.1 to 58.8 | 63.3 to 63.5 | `model`, model fitted at the corner |
-| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | 1.66 to 1.74 | | `model`, estimate from .noise and the ISF, CI run of 440e1f6 |
+| Bandwidth after trim, every lock point (kHz) | 375 to 625 | 458 to 510 | 443 to 493 | 475 to 525 | `model`, model fitted at the corner |
+| Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.0 to 58.8 | 63.3 to 63.5 | `model`, model fitted at the corner |
+| Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | 1.67 to 1.75 | | `model`, estimate from .noise and the ISF |
 | Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.5 | `model`, edge model (no tone above the noise) |
-| Reference spur at the oscillator (dBc) | ≤ −40 | −67.9 | −72.8 | −62.7 | `spur`, transistors |
+| Reference spur at the oscillator (dBc) | ≤ −40 | −67.8 | −72.6 | −62.8 | `spur`, transistors |
 | Quadrature spacing, no mismatch (°) | 87 to 93 | 89.49 to 90.59 | 89.35 to 90.71 | 89.61 to 90.48 | `quadrature`, extracted dividers, schematic buffers |
 | Duty cycle, no mismatch (%) | 48 to 52 | 50.71 to 50.76 | 50.47 to 50.51 | 50.22 to 50.27 | `quadrature`, extracted dividers, schematic buffers |
 | Quadrature spacing, 20 mismatch samples (°) | 87 to 93 (tt) | 87.95 to 92.07 | | | `quadrature`, extracted dividers, schematic buffers |
@@ -65,24 +58,25 @@ circuits and come from the run of 1e0b0c4.
 | Monitor reading against the model (ppm) | within ±200 | −35.7 to −12.2 | −25.1 to +48.7 | −35.7 to −12.2 | `monitor`, logic against the model |
 | Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.953 | 0.923 | 0.928 | `incycle`, transistors, from the pump's measured output current |
-| Supply power in lock (mW) | ≤ 45 (tt) | 23.8 | 21.8 | 27.5 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | −3.2 | −1.8 | +6.6 | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | 5.00 | 7.48 | 3.91 | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 18.1 | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 18.4 | | | `loop`, transistors |
-| Settling after the 200 ps step (µs) | ≤ 1.2 (tt) | 0.56 | | | `loop`, transistors |
-| Model against transistors on the step (%) | ≤ 20 (tt) | 6.6 | | | `loop`, model against transistors |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.938 | 0.935 | 0.918 | `incycle`, transistors, from the pump's measured output current |
+| Supply power in lock (mW) | ≤ 45 (tt) | 24.3 | 22.2 | 28.2 | `incycle`, transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −4.4 | +3.0 | +11.2 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 4.97 | 7.44 | 4.26 | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 5.0 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 8.0 | | | `loop`, transistors |
+| Settling after the 100 ps step (µs) | ≤ 1.2 (tt) | 0.46 | | | `loop`, transistors |
+| Model against transistors on the step (%) | ≤ 20 (tt) | 14.6 | | | `loop`, model against transistors |
 | Logic bench: failures, cases | 0, ≥ 8 | 0, 18 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
 
-The jitter row is met. In the `model` bench at ss_hot of the CI run of 440e1f6, its estimate
-over the eight swept words adds the oscillator (1.29 to 1.37 ps, -108.6 dBc/Hz at 1 MHz free
-running), the pump with its filtered gate lines and strong-inversion bleed (0.70 to 0.77 ps,
-where the same bench read 2.02 to 2.26 ps before the repair), the modulator (0.55 to 0.64 ps),
-the buffers (0.37 ps) and R1 and R3 (0.17 to 0.21 ps each). The pump's largest contributors at
-the worst word are its bleed fingers, UP sources and DN sinks (see Design failures, Detector
-and pump). The monitor row's band comparison counts a band as
+The jitter row is met. In the `model` bench at ss_hot, its estimate over the eight swept words
+adds the oscillator (1.29 to 1.37 ps, -108.6 dBc/Hz at 1 MHz free running), the pump with its
+filtered gate lines and strong-inversion bleed (0.71 to 0.80 ps, where the same bench read 2.02
+to 2.26 ps before the repair), the modulator (0.54 to 0.64 ps), the buffers (0.37 ps) and R1 and
+R3 (0.17 to 0.21 ps each). The pump's largest contributors at the worst word are its bleed
+fingers (0.54 ps), UP sources (0.42 ps), DN sinks (0.32 ps) and the diode of the NMOS cascode
+line (0.15 ps), whose filter has 100 kΩ since the cascode lines were found pulled up at ff and
+125 °C (see Design failures, Detector and pump). The monitor row's band comparison counts a band as
 right where its vmid count lies as far from the target as the model's band within one count,
 because each count is quantised by its window's phase. In the previous landing's CI run this
 happened once, at ss_hot for 3.28 GHz, where bands 0 and 1 lie 20.5 and 20.4 MHz from the
@@ -90,7 +84,7 @@ target. In the CI run of the table above the logic chose the model's band for ev
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt in the clean-clone CI run of 440e1f6,
+The tuning curves come from the `vco` bench at tt in the clean-clone CI run of 4b05899,
 plotted by `tools/plot_tuning.py` from that run's folder (the PNG is generated, not drawn by
 hand). The grey band is the specified range.
 
@@ -102,7 +96,7 @@ at tt and ss_hot and about 3 % at ff_cold.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 
-The phase-noise plot comes from the `model` bench at ss_hot in the clean-clone CI run of 440e1f6, drawn by
+The phase-noise plot comes from the `model` bench at ss_hot in the clean-clone CI run of 4b05899, drawn by
 `tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
 estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
@@ -113,14 +107,17 @@ squared, and each cell's own flicker by its duty squared and its white noise by 
 ![Lock transient at tt](doc/lock_tt.png)
 
 The `loop` figures come from the whole IP on transistors with the extracted dividers, the MASH 1-1-1 in
-co-simulation, from a preset lock point with a 200 ps reference step at reference edge 8 and
-2.2 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; in the CI run of the table its measured
-run took 198,951 time points in 1,703 s of ngspice's analysis time, 8.6 ms a point, where
-the CI run of 2c50669 read 7.8 ms on the same deck and 8.4 ms the landing before it with the
-finger-by-finger dividers; the figure follows the machine's load). The same bench
-fits the pump, the filter and the oscillator's tuning step at tt, in a second thread beside its
-whole-IP runs, and compares the linear model's response to the same step (agreement_pct). The
-lock plot is from the clean-clone CI run of 440e1f6, drawn by `tools/plot_lock.py` (generated).
+co-simulation, from a preset lock point with a 100 ps reference step at reference edge 8 and
+2.7 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; in the CI run of the table its measured
+run took 241,435 time points in 2,007 s of ngspice's analysis time, 8.3 ms a point; the figure
+follows the machine's load). The step and the run's length are chosen so that the linear model
+of the bench's own fitted lock point leaves the step's frequency tail under a quarter of the
+lock row over the last microsecond (+4.69 ppm in that run), and the bench fails a run where it
+does not. The same bench fits the pump, the filter and the oscillator's tuning step at tt, in a
+second thread beside its whole-IP runs, and compares the linear model's response to the same
+step (agreement_pct). `make loop-presets` runs it with every preset moved by +1 and −1 mV
+(Design review, R26). The lock plot is from the clean-clone CI run of 4b05899, drawn by
+`tools/plot_lock.py` (generated).
 
 The `settle` figures come from the detector, pump, filter, bias and forcing switches on
 transistors with the MASH in co-simulation, and an oscillator and loop divider that are
@@ -217,9 +214,10 @@ runs. Every bench prints its CPU time (its own and
 its simulators') and its wall time as its last line, and `incycle` and `loop` also print
 ngspice's analysis time per time point (`cpu_ms_per_point`, from ngspice's reported
 transient analysis time, which follows elapsed time under load). The figures above come from
-the sign-off runs named with each table. The clean-clone `.ci/run` of 1e0b0c4 took 47.4
-minutes of wall time on 8 cores, and its benches and tests printed 257.5 CPU-minutes in all
-(the `loop` bench, 35.5 minutes, sets the spec group's length; the faults group follows it).
+the sign-off runs named with each table. The clean-clone `.ci/run` of 4b05899 took 54.3
+minutes of wall time on 8 cores, and its benches printed 306.4 CPU-minutes in all, with 1.3
+minutes of unit tests (the `loop` bench, 39.8 minutes of wall time, sets the spec group's
+length; the faults group follows it).
 The settling run ends a loop that has run away (see Design review, R17): its watch arms from
 0.5 µs and ends a run that has stayed over 5,000 ppm off for 0.5 µs, which took the UP/DN
 swap's settling bench at tt from 1,238 s of ngspice to 317 s, and with the earlier watch to
@@ -230,6 +228,8 @@ Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 | Target | What it runs |
 |---|---|
 | `make loop` | the whole transistor loop at tt by itself |
+| `make loop-presets` | the `loop` bench at tt with its presets as built and moved by +1 and −1 mV, side by side (Design review, R26) |
+| `make pump-buffer` | the pump's dummy buffer at the cold and hot ends: its tails over vctrl 0.45 to 1.25 V, ten missing reference and divider edges, and the UP, DN and bleed currents with the bypass open (Design review, R25) |
 | `make crossings` | each block's shortest bench at four corner crossings (`doc/crossings.rst`) |
 | `make temperature` | the band chosen at one end of the temperature range, checked at the other |
 | `make tables` | the model fitted at each corner into the logic bench's tables in `tests/cases/` |
