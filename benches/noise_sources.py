@@ -87,7 +87,7 @@ def read_spectrum(path):
 
 def read_contributions(path):
     """Frequency, device names and each device's total noise PSD from a wrdata file with names."""
-    names, table = _named_table(path)
+    names, table = named_table(path)
     if np.any(table[:, 1:] < 0):
         raise noise.NoiseError(f"{path}: negative values")
 
@@ -109,8 +109,8 @@ def read_value(path, count=1):
     return table[0, 1::2]
 
 
-def _named_table(path):
-    """Column names and rows of a wrdata file written with wr_vecnames."""
+def named_table(path):
+    """Column names and rows of a wrdata file written with wr_vecnames; the scale must rise."""
     path = Path(path)
     if not path.is_file():
         raise noise.NoiseError(f"{path}: ngspice output not found")
@@ -131,7 +131,7 @@ def _named_table(path):
     if not np.all(np.isfinite(table)):
         raise noise.NoiseError(f"{path}: NaN or infinite values")
     if table.shape[0] > 1 and np.any(np.diff(table[:, 0]) <= 0):
-        raise noise.NoiseError(f"{path}: frequency does not increase")
+        raise noise.NoiseError(f"{path}: {names[0]} does not increase")
     return names, table
 
 
@@ -140,7 +140,7 @@ def read_device_noise(path):
 
     A device's total is its own column, and its flicker the sum of its parts named 1overf.
     """
-    names, table = _named_table(path)
+    names, table = named_table(path)
     if "onoise_spectrum" not in names:
         raise noise.NoiseError(f"{path}: no onoise_spectrum")
     if np.any(table[:, 1:] < 0):
@@ -165,7 +165,7 @@ def read_device_noise(path):
 
 def read_transfer(path, output, line):
     """Frequency and the complex ratio of output to line from an AC wrdata file with names."""
-    names, table = _named_table(path)
+    names, table = named_table(path)
     if names.count(output) != 2 or names.count(line) != 2 or len(names) != 5:
         raise noise.NoiseError(f"{path}: columns {names}, expected frequency and {output} and {line} as complex pairs")
     first, second = names.index(output), names.index(line)

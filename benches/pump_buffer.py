@@ -9,7 +9,9 @@ from time import monotonic
 
 import numpy as np
 
+import noise_sources
 import spice
+from model import noise
 
 # Corners: name, process, temperature (C)
 CORNERS = [
@@ -87,30 +89,17 @@ EDGE_VECTORS = ["v(vctrl)", "v(xcp.vdum)", "i(vsense)", "v(up)", "v(dn)"]
 
 
 def read_table(path, names):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise spice.SimulationError(f"{path.name} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise spice.SimulationError(f"{path.name} holds {max(len(lines) - 1, 0)} rows")
-    header = lines[0]
+    """Scale and the named columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        header, rows = noise_sources.named_table(path)
+    except noise.NoiseError as error:
+        raise spice.SimulationError(str(error)) from None
     missing = [name for name in names if name not in header]
     if missing:
-        raise spice.SimulationError(f"{path.name} lacks {', '.join(missing)}")
-    if any(len(line) != len(header) for line in lines[1:]):
-        raise spice.SimulationError(f"{path.name} has a row of another length than its header")
-    try:
-        rows = np.array([[float(value) for value in line] for line in lines[1:]])
-    except ValueError:
-        raise spice.SimulationError(f"{path.name} holds a value that is not a number") from None
-    if not np.all(np.isfinite(rows)):
-        raise spice.SimulationError(f"{path.name} holds a value that is not finite")
-    columns = {name: rows[:, index] for index, name in enumerate(header)}
-    scale = rows[:, 0]
-    if not np.all(np.diff(scale) > 0):
-        raise spice.SimulationError(f"{path.name}: {header[0]} does not rise")
-    return scale, {name: columns[name] for name in names}
+        raise spice.SimulationError(f"{Path(path).name} lacks {', '.join(missing)}")
+    if rows.shape[0] < 2:
+        raise spice.SimulationError(f"{Path(path).name} holds {rows.shape[0]} row")
+    return rows[:, 0], {name: rows[:, header.index(name)] for name in names}
 
 
 def charge(time, current, start, stop):
