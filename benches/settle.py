@@ -114,8 +114,8 @@ def fitted(folder):
     taps = fit.taps(folder)
     oscillator = fit.oscillator(folder, taps_found=taps)
     divider = fit.dividers(folder)
-    print(f"# oscillator table, step response and divider delay fitted by model/fit.py in this run at "
-          f"{spice.corner()}, schematic", flush=True)
+    print(f"# oscillator table, step response and divider delay fitted by benches/block_fit.py from this run's "
+          f"block decks at {spice.corner()}", flush=True)
     return taps, oscillator, divider.delay
 
 
