@@ -379,6 +379,18 @@ Dummy buffer starved when cold
    -40 °C and ff and tt at 125 °C, one of the two tails carries at least 96.5 % of its nominal
    current, and vdum stays within 2.3 mV of vctrl up to 1.20 V (scratch DC sweeps, schematic).
 
+Dummy buffer overrun by a held DN
+   A missing reference edge holds DN on, so for as long as the edges stay away the whole UP
+   current flows into vdum and none of the DN current leaves it. The buffer's output sink was
+   a fixed 8 units, less than UP at any trim the loop uses, so in ``make pump-buffer``
+   (schematic, 1.71 V, ten reference edges removed at trim 31) vdum ran to the rail, and the
+   first edge after they returned put 45 to 70 % of a cycle's bleed charge into vctrl at
+   0.50 V. The sink is now 64 units, twice the top trim, with XMb5 widened to the same current
+   density as its mirror load and the hold capacitor raised to 16 pF. A nulling resistor of
+   10 kΩ then let vdum overshoot a falling vctrl step by 28 % at ff and 125 °C, so it is 3.3 kΩ.
+   vdum now strays at most 33 mV through ten missing reference or divider edges and the
+   returning edge puts at most 1.6 % of a cycle's bleed charge into vctrl, for 0.45 mW more.
+
 Cascode line pulled up at ff and 125 °C
    With the gate-line bypass open, as in lock, the pump's UP current at ff, 125 °C and 1.71 V
    read 25 % below DN at every trim (47.3 against 63.4 µA at trim 15), so the bleed came to
