@@ -7,12 +7,14 @@ import time
 from collections import namedtuple
 
 import cocotb
+import numpy
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import LogicArray
 
 from plant import ROOT, Plant
 from model import calibration
+from model.edges import MONITOR_CYCLES, QUADRATURE_CYCLES
 from model.params import Params, nominal
 
 PERIOD_NS = 10
@@ -42,6 +44,15 @@ SLIP_HEADROOM = 2e6
 # Pump bypass: cycles that cp_fast stays high after the trim was loaded or last moved
 FAST_WAIT = 1024
 
+# Monitor self-test: band held during the bias settle, its wait and the count's window
+SELF_TEST_BAND = 8
+BIAS_WAIT = 2560
+SELF_TEST_WINDOW = 4096
+MONITOR_TIMEOUT = 64
+
+# In-lock judgement of the monitor: 16,384-cycle readings, at most 200 ppm from the word
+READING_LIMIT_PPM = 200
+
 # Counts path: the calibrator alone with short waits, answered from a table
 COUNT_DELAY = 6
 TABLES = ("nominal", "tt", "ss_hot", "ff_cold")
@@ -51,7 +62,9 @@ CASES = [Case(name, "abalun_ctrl") for name in (
     "calibration_low", "calibration_high", "calibration_mid", "calibration_mid_tt", "calibration_mid_ss_hot",
     "calibration_mid_ff_cold", "outside_every_band", "kvco_floor",
     "reset_during_calibration", "slip_10mhz", "slip_3mhz", "word_change", "bypass_calibration",
-    "bypass_manual_trim")] + [Case(f"trim_every_band_{table}", "calibrator") for table in TABLES]
+    "bypass_manual_trim", "monitor_stuck", "monitor_drops_edges", "slip_reading",
+    "monitor_plus_150ppm", "monitor_minus_150ppm", "monitor_plus_300ppm", "monitor_minus_300ppm")] + [
+    Case(f"trim_every_band_{table}", "calibrator") for table in TABLES]
 
 
 class CaseFailure(AssertionError):
@@ -135,6 +148,35 @@ def case(function):
     return cocotb.test()(run)
 
 
+class MonitorErrorPlant(Plant):
+    """The plant with a monitor divider that runs monitor_ppm fast (or slow) against the oscillator."""
+
+    def __init__(self, dut, params, seed=1):
+        super().__init__(dut, params, seed)
+        self.monitor_ppm = 0.0
+
+    def advance(self, controls):
+        start = self.last_edge
+        edge, monitor = super().advance(controls)
+        if self.monitor_ppm:
+            check(self.monitor == "normal", "a monitor error is only applied to a monitor that keeps its edges")
+            monitor = self.scaled_monitor(start, edge)
+        return edge, monitor
+
+    def scaled_monitor(self, start, stop):
+        """mon_clk rising edges in [start, stop) where the scaled clk_q phase crosses a whole monitor cycle."""
+        loop = self.loop
+        times, phases = numpy.asarray(loop.history_time), numpy.asarray(loop.history_phase)
+        delay = self.params.divider.monitor_delay
+        scale = 1 + self.monitor_ppm * 1e-6
+        low, high = numpy.interp([start - delay, stop - delay], times, phases) * scale
+        first = math.ceil((low - QUADRATURE_CYCLES) / MONITOR_CYCLES)
+        last = math.floor((high - QUADRATURE_CYCLES) / MONITOR_CYCLES)
+        targets = (numpy.arange(first, last + 1) * MONITOR_CYCLES + QUADRATURE_CYCLES) / scale
+        edges = numpy.interp(targets, phases, times) + delay
+        return [float(edge) for edge in edges if start <= edge < stop]
+
+
 class Bench:
     """The DUT with its plant, register access and waits."""
 
@@ -142,7 +184,7 @@ class Bench:
         self.dut = dut
         self.params = params
         self.name = name
-        self.plant = Plant(dut, params, seed)
+        self.plant = MonitorErrorPlant(dut, params, seed)
 
     def say(self, text):
         print(f"  {self.name}: {text}", flush=True)
@@ -218,15 +260,17 @@ class Bench:
         await self.write(CTRL, control)
 
     async def finish_calibration(self):
-        waited = await self.wait_until(lambda: self.pin("cal_done") or self.pin("cal_fail"), CALIBRATION_CYCLES)
+        waited = await self.wait_until(lambda: self.pin("cal_done") or self.pin("cal_fail") or self.pin("mon_fail"),
+                                       CALIBRATION_CYCLES)
         check(waited is not None, f"calibration still running after {CALIBRATION_CYCLES} cycles")
         counts = await self.read(KVCO)
         band_count = await self.read(DCOUNT)
         result = {"band": self.pin("band"), "trim": self.pin("trim"), "cal_fail": self.pin("cal_fail"),
-                  "count_vlo": counts & 0xFFFF, "count_vhi": counts >> 16, "count_band": band_count >> 16,
-                  "dcount": band_count & 0xFFFF}
+                  "mon_fail": self.pin("mon_fail"), "count_vlo": counts & 0xFFFF, "count_vhi": counts >> 16,
+                  "count_band": band_count >> 16, "dcount": band_count & 0xFFFF}
         self.say(f"calibration ended after {waited} cycles: band {result['band']} trim {result['trim']} "
-                 f"cal_fail {result['cal_fail']} counts {result['count_vlo']}..{result['count_vhi']}")
+                 f"cal_fail {result['cal_fail']} mon_fail {result['mon_fail']} "
+                 f"counts {result['count_vlo']}..{result['count_vhi']}")
         return result
 
     async def wait_lock(self, limit=LOCK_CYCLES):
@@ -257,6 +301,7 @@ def compare_calibration(result, expected, nint, frac):
     check(result["band"] == expected.band, f"band {result['band']}, the model chose {expected.band}")
     check(bool(result["cal_fail"]) == expected.cal_fail,
           f"cal_fail {result['cal_fail']}, the model gives {int(expected.cal_fail)}")
+    check(result["mon_fail"] == 0, "mon_fail set by a working monitor")
 
     # Counts of one frequency can differ by one edge with the window's phase, so the trim is
     # held to the model's equation on the RTL's own counts and to the table's trim where they agree.
@@ -293,6 +338,7 @@ async def calibration_case(dut, name, frequency, params=None):
         check((bench.pin("vsel"), bench.pin("cp_en")) == (0, 1), "the loop was not closed")
         await bench.wait_lock()
         mean = await bench.hold(2048, nint, frac)
+        check(bench.pin("mon_fail") == 0, "mon_fail set in lock")
         return (f"band {result['band']} trim {result['trim']} (model {expected.band}, {expected.trim}), "
                 f"locked, moduli average {mean:.4f}")
     finally:
@@ -348,6 +394,7 @@ async def failed_calibration(dut, name, frequency, params, reason):
             check((bench.pin("vsel"), bench.pin("cp_en")) == (VSEL_VMID, 0),
                   f"loop not parked at vmid (vsel {bench.pin('vsel')}, cp_en {bench.pin('cp_en')})")
             check(bench.pin("locked") == 0, "locked after a failed calibration")
+            check(bench.pin("mon_fail") == 0, "mon_fail set beside cal_fail")
             await bench.cycles(512)
         return f"cal_fail with band {result['band']}, dcount {result['dcount']}, parked at vmid"
     finally:
@@ -390,9 +437,9 @@ async def reset_during_calibration(dut):
         dut.rst_n.value = 0
         await Timer(1, "ns")
         outputs = {name: bench.pin(name) for name in ("en", "cp_en", "cp_fast", "vsel", "cal_done", "cal_fail",
-                                                      "locked")}
-        check(outputs == {"en": 0, "cp_en": 0, "cp_fast": 1, "vsel": 0, "cal_done": 0, "cal_fail": 0, "locked": 0},
-              f"outputs under reset: {outputs}")
+                                                      "mon_fail", "locked")}
+        check(outputs == {"en": 0, "cp_en": 0, "cp_fast": 1, "vsel": 0, "cal_done": 0, "cal_fail": 0, "mon_fail": 0,
+                          "locked": 0}, f"outputs under reset: {outputs}")
         await bench.cycles(16)
         dut.rst_n.value = 1
         await bench.cycles(16)
@@ -421,7 +468,7 @@ async def manual_lock(bench, nint, frac):
     return expected
 
 
-async def slip_case(dut, name, error):
+async def slip_case(dut, name, error, readings=False):
     params = nominal()
     nint, frac = word_for(RANGE_MID)
     bench = Bench(dut, params, name)
@@ -458,8 +505,26 @@ async def slip_case(dut, name, error):
         check(lead - bench.plant.lead >= slipped + 1, "cycles stopped slipping")
         check(bench.plant.loop.control_voltage() >= params.oscillator.levels[-1],
               f"oscillator not clamped (control voltage {bench.plant.loop.control_voltage():.3f} V)")
-        return (f"lock dropped {dropped * 1e6:.2f} us after the error, in {window[0] * 1e6:.2f} to "
-                f"{window[1] * 1e6:.2f} us, {lead - bench.plant.lead} cycles slipped in all")
+        check(bench.pin("mon_fail") == 0, "mon_fail set by a slipping loop")
+        summary = (f"lock dropped {dropped * 1e6:.2f} us after the error, in {window[0] * 1e6:.2f} to "
+                   f"{window[1] * 1e6:.2f} us, {lead - bench.plant.lead} cycles slipped in all")
+        if not readings:
+            return summary
+
+        # Slip on through the reading in flight at the error and one whole reading after it
+        await bench.cycles(2 * READING_CYCLES + 256)
+        reading = await bench.read(MONITOR)
+        count = reading & 0xFFFF
+        deviation = reading_ppm(count, nint, frac)
+        bench.say(f"reading {count} while slipping, {deviation:+.0f} ppm from the word, "
+                  f"valid {reading >> 30 & 1} locked {reading >> 31 & 1}")
+        check(reading >> 30 & 1 and reading >> 16 & 3 == 2,
+              f"no valid 16,384-cycle reading while slipping ({reading:#x})")
+        check(reading >> 31 & 1 == 0, "a reading taken while slipping is marked locked")
+        check(abs(deviation) > READING_LIMIT_PPM, f"the slipping loop reads only {deviation:+.0f} ppm from the word")
+        check(bench.pin("locked") == 0 and lead - bench.plant.lead > slipped + 1, "the loop stopped slipping")
+        check(bench.pin("mon_fail") == 0, f"mon_fail set by a reading {deviation:+.0f} ppm off taken while slipping")
+        return f"{summary}; readings while slipping ({deviation:+.0f} ppm) not judged, mon_fail 0"
     finally:
         bench.end()
 
@@ -475,6 +540,11 @@ async def slip_3mhz(dut):
 
 
 @case
+async def slip_reading(dut):
+    return await slip_case(dut, "slip_reading", 10e6, readings=True)
+
+
+@case
 async def word_change(dut):
     params = nominal()
     nint, frac = word_for(RANGE_MID)
@@ -483,14 +553,152 @@ async def word_change(dut):
     try:
         await manual_lock(bench, nint, frac)
         await bench.write(FREQ, calibration.frequency_word(new_nint, new_frac))
+        changed = round(bench.plant.now() * FREF)
         bench.say(f"word moved to {word_frequency(new_nint, new_frac) / 1e9:.4f} GHz")
         await bench.cycles(2000)
         await bench.wait_lock()
         mean = await bench.hold(2048, new_nint, new_frac)
         frequency = bench.plant.loop.frequency()
-        return f"locked at the new word, moduli average {mean:.4f}, oscillator {frequency / 1e9:.4f} GHz"
+
+        # The reading in flight at the change is dropped, and the next is judged against the new word
+        await bench.cycles(max(0, changed + 2 * READING_CYCLES + 64 - round(bench.plant.now() * FREF)))
+        count, _ = await locked_reading(bench)
+        await bench.cycles(4)
+        deviation = reading_ppm(count, new_nint, new_frac)
+        check(abs(deviation) <= READING_LIMIT_PPM, f"the reading at the new word lies {deviation:+.1f} ppm from it")
+        check(bench.pin("mon_fail") == 0, "mon_fail set after a word change")
+        return (f"locked at the new word, moduli average {mean:.4f}, oscillator {frequency / 1e9:.4f} GHz, "
+                f"reading {deviation:+.1f} ppm from the new word, mon_fail 0")
     finally:
         bench.end()
+
+
+# Monitor self-test before the band search
+
+def status_flags(status):
+    return {name: status >> bit & 1 for name, bit in (("locked", 0), ("cal_done", 1), ("cal_fail", 2),
+                                                         ("mon_fail", 3), ("busy", 4))}
+
+
+async def broken_monitor_case(dut, name, monitor, drop_every=4):
+    params = nominal()
+    nint, frac = word_for(RANGE_MID)
+    expected = calibration.calibrate(table_counts(params), nint, frac)
+    bench = Bench(dut, params, name)
+    changes = None
+    try:
+        bench.plant.monitor = monitor
+        bench.plant.drop_every = drop_every
+        await bench.begin()
+        changes = Changes(bench, {"band": dut.band, "vsel": dut.vsel, "mon_fail": dut.mon_fail})
+        started = round(bench.plant.now() * FREF)
+        await bench.start(nint, frac)
+        waited = await bench.wait_until(lambda: bench.pin("mon_fail") or bench.pin("cal_done") or bench.pin("cal_fail"),
+                                        CALIBRATION_CYCLES)
+        check(waited is not None, f"the sequence still running after {CALIBRATION_CYCLES} cycles")
+        flags = status_flags(await bench.read(STATUS))
+        bench.say(f"sequence ended after {waited} cycles: {flags}")
+        check(flags == {"locked": 0, "cal_done": 0, "cal_fail": 0, "mon_fail": 1, "busy": 0}, f"status {flags}")
+
+        # Set after the bias settle and one count, with a stuck monitor's time-out at most
+        failed = changes.only("mon_fail", "1") - started
+        earliest = BIAS_WAIT + SELF_TEST_WINDOW
+        check(earliest <= failed <= earliest + MONITOR_TIMEOUT + 32,
+              f"mon_fail set {failed} cycles after the start, not {earliest} to {earliest + MONITOR_TIMEOUT + 32}")
+
+        # Parked at vmid in band 8 with the pump off, and no band search
+        for _ in range(4):
+            outputs = {signal: bench.pin(signal) for signal in ("en", "vsel", "cp_en", "band", "cal_fail", "mon_fail")}
+            check(outputs == {"en": 1, "vsel": VSEL_VMID, "cp_en": 0, "band": SELF_TEST_BAND, "cal_fail": 0,
+                              "mon_fail": 1}, f"outputs after the self-test failed: {outputs}")
+            await bench.cycles(1024)
+        moves = {signal: [value for _, value in changes.log[signal]] for signal in ("band", "vsel")}
+        check(moves == {"band": [str(LogicArray(SELF_TEST_BAND, 4))], "vsel": [str(LogicArray(VSEL_VMID, 2))]},
+              f"band or vsel moved after the start: {moves}")
+
+        # A new start with a working monitor clears mon_fail and calibrates
+        bench.plant.monitor = "normal"
+        await bench.start(nint, frac)
+        await bench.cycles(2)
+        check(bench.pin("mon_fail") == 0, "mon_fail still set after a new start")
+        result = await bench.finish_calibration()
+        compare_calibration(result, expected, nint, frac)
+        check(result["cal_fail"] == 0, "calibration with a working monitor failed")
+        return (f"mon_fail {failed} cycles after the start, cal_fail 0, parked at vmid in band {SELF_TEST_BAND}; "
+                f"a new start cleared it and calibrated to band {result['band']} trim {result['trim']}")
+    finally:
+        if changes is not None:
+            changes.stop()
+        bench.end()
+
+
+@case
+async def monitor_stuck(dut):
+    return await broken_monitor_case(dut, "monitor_stuck", "stuck")
+
+
+@case
+async def monitor_drops_edges(dut):
+    return await broken_monitor_case(dut, "monitor_drops_edges", "drop", drop_every=4)
+
+
+# Monitor judged in lock against the word
+
+def reading_ppm(count, nint, frac):
+    """A 16,384-cycle reading's deviation from the word's 2048*(Nint + F), in ppm."""
+    expected = 2048 * (nint + frac / (1 << 20))
+    return (count - expected) / expected * 1e6
+
+
+async def monitor_error_case(dut, name, ppm):
+    params = nominal()
+    nint, frac = word_for(RANGE_MID)
+    bench = Bench(dut, params, name)
+    try:
+        bench.plant.monitor_ppm = ppm
+        await manual_lock(bench, nint, frac)
+        count, frequency = await locked_reading(bench)
+        await bench.cycles(4)
+
+        # The reading follows the monitor's error within the count's quantization
+        model_count = frequency * (1 + ppm * 1e-6) * READING_CYCLES / (MONITOR_CYCLES * FREF)
+        deviation = reading_ppm(count, nint, frac)
+        bench.say(f"monitor {ppm:+.0f} ppm: reading {count}, {model_count:.2f} from the model, "
+                  f"{deviation:+.1f} ppm from the word")
+        check(abs(count - model_count) <= 1.25, f"reading {count}, the model's monitor gives {model_count:.2f}")
+        outside = abs(deviation) > READING_LIMIT_PPM
+        check(outside == (abs(ppm) > READING_LIMIT_PPM),
+              f"a monitor {ppm:+.0f} ppm off reads {deviation:+.1f} ppm from the word")
+
+        # Judged once the reading is in, with the loop left locked
+        flags = status_flags(await bench.read(STATUS))
+        check(flags["mon_fail"] == int(outside) and bench.pin("mon_fail") == int(outside),
+              f"mon_fail {flags['mon_fail']} after a reading {deviation:+.1f} ppm from the word")
+        check((flags["locked"], flags["cal_fail"], flags["busy"]) == (1, 0, 0), f"status {flags}")
+        await bench.hold(1024, nint, frac)
+        return f"reading {count}, {deviation:+.1f} ppm from the word, mon_fail {flags['mon_fail']}, still locked"
+    finally:
+        bench.end()
+
+
+@case
+async def monitor_plus_150ppm(dut):
+    return await monitor_error_case(dut, "monitor_plus_150ppm", 150)
+
+
+@case
+async def monitor_minus_150ppm(dut):
+    return await monitor_error_case(dut, "monitor_minus_150ppm", -150)
+
+
+@case
+async def monitor_plus_300ppm(dut):
+    return await monitor_error_case(dut, "monitor_plus_300ppm", 300)
+
+
+@case
+async def monitor_minus_300ppm(dut):
+    return await monitor_error_case(dut, "monitor_minus_300ppm", -300)
 
 
 # Pump bypass after the trim load and after manual trim writes
@@ -555,6 +763,7 @@ async def bypass_calibration(dut):
         await bench.wait_lock()
         await bench.cycles(1024)
         check(len(changes.log["cp_fast"]) == 1, f"cp_fast moved again in lock: {changes.log['cp_fast']}")
+        check(bench.pin("mon_fail") == 0, "mon_fail set in lock")
         return (f"cp_fast high from reset through the calibration to trim {result['trim']}, fell {cycles} cycles "
                 f"after the load, low through lock")
     finally:
@@ -592,6 +801,7 @@ async def bypass_manual_trim(dut):
         await bench.hold(1024, nint, frac)
         check(len(changes.log["cp_fast"]) == 2 and bench.pin("cp_fast") == 0,
               f"cp_fast moved after a write of the same trim: {changes.log['cp_fast']}")
+        check(bench.pin("mon_fail") == 0, "mon_fail set in lock")
         return (f"trim {expected.trim} to {trim} by hand: cp_fast rose {rose - written} cycles after the write "
                 f"and fell {cycles} cycles after the trim moved; the same write again left it low, still locked")
     finally:
@@ -626,9 +836,12 @@ async def counts_path(dut, table_name):
             nint, frac = word_for(params.oscillator.band_frequency(band, params.taps["vmid"]))
             expected = calibration.calibrate(counts, nint, frac)
             result, steps = await counts_calibration(dut, counts, calibration.frequency_word(nint, frac))
-            model_steps = [(step.band, step.level, step.count) for step in expected.steps]
+
+            # The monitor's self-test in band 8 at vmid, then the model's steps
+            model_steps = [(SELF_TEST_BAND, "vmid", counts(SELF_TEST_BAND, "vmid"))]
+            model_steps += [(step.band, step.level, step.count) for step in expected.steps]
             model = {"band": expected.band, "trim": expected.trim, "cal_fail": int(expected.cal_fail),
-                     "dcount": expected.dcount}
+                     "dcount": expected.dcount, "monitor_fail": 0}
             codes.append(f"{band}:{result['trim']}")
             if result != model or steps != model_steps:
                 mismatches.append(f"word for band {band}: RTL {result}, model {model}")
@@ -671,7 +884,7 @@ async def counts_calibration(dut, counts, word):
     else:
         raise CaseFailure("the calibrator did not finish")
     result = {"band": int(dut.band.value), "trim": int(dut.trim.value), "cal_fail": int(dut.cal_fail.value),
-              "dcount": int(dut.dcount.value)}
+              "dcount": int(dut.dcount.value), "monitor_fail": int(dut.monitor_fail.value)}
     await FallingEdge(dut.clk)
     return result, steps
 
@@ -743,6 +956,10 @@ async def monitor_words(dut):
                              error_ppm=(count - expected_count) / expected_count * 1e6)
                 bench.say(f"reading {count} against {expected_count:.2f} from the model's "
                           f"{model_frequency / 1e9:.6f} GHz")
+
+            # The self-test and the judged reading have both had their say by now
+            await bench.cycles(4)
+            entry["mon_fail"] = bench.pin("mon_fail")
         finally:
             bench.end()
             entry["seconds"] = round(time.time() - started, 1)

@@ -86,7 +86,15 @@ def main():
         print(f"band_error = {band_error(params, entry['frequency'], entry['band'], entry['model_band'])}", flush=True)
         print(f"trim_error = {entry['trim'] - entry['model_trim']}", flush=True)
         print(f"cal_fail = {entry['cal_fail']}", flush=True)
+        if "mon_fail" not in entry:
+            raise BenchError(f"the run at {entry['frequency'] / 1e9:.2f} GHz did not report mon_fail")
+        print(f"# mon_fail {entry['mon_fail']} at {entry['frequency'] / 1e9:.2f} GHz", flush=True)
     print(f"monitor: {time.time() - started:.0f} s in all", flush=True)
+
+    # A monitor that fails its own checks against the model fails the bench
+    failed = [f"{entry['frequency'] / 1e9:.2f} GHz" for entry in entries if entry["mon_fail"]]
+    if failed:
+        raise BenchError(f"mon_fail set at {', '.join(failed)}")
 
 
 if __name__ == "__main__":

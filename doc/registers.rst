@@ -138,7 +138,7 @@ for an address outside the map and for a write to a read-only register. Unused b
      - 3
      - R
      - 0
-     - Monitor self-test failed (always 0, see below)
+     - The monitor failed its self-test or a reading in lock (see Monitor checks)
    * -
      -
      - busy
@@ -227,8 +227,6 @@ for an address outside the map and for a write to a read-only register. Unused b
 The oscillator frequency of a reading is count × 32 × 100 MHz / window. At the target, a
 16,384-cycle window counts 2048·(Nint + F).
 
-The monitor's self-test is not built yet, so ``mon_fail`` is tied to 0.
-
 Calibration
 -----------
 
@@ -258,29 +256,35 @@ that answers in four cycles after its window.
      - en = 1, vsel = 10, cp_en = 0
      - 2,560 (BIAS_WAIT)
    * - 2
+     - Count the monitor in band 8 at vmid (self-test). A count outside SELF_TEST_LOW to
+       SELF_TEST_HIGH sets ``mon_fail`` and ends the sequence here.
+     - vsel = 10
+     - 1 + 4,103
+   * - 3
      - Search the band code from bit 3 to bit 0. Each trial sets its bit, waits, and counts
        at vmid. The bit is kept when the count is at or above the target.
      - vsel = 10
      - 4 × (64 + 4,103)
-   * - 3
+   * - 4
      - Count the band found (b) again. If the count of b + 1 from its trial lies nearer the
        target, b + 1 is chosen.
      - vsel = 10
      - 64 + 4,103
-   * - 4
+   * - 5
      - Force vlo, wait, count
      - vsel = 01
      - 2 + 2,048 + 4,102
-   * - 5
+   * - 6
      - Force vhi, wait, count
      - vsel = 11
      - 1 + 2,048 + 4,102
-   * - 6
+   * - 7
      - Check the failure rules, compute the trim and close the loop
      - vsel = 00, cp_en = 1
      - 9
 
-The whole sequence takes 35,707 cycles (357 µs). The band code changes on the cycle after each
+The whole sequence takes 39,811 cycles (398 µs), of which the self-test takes one 4,096-cycle
+window. The band code changes on the cycle after each
 count is returned, and the monitor window opens two cycles after a wait ends.
 
 Calibration fails when the target lies outside the chosen band's counts at vlo and vhi, or
@@ -319,11 +323,18 @@ every word and count.
    * - TIMEOUT
      - 64
      - Cycles that the monitor waits for mon_clk to close a window
+   * - SELF_TEST_LOW
+     - 3,523
+     - Lowest self-test count that passes (see Monitor checks)
+   * - SELF_TEST_HIGH
+     - 4,690
+     - Highest self-test count that passes
 
 The waits are not yet checked against the vforce and oscillator blocks at the corners.
 
-If mon_clk stops, the monitor returns a count of 0 with valid = 0 after TIMEOUT cycles, so the
-search runs to band 0 and calibration ends in ``cal_fail`` rather than hanging.
+If mon_clk stops, the monitor returns a count of 0 with valid = 0 after TIMEOUT cycles. The
+self-test then fails with ``mon_fail``, about 4,100 + TIMEOUT cycles after the bias settle,
+rather than hanging.
 
 Manual closing
 --------------
@@ -374,6 +385,57 @@ Closed-loop monitor reading
 While the loop is closed and no sequence runs, the monitor counts continuously over the window
 in CTRL.window and each count replaces MONITOR. MONITOR.locked is set only when ``locked`` was 1
 from the start to the end of that window.
+
+Monitor checks
+--------------
+
+The monitor is checked before the band search and again in lock, so that a broken monitor is
+reported as such and not as a target outside every band.
+
+The self-test is the first count of every calibration, taken over 4,096 cycles in band 8 with
+the loop open at vmid. The count must lie from SELF_TEST_LOW to SELF_TEST_HIGH (3,523 to 4,690),
+which holds every band over the pump's window (0.50 to 1.20 V) at every corner. The span runs
+from band 15 at 0.50 V in the ss_hot table (2.781 GHz, 3,559.8 counts) to band 0 at 1.20 V in the
+ff_cold table (3.627 GHz, 4,642.3 counts). These are the logic testbench's corner tables, fitted to
+the schematic blocks by ``tools/corner_tables.py`` in the signoff runs ``b2a-env-ss_hot`` and
+``b2a-env-ff_cold``. Each end is widened by 1 % for the tables' own spread and by one count for the
+window's phase. Later fits of the same blocks at tt and ss_hot (signoff runs ``check-model-tt``
+and ``check-model-ss``, schematic) read 0.15 to 0.46 % below the tables. A stopped monitor
+(count 0) and one that loses one edge in four (at most 3,166 counts in band 8 at vmid in any
+table) both fail. If the count lies outside, ``mon_fail`` is set and the sequence stops. Then
+``cal_fail`` stays 0, ``busy`` falls, and the loop stays open at vmid in band 8 with the pump off.
+
+In lock, each 16,384-cycle reading is compared with the FREQ word that was in place when its
+window opened. At the target the reading is 2048·(Nint + F), which is FREQ / 512, so the logic
+compares 512 × count with FREQ exactly. The reading fails when it lies more than 200 ppm from
+the target, that is when 5000 × \|512 × count − FREQ\| > FREQ. One count is about 61 ppm at
+3.2 GHz, and a working monitor reads within one count of the target. A reading is judged only
+when every condition below holds:
+
+- the window was 16,384 cycles (CTRL.window = 2 or 3),
+- ``locked`` was 1 from the start to the end of the window,
+- STATUS.slips did not change during the window,
+- FREQ was not written with a new word during the window,
+- the count came back valid.
+
+Other readings still replace MONITOR but are never judged, so a loop that slips or loses lock
+reports loss of lock and never ``mon_fail``. A failed reading sets ``mon_fail`` one cycle after
+it is stored in MONITOR, and the loop stays closed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - mon_fail
+     - Event
+   * - Set
+     - The self-test count lies outside SELF_TEST_LOW to SELF_TEST_HIGH
+   * - Set
+     - A judged 16,384-cycle reading lies more than 200 ppm from the FREQ word
+   * - Cleared
+     - Reset, or a write of CTRL with start = 1 (calibration or manual closing)
+
+A later good reading does not clear ``mon_fail``.
 
 Frequency word
 --------------

@@ -44,6 +44,12 @@ module abalun_ctrl #(
     logic        loop_closed, reading, reading_locked;
     logic [15:0] reading_count;
     logic        reading_valid, reading_was_locked;
+    logic        self_test_fail, reading_fail, judging, reading_word_held;
+    logic [23:0] reading_word;
+    logic [7:0]  reading_slips;
+    logic signed [25:0] reading_error;
+    logic [24:0] error_size;
+    logic [12:0] deviation;
 
     // Release reset in each clock domain
     reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(ref_rst_n));
@@ -70,7 +76,7 @@ module abalun_ctrl #(
         .monitor_start(calibrator_start), .monitor_busy(monitor_busy),
         .monitor_done(monitor_done), .monitor_count(monitor_count),
         .en(en), .band(band), .trim(trim), .cp_en(cp_en), .cp_fast(cp_fast),
-        .vsel(vsel), .busy(busy), .cal_done(cal_done), .cal_fail(cal_fail),
+        .vsel(vsel), .busy(busy), .cal_done(cal_done), .cal_fail(cal_fail), .monitor_fail(self_test_fail),
         .count_band(count_band), .count_vlo(count_vlo), .count_vhi(count_vhi), .dcount(dcount)
     );
 
@@ -89,6 +95,8 @@ module abalun_ctrl #(
     );
 
     // Keep the last closed-loop reading, marked when lock held through its window
+    // The word and the slip count are taken at the window's start, so that a window in which
+    // the word moved or a cycle slipped is never judged.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             reading <= 1'b0;
@@ -97,26 +105,59 @@ module abalun_ctrl #(
             reading_window <= 2'd2;
             reading_valid <= 1'b0;
             reading_was_locked <= 1'b0;
+            reading_word <= '0;
+            reading_word_held <= 1'b0;
+            reading_slips <= '0;
+            judging <= 1'b0;
+            deviation <= '0;
         end else begin
+            judging <= 1'b0;
             if (reading_start) begin
                 reading <= 1'b1;
                 reading_locked <= locked;
                 reading_window <= window;
-            end else if (reading && !locked) begin
-                reading_locked <= 1'b0;
+                reading_word <= word;
+                reading_word_held <= 1'b1;
+                reading_slips <= slips;
+            end else if (reading) begin
+                if (!locked)
+                    reading_locked <= 1'b0;
+                if (word != reading_word)
+                    reading_word_held <= 1'b0;
             end
             if (reading && monitor_done) begin
                 reading <= 1'b0;
                 reading_count <= monitor_count;
                 reading_valid <= monitor_valid;
                 reading_was_locked <= reading_locked && locked;
+                judging <= reading_locked && locked && slips == reading_slips && reading_word_held
+                           && monitor_valid && reading_window == 2'd2;
+                deviation <= error_size > 25'd4095 ? 13'd4096 : error_size[12:0];
             end
             if (busy) begin
                 reading <= 1'b0;
                 reading_valid <= 1'b0;
                 reading_was_locked <= 1'b0;
+                judging <= 1'b0;
             end
         end
+    end
+
+    // Judge a clean 16,384-cycle reading against the word
+    // The expected count 2048*(Nint + F) is the word over 512, so the reading is compared in
+    // units of 1/512 count. A deviation over 200 ppm, one part in 5,000, fails the monitor.
+    // The largest word allows a deviation of 3,355, so the deviation is held at 4,096 above 4,095.
+    // A reading that ends as a new start arrives is judged in the first busy cycle and dropped.
+    assign reading_error = $signed({1'b0, monitor_count, 9'd0}) - $signed({2'd0, reading_word});
+    assign error_size = reading_error < 0 ? 25'(-reading_error) : 25'(reading_error);
+
+    always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            reading_fail <= 1'b0;
+        else if (start)
+            reading_fail <= 1'b0;
+        else if (judging && !busy && 26'(deviation) * 26'd5000 > 26'(reading_word))
+            reading_fail <= 1'b1;
     end
 
     lock_detect lock_detector (
@@ -134,7 +175,6 @@ module abalun_ctrl #(
         .clk(div_clk), .rst_n(div_rst_n), .nint(word_div[23:20]), .frac(word_div[19:0]), .m(m)
     );
 
-    // Tie the monitor fault low, as the monitor has no self-test yet
-    assign mon_fail = 1'b0;
+    assign mon_fail = self_test_fail || reading_fail;
 
 endmodule

@@ -7,7 +7,17 @@ module calibrator #(
     parameter int BAND_WAIT = 64,
     parameter int DCOUNT_FLOOR = 25,
     parameter int FAST_WAIT = 1024,  // 10.24 us, over twice the 4.6 us the bleed needed to settle after a trim step at ss 125 C
-    parameter logic [4:0] TRIM_DEFAULT = 5'd16
+    parameter logic [4:0] TRIM_DEFAULT = 5'd16,
+
+    // Monitor self-test limits, 4,096-cycle counts
+    // Every band at every corner lies between band 15 at 0.50 V in the ss_hot table (3,559.8
+    // counts) and band 0 at 1.20 V in the ff_cold table (4,642.3). These are the logic bench's
+    // tables, fitted to the schematic by tools/corner_tables.py in the signoff runs
+    // build/b2a-env-ss_hot and build/b2a-env-ff_cold. Each end is widened by 1 % for the tables'
+    // own spread, because later fits of the same blocks (build/check-model-tt and
+    // build/check-model-ss) read 0.15 to 0.46 % lower, and by one count for the window's phase.
+    parameter logic [15:0] SELF_TEST_LOW = 16'd3523,
+    parameter logic [15:0] SELF_TEST_HIGH = 16'd4690
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -32,6 +42,7 @@ module calibrator #(
     output logic        busy,
     output logic        cal_done,
     output logic        cal_fail,
+    output logic        monitor_fail,
     output logic [15:0] count_band,
     output logic [15:0] count_vlo,
     output logic [15:0] count_vhi,
@@ -42,7 +53,7 @@ module calibrator #(
     localparam logic [1:0] VSEL_OFF = 2'b00, VSEL_VLO = 2'b01, VSEL_VMID = 2'b10, VSEL_VHI = 2'b11;
 
     typedef enum logic [4:0] {
-        IDLE, SETTLE, BAND_WAITING, BAND_COUNTING, CONFIRM_WAITING, CONFIRM_COUNTING, CHOOSE,
+        IDLE, SETTLE, SELF_TEST, BAND_WAITING, BAND_COUNTING, CONFIRM_WAITING, CONFIRM_COUNTING, CHOOSE,
         LOW_WAITING, LOW_COUNTING, HIGH_WAITING, HIGH_COUNTING, CHECK, DIVIDE, CLAMP,
         CLOSED, FAILED, MANUAL_CLOSED
     } state_t;
@@ -120,12 +131,13 @@ module calibrator #(
             vsel <= VSEL_OFF;
             cal_done <= 1'b0;
             cal_fail <= 1'b0;
+            monitor_fail <= 1'b0;
         end else begin
             monitor_start <= 1'b0;
 
             // Request a count in every counting state
-            if (state == BAND_COUNTING || state == CONFIRM_COUNTING || state == LOW_COUNTING
-                    || state == HIGH_COUNTING) begin
+            if (state == SELF_TEST || state == BAND_COUNTING || state == CONFIRM_COUNTING
+                    || state == LOW_COUNTING || state == HIGH_COUNTING) begin
                 if (!requested && !monitor_busy && !monitor_start) begin
                     monitor_start <= 1'b1;
                     requested <= 1'b1;
@@ -151,6 +163,7 @@ module calibrator #(
                 trim <= manual ? manual_trim : TRIM_DEFAULT;
                 cal_done <= 1'b0;
                 cal_fail <= 1'b0;
+                monitor_fail <= 1'b0;
                 code <= '0;
                 trial <= 4'd8;
                 bit_index <= 2'd3;
@@ -167,6 +180,19 @@ module calibrator #(
                             state <= MANUAL_CLOSED;
                             vsel <= VSEL_OFF;
                             cp_en <= 1'b1;
+                        end else begin
+                            state <= SELF_TEST;
+                        end
+                    end
+
+                    // Count the monitor at vmid in band 8 before trusting it
+                    // A count outside every band at every corner stops the sequence with the
+                    // loop open, so that a stuck or edge-dropping monitor is not taken for a
+                    // target outside every band.
+                    SELF_TEST: if (counted) begin
+                        if (monitor_count < SELF_TEST_LOW || monitor_count > SELF_TEST_HIGH) begin
+                            monitor_fail <= 1'b1;
+                            state <= FAILED;
                         end else begin
                             band <= trial;
                             wait_count <= 16'(BAND_WAIT - 1);

@@ -65,7 +65,10 @@ def compare(image, folder, table, word):
     rtl, steps = run_rtl(image, folder, table, word)
     print(f"word {word}: model band {model.band} trim {model.trim} fail {model.cal_fail}, "
           f"RTL band {rtl['band']} trim {rtl['trim']} fail {rtl['cal_fail']}")
-    assert steps == [(step.band, step.level, step.count) for step in model.steps]
+
+    # The monitor's self-test in band 8 at vmid comes before the search
+    assert steps[0] == (8, "vmid", table[8]["vmid"])
+    assert steps[1:] == [(step.band, step.level, step.count) for step in model.steps]
     assert rtl["band"] == model.band
     assert rtl["cal_fail"] == int(model.cal_fail)
     assert rtl["cal_done"] == int(not model.cal_fail)
@@ -73,6 +76,7 @@ def compare(image, folder, table, word):
     assert (rtl["count_band"], rtl["count_vlo"], rtl["count_vhi"], rtl["dcount"]) == (
         model.count_band, model.count_vlo, model.count_vhi, model.dcount)
     assert rtl["busy"] == 0
+    assert rtl["monitor_fail"] == 0, "counts from a working monitor pass the self-test"
     assert rtl["cp_fast"] == 1, "the pump's bypass stays closed just after the sequence ends"
     if model.cal_fail:
         assert (rtl["vsel"], rtl["cp_en"]) == (2, 0), "a failed calibration leaves the loop open at vmid"

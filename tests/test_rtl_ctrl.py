@@ -88,9 +88,13 @@ def test_calibrates_locks_and_reads(image, nint, frac):
     assert abs(locked["monitor"] - target) <= 1
 
     # A restart drops the reading in flight and takes the same time as the first run
+    # The monitor's self-test adds one 4,096-cycle count, 4,104 cycles with its request and return.
     again = states["recalibrated"]
     assert (again["cal_done"], again["band"], again["trim"], again["cp_fast"]) == (1, done["band"], done["trim"], 1)
-    assert 33_400 <= flags["recalibration_cycles"] <= 33_410
+    assert 37_502 <= flags["recalibration_cycles"] <= 37_512
+
+    # A monitor that reads the word never fails
+    assert done["mon_fail"] == locked["mon_fail"] == again["mon_fail"] == 0
 
     manual = states["manual"]
     assert (manual["band"], manual["trim"], manual["vsel"], manual["cp_en"], manual["cp_fast"]) == (3, 20, 0, 1, 1)
@@ -101,5 +105,5 @@ def test_target_above_every_band_fails(image):
     # 3.6 GHz lies above band 0 at vhi (3.474 GHz)
     states, _ = run(image, 9 << 20)
     failed = states["calibrated"]
-    assert (failed["cal_fail"], failed["cal_done"], failed["band"]) == (1, 0, 0)
+    assert (failed["cal_fail"], failed["cal_done"], failed["band"], failed["mon_fail"]) == (1, 0, 0, 0)
     assert (failed["vsel"], failed["cp_en"], failed["cp_fast"], failed["en"], failed["locked"]) == (2, 0, 1, 1, 0)

@@ -8,7 +8,7 @@ module rtl_calibrator_tb;
     logic [23:0] word;
     logic        monitor_start, monitor_busy = 1'b0, monitor_done = 1'b0;
     logic [15:0] monitor_count = '0;
-    logic        en, cp_en, cp_fast, busy, cal_done, cal_fail;
+    logic        en, cp_en, cp_fast, busy, cal_done, cal_fail, monitor_fail;
     logic [3:0]  band;
     logic [4:0]  trim;
     logic [1:0]  vsel;
@@ -24,7 +24,7 @@ module rtl_calibrator_tb;
         .monitor_start(monitor_start), .monitor_busy(monitor_busy),
         .monitor_done(monitor_done), .monitor_count(monitor_count),
         .en(en), .band(band), .trim(trim), .cp_en(cp_en), .cp_fast(cp_fast), .vsel(vsel), .busy(busy),
-        .cal_done(cal_done), .cal_fail(cal_fail),
+        .cal_done(cal_done), .cal_fail(cal_fail), .monitor_fail(monitor_fail),
         .count_band(count_band), .count_vlo(count_vlo), .count_vhi(count_vhi), .dcount(dcount)
     );
 
@@ -74,8 +74,8 @@ module rtl_calibrator_tb;
             cycles = cycles + 1;
         end
         repeat (2) @(posedge clk);
-        $display("result band=%0d trim=%0d cal_done=%0d cal_fail=%0d count_band=%0d count_vlo=%0d count_vhi=%0d dcount=%0d vsel=%0d cp_en=%0d cp_fast=%0d busy=%0d",
-                 band, trim, cal_done, cal_fail, count_band, count_vlo, count_vhi, $signed(dcount), vsel, cp_en, cp_fast, busy);
+        $display("result band=%0d trim=%0d cal_done=%0d cal_fail=%0d monitor_fail=%0d count_band=%0d count_vlo=%0d count_vhi=%0d dcount=%0d vsel=%0d cp_en=%0d cp_fast=%0d busy=%0d",
+                 band, trim, cal_done, cal_fail, monitor_fail, count_band, count_vlo, count_vhi, $signed(dcount), vsel, cp_en, cp_fast, busy);
         $finish;
     end
 

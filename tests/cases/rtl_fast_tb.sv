@@ -14,7 +14,7 @@ module rtl_fast_tb;
     logic [4:0]  manual_trim = 5'd16;
     logic        monitor_start, monitor_busy = 1'b0, monitor_done = 1'b0;
     logic [15:0] monitor_count = '0;
-    logic        en, cp_en, cp_fast, busy, cal_done, cal_fail;
+    logic        en, cp_en, cp_fast, busy, cal_done, cal_fail, monitor_fail;
     logic [3:0]  band;
     logic [4:0]  trim;
     logic [1:0]  vsel;
@@ -29,7 +29,7 @@ module rtl_fast_tb;
         .monitor_start(monitor_start), .monitor_busy(monitor_busy),
         .monitor_done(monitor_done), .monitor_count(monitor_count),
         .en(en), .band(band), .trim(trim), .cp_en(cp_en), .cp_fast(cp_fast), .vsel(vsel), .busy(busy),
-        .cal_done(cal_done), .cal_fail(cal_fail),
+        .cal_done(cal_done), .cal_fail(cal_fail), .monitor_fail(monitor_fail),
         .count_band(count_band), .count_vlo(count_vlo), .count_vhi(count_vhi), .dcount(dcount)
     );
 
