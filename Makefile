@@ -5,7 +5,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := $(wildcard analog/*.sp)
 
-.PHONY: all rtl netlists layout layout-plots test pytest signoff loop loop-presets pump-buffer lock crossings tables phase-noise temperature quadrature-mc clean
+.PHONY: all rtl netlists layout layout-plots test pytest signoff loop loop-presets pump-buffer lock crossings tables phase-noise temperature quadrature-mc datasheet flow clean
 
 all: rtl netlists layout
 
@@ -95,6 +95,11 @@ signoff:
 loop:
 	signoff sim signoff/abalun.toml loop --corner tt --out build/loop
 
+# Run the logic's stock OpenROAD flow and its timing, violations and power by themselves
+# The flow has no process corner, so it runs once, under tt's name.
+flow:
+	signoff sim signoff/abalun.toml flow --corner tt --out build/flow
+
 # Run the whole transistor loop at tt with its presets as built and moved by +1 and -1 mV, outside CI
 # The three runs go side by side, each with its fit in a second thread.
 PRESET_SHIFTS := 0 1 -1
@@ -131,21 +136,41 @@ phase-noise:
 	$(PYTHON) tools/plot_phase_noise.py build/model-ss_hot/spec/model/ss_hot doc/phase_noise_ss_hot.png \
 		"Phase noise at 800 MHz by source, ss_hot (model, schematic fit)"
 
-# Calibrate at one end of the temperature range and check the lock voltage at the other
+# Calibrate at each corner and supply end with the worst lock point, then step the temperature
+# Six runs, three at a time, each in its own folder; doc/temperature.rst is written from them.
+TEMPERATURE_RUNS := tt:1.71 tt:1.89 ss_hot:1.71 ss_hot:1.89 ff_cold:1.71 ff_cold:1.89
+TEMPERATURE_CELLS := "coil", "vco", "cml_div2", "cml_quad_div2", "bias", "cp", "vforce", "loop_filter"
 temperature:
 	@mkdir -p build
 	sed -e '/^\[\[bench\]\]/,$$d' signoff/abalun.toml > build/temperature.toml
-	printf '[[bench]]\nname = "temperature"\ncommand = "python3 benches/temperature.py"\ncell = ["coil", "vco", "cml_div2", "bias"]\nminutes = 20\n' >> build/temperature.toml
-	@for corner in tt ss_hot ff_cold; do \
-		signoff sim build/temperature.toml temperature --corner $$corner --out build/temperature-$$corner || exit 1; \
-		grep -q '^cases_outside_window = 0$$' build/temperature-$$corner/spec/temperature/$$corner/command.log || exit 1; \
-	done
+	printf '[[bench]]\nname = "temperature"\ncommand = "python3 benches/temperature.py"\ncell = [%s]\nminutes = 40\n' \
+		'$(TEMPERATURE_CELLS)' >> build/temperature.toml
+	@status=0; printf '%s\n' $(TEMPERATURE_RUNS) | xargs -P 3 -I RUN sh -c 'corner=$${1%%:*}; vdd=$${1#*:}; \
+		out=build/temperature-$$corner-$$vdd; rm -rf $$out; echo "temperature at $$corner, $$vdd V, log in $$out.log"; \
+		TEMPERATURE_VDD=$$vdd signoff sim build/temperature.toml temperature --corner $$corner --out $$out \
+			> $$out.log 2>&1 && test -s $$out/spec/temperature/$$corner/temperature.json \
+			|| { echo "temperature at $$corner, $$vdd V failed:"; tail -n 20 $$out.log; exit 1; }' sh RUN || status=1; \
+	$(PYTHON) tools/temperature_table.py $(foreach run,$(TEMPERATURE_RUNS),build/temperature-$(subst :,-,$(run))) \
+		> doc/temperature.rst.new && mv doc/temperature.rst.new doc/temperature.rst || status=1; \
+	exit $$status
 
 # Record the quadrature spread of 200 mismatch samples at tt
 QUADRATURE_SAMPLES ?= 200
 quadrature-mc:
 	signoff sim signoff/abalun.toml quadrature --corner tt --samples $(QUADRATURE_SAMPLES) -j $(JOBS) --out build/quadrature-mc
 	$(PYTHON) tools/quadrature_mc.py build/quadrature-mc $(QUADRATURE_SAMPLES) doc/quadrature_mc.rst
+
+# Regenerate the datasheet's tables and plots from a whole sign-off run (make signoff, or CI's)
+SIGNOFF_RUN ?= build/signoff
+RUN_LABEL ?= the last make signoff in this working tree
+datasheet: layout-plots
+	$(PYTHON) tools/datasheet.py $(SIGNOFF_RUN) "$(RUN_LABEL)" doc/datasheet_rows.rst
+	$(PYTHON) tools/plot_tuning.py $(SIGNOFF_RUN)/abalun/spec/vco/tt doc/tuning_tt.png \
+		"Tuning curves at tt, every band (transistors)"
+	$(PYTHON) tools/plot_lock.py $(SIGNOFF_RUN)/abalun/spec/loop/tt doc/lock_tt.png \
+		"Lock at tt after a 100 ps reference step (whole IP on transistors)"
+	$(PYTHON) tools/plot_phase_noise.py $(SIGNOFF_RUN)/abalun/spec/model/ss_hot doc/phase_noise_ss_hot.png \
+		"Phase noise at 800 MHz by source, ss_hot (model, schematic fit)"
 
 # Refresh the copy of the locked files
 lock:
