@@ -312,10 +312,14 @@ Review of the work orders after the first landing
      - Lock detection by ppm windows misses a loop that slips, and a monitor self-test would
        then blame the monitor.
      - high
-     - ``lock_detect`` compares divider and reference edges (see DR9). The monitor's self-test
-       is not built yet, so mon_fail stays low.
-     - ``logic`` cases with 10 MHz and 3 MHz errors. The stuck and edge-dropping monitor cases
-       come with the self-test.
+     - ``lock_detect`` compares divider and reference edges (see DR9). The monitor counts band 8
+       at vmid before the band search and sets mon_fail outside the span of every band at every
+       corner (3,523 to 4,690 counts), and judges a 16,384-cycle reading in lock against the word
+       only when no cycle slipped, lock held, and the word did not change over its window.
+     - ``logic`` cases with 10 MHz and 3 MHz errors, a stopped and an edge-dropping monitor
+       (mon_fail, not cal_fail), a slipping loop's reading (loss of lock, not mon_fail), and
+       readings 150 and 300 ppm off either way (25 cases, 0 failures, ``signoff sim``).
+       ``monitor`` at tt reads mon_fail 0 at its three words.
    * - DR16
      - The calibration logic never meets a model fitted at ss_hot or ff_cold.
      - medium
@@ -628,8 +632,14 @@ of one bench at one corner on this landing's code, unless a row names the clean-
    * - R16
      - The modulator's share is about three times its white quantization.
      - medium
-     - Open (``case_edge_model_bleed_floor``): not traced in this landing.
-     - ``model`` prints the modulator's share at every swept word (0.55 to 0.64 ps at ss_hot).
+     - Open (``case_edge_model_bleed_floor``), traced in part. The edge model's in-band floor
+       is the same -134.5 dBc/Hz with the bleed and mismatch, with the bleed alone and with
+       neither, so the bleed does not fold noise. The modulator's LSB dither alone gives
+       -134.4 dBc/Hz at 25 kHz, falling 20 dB a decade. Without the dither the loop still reads
+       about 30 dB above ideal third-order shaping near 100 kHz, and neither a four times larger
+       C2 nor another sampling instant moves it. That remainder is not traced.
+     - ``model`` prints the modulator's share at every swept word (0.54 to 0.64 ps at ss_hot).
+       Scratch runs of the edge model on the nominal parameters (word 8 + 0.025).
    * - DR22
      - The jitter row had about 2 dB left for the oscillator, and the model's sums of shared
        noise were wrong.
@@ -717,3 +727,41 @@ DC sweeps on this landing's code, unless a row names the clean-clone CI run.
        0.60 mV to vctrl at tt, ss_hot and ff_cold, the filtered lines move 0.010 mV at most,
        and the enable adds 0.42, 0.17 and 0.14 mV.
 
+The specification's last parts
+------------------------------
+
+The plan's findings that close with the flow, the monitor's self-test and the datasheet stand
+as follows. The figures come from the make targets named in each row, run on this landing's
+code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR28
+     - A recalibration condition taken from the pump's window alone would cover temperatures in
+       which no row is shown.
+     - high
+     - ``make temperature`` calibrates at the band search's worst lock points at each corner and
+       both supply ends and steps the temperature both ways until the lock voltage leaves the
+       window, or the model's bandwidth or margin, or the pump's matching, leaves its row. The
+       datasheet states the smallest change, 5.5 K, as the condition for recalibration. The lock
+       point moved 5.6 to 9.9 mV/K, not the plan's 10 to 14, and the matching stayed within
+       0.29 % over every lock point inside the window, where the plan expected it to leave after
+       4 to 5 K. The bandwidth row and the window set every limit.
+     - ``make temperature``, six runs (``doc/temperature.rst``): ss at 1.89 V cooled from
+       125 °C leaves the bandwidth row at 6 K (372.7 kHz), because its worst lock point already
+       calibrates to 396.6 kHz. That corner and supply is not a sign-off corner, so the
+       ``model`` bench never sees it. 32.3 CPU-minutes.
+   * - DR17
+     - No run sees the 20 mismatch samples together, so the spacing σ cannot be judged, and 20
+       samples pin σ only to 0.79 to 1.37 times the estimate.
+     - medium
+     - The σ rows at 20 samples in CI, and ``make quadrature-mc`` at 200 samples.
+     - ``make quadrature-mc`` at tt, 200 samples on the merged divider netlists and the final
+       buffers: σ 0.59 to 0.64° a spacing against 0.73 (``doc/quadrature_mc.rst``).

@@ -183,6 +183,13 @@ Quadrature bench's band from a table
    away. The band now comes from a bisection over the band code at the run's own corner
    (``tuning.search_band``), as in every bench that needs one band: band 6 at tt, in 4 runs.
 
+Oscillator level unsettled in the temperature runs
+   In the first full ``make temperature``, one oscillator run at ss, 1.89 V and 125 °C held band
+   1 at vhi while its bias nodes still moved 2.0 mV in the measuring window, the limit of the
+   bench's premise, and the run stopped there by name. A level that moves is now held again
+   from the tank's start, and one that still moves fails its run. In the final six runs the
+   hold was repeated once, at that corner, and every level settled.
+
 CML dividers
 ------------
 
@@ -811,8 +818,12 @@ Spur run not in steady state
 Edge model floor with the bleed
    With the bleed the edge model's in-band floor at ss_hot-like values is -134 to -135 dBc/Hz,
    not at most -140 dBc/Hz as the known answer of the design review asks. It does not move with
-   mismatch, a ten times larger C2, a shorter reset or a straight oscillator, and the cause is
-   not traced. The test stays in as an expected failure.
+   mismatch, a ten times larger C2, a shorter reset or a straight oscillator. Without the bleed
+   and with matched currents it reads the same -134.5 dBc/Hz, so the bleed is not its cause. The
+   modulator's LSB dither alone gives -134.4 dBc/Hz at 25 kHz, falling 20 dB a decade, which is
+   what its white frequency noise must give, and the known answer did not allow for it. Without
+   the dither the loop still reads about 30 dB above ideal third-order shaping near 100 kHz, and
+   that part is not traced. The test stays in as an expected failure.
 
 Fault runs importing the bench
    The three planted faults first ended with an import error in the copy of the project that

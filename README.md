@@ -133,8 +133,12 @@ it). Its 18 cases cover calibration at both ends and the middle of the range, a 
 every band and a Kvco count below its floor (both ending in cal_fail with the loop parked at
 vmid), reset during calibration, loss of lock from 10 MHz and 3 MHz errors that slip cycles, a
 word change in lock, the pump bypass (`cp_fast`) through a calibration and after a manual trim
-write, and the trim in every band against the model's. The monitor's self-test
-(mon_fail) is not built yet.
+write, the trim in every band against the model's, and the monitor's checks: a stopped monitor
+and one that drops one edge in four (each ending in mon_fail, not cal_fail), a loop that slips
+(loss of lock, its reading not judged), and locked readings 150 ppm and 300 ppm off either way
+(mon_fail only beyond 200 ppm). The monitor's self-test counts band 8 at vmid before the band
+search and passes 3,523 to 4,690 counts, the span of every band over the pump's window in the
+corner tables with 1 % and one count added at each end.
 
 ## CML dividers
 
@@ -165,7 +169,26 @@ vmid, which it finds at its own corner by the band search below, both extracted 
 four schematic buffers wired and loaded as in the IP, and
 measures the four adjacent spacings and duty cycles over about 24 output cycles after 20 ns.
 Each spacing is also printed under its own name, so that a σ row can hold each one over the 20
-mismatch samples to its budget of 0.73° (2.55 ps). `make quadrature-mc` runs 200 samples.
+mismatch samples to its budget of 0.73° (2.55 ps). `make quadrature-mc` runs 200 samples at tt
+(`doc/quadrature_mc.rst`, generated). On the merged divider netlists and the buffers of this
+landing (run of the working tree of 4f4c8c8, whose buffers and dividers this landing leaves
+unchanged), the spacings' σ read 0.59 to 0.64°, every spacing lay within 87.83 to 92.36° and
+every duty cycle within 50.36 to 51.14 %.
+
+## Temperature after calibration
+
+The band and the trim are chosen once, so the oscillator's drift in its fixed band moves the
+lock point as the die's temperature changes, and the tracker that would hold it is later work.
+`make temperature` calibrates at the band search's worst lock points at tt, ss_hot and ff_cold,
+each at 1.71 and 1.89 V, then steps the temperature both ways and finds where the lock voltage
+leaves the pump's window or the model's bandwidth or margin, or the pump's UP/DN matching, leaves
+its row (`doc/temperature.rst`, generated from the six runs). One calibration holds 5.5 K: at ss
+and 1.89 V, calibrated at 125 °C, the bandwidth at the worst lock point falls below 375 kHz 6 K
+cooler. Elsewhere the bandwidth row is left after 15.5 to 22.5 K and lock after 17.5 to 27 K,
+and the margin (at least 57.8°) and the matching (within 0.29 %) never limit. The datasheet
+therefore asks for a recalibration after 5.5 K. The lock voltage, Kvco and pump currents come
+from transistor runs with the extracted dividers loading the tank, the bandwidth and margin from
+the model; the six runs took 32.3 CPU-minutes.
 
 ## Tracking integrator
 
@@ -231,7 +254,9 @@ Longer runs are make targets, outside CI, whose results are recorded in `doc/`:
 | `make loop-presets` | the `loop` bench at tt with its presets as built and moved by +1 and −1 mV, side by side (Design review, R26) |
 | `make pump-buffer` | the pump's dummy buffer at the cold and hot ends: its tails over vctrl 0.45 to 1.25 V, ten missing reference and divider edges, and the UP, DN and bleed currents with the bypass open (Design review, R25) |
 | `make crossings` | each block's shortest bench at four corner crossings (`doc/crossings.rst`) |
-| `make temperature` | the band chosen at one end of the temperature range, checked at the other |
+| `make temperature` | calibration at the band search's worst lock points at each corner and both supply ends, then temperature steps both ways until a row is left (`doc/temperature.rst`) |
+| `make flow` | the logic's stock OpenROAD flow and its timing, violations and power by themselves |
+| `make datasheet` | the datasheet's tables and plots from a whole sign-off run (`SIGNOFF_RUN`, `RUN_LABEL`) |
 | `make tables` | the model fitted at each corner into the logic bench's tables in `tests/cases/` |
 | `make phase-noise` | the model at ss_hot and the plot of phase noise by source |
 | `make quadrature-mc` | the `quadrature` bench at tt with 200 mismatch samples (`doc/quadrature_mc.rst`) |
@@ -267,9 +292,10 @@ when band 0 is a candidate.
 | `analog/` | one SPICE subcircuit per block, the MMD, the output chain and the top `abalun` |
 | `layout/` | the Magic scripts that draw `cml_div2` and `cml_quad_div2` from the PDK's device generators |
 | `rtl/` | the control logic `abalun_ctrl` and its modules, and the MASH 1-1-1 modulator |
+| `flow/` | the OpenROAD flow's design configuration, constraints and run script for `abalun_ctrl` |
 | `model/` | the loop model: parameters, the fit from block decks, G(s), the edge model, noise sources, jitter, the calibration |
 | `benches/` | the command benches, their plain decks, and the behavioural oscillator and divider of the settling run |
 | `measure/` | measurement code used by the benches (edges, TIE, settling, in-lock figures, phase-step agreement) |
 | `tests/` | unit tests, the logic's test cases, the corner tables and the planted faults |
-| `doc/` | registers, the drawn dividers, design review, design failures, crossings, the quadrature samples and the plots |
-| `tools/` | block netlist checks, the crossings, corner-table and quadrature-summary scripts, and the plot scripts |
+| `doc/` | the datasheet, registers, the drawn dividers, temperature, design review, design failures, crossings, the quadrature samples and the plots |
+| `tools/` | block netlist checks, the crossings, corner-table, quadrature-summary, temperature-table and datasheet scripts, and the plot scripts |
