@@ -168,7 +168,7 @@ datasheet: layout-plots
 	$(PYTHON) tools/plot_tuning.py $(SIGNOFF_RUN)/abalun/spec/vco/tt doc/tuning_tt.png \
 		"Tuning curves at tt, every band (transistors)"
 	$(PYTHON) tools/plot_lock.py $(SIGNOFF_RUN)/abalun/spec/loop/tt doc/lock_tt.png \
-		"Lock at tt after a 100 ps reference step (whole IP on transistors)"
+		"Lock at tt, 100 ps reference step (whole IP, transistors)"
 	$(PYTHON) tools/plot_phase_noise.py $(SIGNOFF_RUN)/abalun/spec/model/ss_hot doc/phase_noise_ss_hot.png \
 		"Phase noise at 800 MHz by source, ss_hot (model, schematic fit)"
 

@@ -27,14 +27,15 @@ simulates their extracted netlists (capacitance only, parallel fingers merged): 
 `quadrature`, `spur`, `incycle`, `loop`, and the block decks that `model`, `monitor` and `settle`
 fit, where the first divider loads the oscillator. Every other block is schematic transistors
 with the kit's models, and the model is fitted to them. Each figure names the bench that made
-it. Each is from the clean-clone `.ci/run` of 4b05899 (8 cores, empty HOME; every bench at
-every corner it runs), in which `signoff run signoff/abalun.toml` ended SIGNOFF OPEN with 40 of
-42 spec items met and only slack and route open, and all three planted faults caught. The two
-divider rows come from `signoff run signoff/cml_div2.toml` and `signoff run
+it. Each is from the clean-clone `.ci/run` of c35acac (8 cores, empty HOME; every bench at
+every corner it runs), in which `signoff run signoff/abalun.toml` ended SIGNOFF OPEN with 41 of
+42 spec items met, the goal on the whole IP's power met, and all three planted faults caught.
+The one open item is the logic's setup slack at the slow Liberty corner (see Logic through the
+stock flow). The two divider rows come from `signoff run signoff/cml_div2.toml` and `signoff run
 signoff/cml_quad_div2.toml` in the same run, both SIGNOFF PASS with zero DRC errors, an LVS
 match of the merged netlist and the crossed-clock fault caught. Each finds the highest input
 its divider follows by bisection and followed the top of its grid, so those figures are lower
-bounds.
+bounds. The datasheet (`doc/datasheet.rst`) gives every row at every corner from the same run.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench, source |
 |---|---|---|---|---|---|
@@ -55,19 +56,23 @@ bounds.
 | σ of each spacing over the 20 samples (°) | ≤ 0.73 (tt) | 0.51 to 0.60 | | | `quadrature`, extracted dividers, schematic buffers |
 | Highest input the divide-by-2 follows (GHz) | ≥ 3.28 | ≥ 5.00 | ≥ 5.00 | ≥ 5.00 | `div2`, extracted `cml_div2` |
 | Highest input the quadrature divider follows (GHz) | ≥ 1.64 | ≥ 2.50 | ≥ 2.50 | ≥ 2.50 | `quad`, extracted `cml_quad_div2` |
-| Monitor reading against the model (ppm) | within ±200 | −35.7 to −12.2 | −25.1 to +48.7 | −35.7 to −12.2 | `monitor`, logic against the model |
-| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, equal, 0 | equal, equal, 0 | equal, equal, 0 | `monitor`, logic against the model |
+| Monitor reading against the model (ppm) | within ±200 | −12.2 to +37.5 | −25.1 to +48.7 | −25.1 to +48.7 | `monitor`, logic against the model |
+| Band, trim and cal_fail against the model | equal, ±1, 0 | equal, 0 to +1, 0 | equal, −1 to 0, 0 | equal, equal, 0 | `monitor`, logic against the model |
 | Count error over ten divider cycles (cycles) | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | `incycle`, transistors |
-| Correction ratio, early less late | 0.5 to 2.0 | 0.938 | 0.935 | 0.918 | `incycle`, transistors, from the pump's measured output current |
+| Correction ratio, early less late | 0.5 to 2.0 | 0.940 | 0.934 | 0.925 | `incycle`, transistors, from the pump's measured output current |
 | Supply power in lock (mW) | ≤ 45 (tt) | 24.3 | 22.2 | 28.2 | `incycle`, transistors |
-| Frequency error at the end of the settling run (ppm) | within ±20 | −4.4 | +3.0 | +11.2 | `settle`, transistors with a fitted oscillator and dividers |
-| Settling time from 50 mV off lock (µs) | ≤ 8 | 4.97 | 7.44 | 4.26 | `settle`, transistors with a fitted oscillator and dividers |
-| Frequency error over the last µs (ppm) | within ±20 (tt) | 5.0 | | | `loop`, transistors |
-| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 8.0 | | | `loop`, transistors |
+| Frequency error at the end of the settling run (ppm) | within ±20 | −4.4 | +3.1 | +11.2 | `settle`, transistors with a fitted oscillator and dividers |
+| Settling time from 50 mV off lock (µs) | ≤ 8 | 4.97 | 7.42 | 4.26 | `settle`, transistors with a fitted oscillator and dividers |
+| Frequency error over the last µs (ppm) | within ±20 (tt) | 6.8 | | | `loop`, transistors |
+| Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 9.4 | | | `loop`, transistors |
 | Settling after the 100 ps step (µs) | ≤ 1.2 (tt) | 0.46 | | | `loop`, transistors |
-| Model against transistors on the step (%) | ≤ 20 (tt) | 14.6 | | | `loop`, model against transistors |
-| Logic bench: failures, cases | 0, ≥ 8 | 0, 18 | | | `logic`, logic against the model |
+| Model against transistors on the step (%) | ≤ 20 (tt) | 14.1 | | | `loop`, model against transistors |
+| Logic bench: failures, cases | 0, ≥ 8 | 0, 25 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
+| Worst setup and hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | **−10.09** (missed) | | | `flow`, routed logic |
+| Route, DRC and antenna violations | 0 | 0 | | | `flow`, routed logic |
+| Logic power at 100 MHz (mW, stretch) | ≤ 45 | 15.97 | | | `flow`, routed logic, typical Liberty |
+| Whole-IP power, analog and logic (mW, goal) | ≤ 45 | 40.3 | | | `incycle` and `flow` |
 
 The jitter row is met. In the `model` bench at ss_hot, its estimate over the eight swept words
 adds the oscillator (1.29 to 1.37 ps, -108.6 dBc/Hz at 1 MHz free running), the pump with its
@@ -84,7 +89,7 @@ target. In the CI run of the table above the logic chose the model's band for ev
 
 ![Tuning curves at tt](doc/tuning_tt.png)
 
-The tuning curves come from the `vco` bench at tt in the clean-clone CI run of 4b05899,
+The tuning curves come from the `vco` bench at tt in the clean-clone CI run of c35acac,
 plotted by `tools/plot_tuning.py` from that run's folder (the PNG is generated, not drawn by
 hand). The grey band is the specified range.
 
@@ -96,7 +101,7 @@ at tt and ss_hot and about 3 % at ff_cold.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 
-The phase-noise plot comes from the `model` bench at ss_hot in the clean-clone CI run of 4b05899, drawn by
+The phase-noise plot comes from the `model` bench at ss_hot in the clean-clone CI run of c35acac, drawn by
 `tools/plot_phase_noise.py` from that run's folder (generated). Random jitter and phase noise are
 estimates: ngspice has no periodic noise analysis and its devices are silent in transient, so
 the oscillator's part combines the impulse sensitivity of 24 charge kicks in one transient with
@@ -109,14 +114,14 @@ squared, and each cell's own flicker by its duty squared and its white noise by 
 The `loop` figures come from the whole IP on transistors with the extracted dividers, the MASH 1-1-1 in
 co-simulation, from a preset lock point with a 100 ps reference step at reference edge 8 and
 2.7 µs after it (band 6, trim 11, local Kvco 119.8 MHz/V; in the CI run of the table its measured
-run took 241,435 time points in 2,007 s of ngspice's analysis time, 8.3 ms a point; the figure
+run took 241,563 time points in 1,531 s of ngspice's analysis time, 6.3 ms a point; the figure
 follows the machine's load). The step and the run's length are chosen so that the linear model
 of the bench's own fitted lock point leaves the step's frequency tail under a quarter of the
 lock row over the last microsecond (+4.69 ppm in that run), and the bench fails a run where it
 does not. The same bench fits the pump, the filter and the oscillator's tuning step at tt, in a
 second thread beside its whole-IP runs, and compares the linear model's response to the same
 step (agreement_pct). `make loop-presets` runs it with every preset moved by +1 and −1 mV
-(Design review, R26). The lock plot is from the clean-clone CI run of 4b05899, drawn by
+(Design review, R26). The lock plot is from the clean-clone CI run of c35acac, drawn by
 `tools/plot_lock.py` (generated).
 
 The `settle` figures come from the detector, pump, filter, bias and forcing switches on
@@ -129,7 +134,7 @@ each corner (reference on time, 100 ps early and 100 ps late).
 The control logic (`rtl/`, registers and calibration sequence in `doc/registers.rst`) runs in
 the `logic` bench under cocotb around the edge model with the nominal table and the tables that
 the fit measured at each corner (`tests/cases/params_*.json`, each naming the run that made
-it). Its 18 cases cover calibration at both ends and the middle of the range, a target outside
+it). Its 25 cases cover calibration at both ends and the middle of the range, a target outside
 every band and a Kvco count below its floor (both ending in cal_fail with the loop parked at
 vmid), reset during calibration, loss of lock from 10 MHz and 3 MHz errors that slip cycles, a
 word change in lock, the pump bypass (`cp_fast`) through a calibration and after a manual trim
@@ -139,6 +144,32 @@ and one that drops one edge in four (each ending in mon_fail, not cal_fail), a l
 (mon_fail only beyond 200 ppm). The monitor's self-test counts band 8 at vmid before the band
 search and passes 3,523 to 4,690 counts, the span of every band over the pump's window in the
 corner tables with 1 % and one count added at each end.
+
+## Logic through the stock flow
+
+`flow/` holds the design configuration, the constraints and a short run script that take
+`abalun_ctrl` through the stock OpenROAD flow under `$FLOW_HOME` on sky130hd, on one thread, in
+the bench's own run folder. The `flow` bench then loads the routed design with its extracted
+parasitics and times it in one OpenROAD session a corner, with a 5 % derate: the slow corner is
+the kit's ss Liberty at 100 °C and 1.60 V, because the kit has no 125 °C Liberty, and the fast
+corner is ff at −40 °C and 1.95 V. It counts the detailed router's, KLayout's DRC and the
+antenna checker's violations, and takes power at the typical Liberty with the clocks at their
+frequencies in lock and OpenSTA's default activity. The flow's `make lvs` fails as installed
+and is left out.
+
+The clocks are ref_clk at 10 ns, div_clk at 4.8 ns (the MMD at modulus 4) and mon_clk at 9.5 ns.
+The domains meet only through the synchronisers, whose paths are bounded by the faster clock's
+period. The modulus `m` must settle within 3.6 ns of div_clk, the three of the MMD's four
+input cycles at modulus 4 before it loads the word.
+
+In the clean-clone CI run of c35acac the routed logic (5,074 cells after synthesis) has no
+route, DRC or antenna violation, and draws 15.97 mW at the typical Liberty, so the whole IP
+draws 40.3 mW at tt against 45. Hold is met at both corners (+0.26 and +0.10 ns) and setup at
+the fast corner (+0.51 ns), but setup misses at the slow corner by 10.09 ns: the modulator's
+first accumulator maps as a 20-stage ripple of majority gates (15.5 ns against div_clk's
+4.8 ns), the lock detector's one-cycle compare chain misses by 4.6 ns and the calibrator's
+divide by 3.4 ns. The slack row is listed in `signoff/pending`. The flow takes about 19
+CPU-minutes, most of it in OpenROAD's pin access (three times) and the detailed router.
 
 ## CML dividers
 
@@ -217,7 +248,7 @@ The figures below are from the `track` bench in the local `.ci/run` of cc1b5fe o
 ## Using the project
 
 You need the sign-off command `signoff`, installed on the project's machines, besides ngspice,
-Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module (for the layout plots), Python 3 (numpy, scipy, matplotlib, cocotb, pytest) and the SKY130 PDK
+Icarus Verilog, Yosys, Magic, Netgen, KLayout and its Python module, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 (numpy, scipy, matplotlib, cocotb, pytest) and the SKY130 PDK
 under `$PDK_ROOT`. Two commands set up and check everything on a fresh machine:
 
 ```
@@ -237,10 +268,11 @@ runs. Every bench prints its CPU time (its own and
 its simulators') and its wall time as its last line, and `incycle` and `loop` also print
 ngspice's analysis time per time point (`cpu_ms_per_point`, from ngspice's reported
 transient analysis time, which follows elapsed time under load). The figures above come from
-the sign-off runs named with each table. The clean-clone `.ci/run` of 4b05899 took 54.3
-minutes of wall time on 8 cores, and its benches printed 306.4 CPU-minutes in all, with 1.3
-minutes of unit tests (the `loop` bench, 39.8 minutes of wall time, sets the spec group's
-length; the faults group follows it).
+the sign-off runs named with each table. The clean-clone `.ci/run` of c35acac took 57.4
+minutes of wall time on 8 cores, and its benches printed about 287 CPU-minutes in all (the
+spec group 241.2, the faults 43.2, the divider configurations 3.0), with 1.7 minutes of unit
+tests. The `loop` bench (30.7 minutes of wall time) sets the spec group's length, and the
+faults group follows it.
 The settling run ends a loop that has run away (see Design review, R17): its watch arms from
 0.5 µs and ends a run that has stayed over 5,000 ppm off for 0.5 µs, which took the UP/DN
 swap's settling bench at tt from 1,238 s of ngspice to 317 s, and with the earlier watch to
