@@ -825,6 +825,17 @@ Edge model floor with the bleed
    the dither the loop still reads about 30 dB above ideal third-order shaping near 100 kHz, and
    that part is not traced. The test stays in as an expected failure.
 
+Logic setup at the slow corner
+   The routed logic misses setup at the slow Liberty corner by 10.09 ns (clean-clone CI run of
+   c35acac). The flow flattens the design before ABC, and ABC maps the whole netlist for its one
+   longest path, which lies in the ref_clk logic, so it recovers area on the modulator's 20-bit
+   adders and leaves them as ripples of majority gates (15.5 ns against div_clk's 4.8 ns). The
+   speed script does not read ABC's delay target, so targets of 2.4 and 4.8 ns gave the same
+   netlist. A scratch synthesis that keeps the hierarchy through ABC reads the modulator at
+   6.4 ns and the ref_clk paths at 12.4 ns at ss without wires, so the lock detector's and the
+   calibrator's one-cycle chains and the modulator's output sum still need a register each.
+   The slack row stays open.
+
 Fault runs importing the bench
    The three planted faults first ended with an import error in the copy of the project that
    sign-off makes. There the benches' folder came ahead of the project's root on the module path,
