@@ -168,7 +168,9 @@ draws 40.3 mW at tt against 45. Hold is met at both corners (+0.26 and +0.10 ns)
 the fast corner (+0.51 ns), but setup misses at the slow corner by 10.09 ns: the modulator's
 first accumulator maps as a 20-stage ripple of majority gates (15.5 ns against div_clk's
 4.8 ns), the lock detector's one-cycle compare chain misses by 4.6 ns and the calibrator's
-divide by 3.4 ns. The slack row is listed in `signoff/pending`. The flow takes about 19
+divide by 3.4 ns. The flow flattens the logic before ABC, which maps it for its one longest
+path and leaves the modulator's adders as ripples (Design failures, Logic setup at the slow
+corner). The slack row is listed in `signoff/pending`. The flow takes about 19
 CPU-minutes, most of it in OpenROAD's pin access (three times) and the detailed router.
 
 ## CML dividers
