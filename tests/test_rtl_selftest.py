@@ -29,248 +29,18 @@ WORD = 7_680_000
 EXACT = WORD // 512
 WORD_HIGHER = 7_756_800
 
-# Calibrator alone, short waits, the self-test answered with +self_test= and the rest from a made-up table
-CALIBRATOR_TB = r"""
-`timescale 1ns/1ps
-module selftest_tb;
-    logic        clk = 1'b0, rst_n, start = 1'b0;
-    logic        monitor_start, monitor_busy = 1'b0, monitor_done = 1'b0;
-    logic [15:0] monitor_count = '0;
-    logic        en, cp_en, cp_fast, busy, cal_done, cal_fail, monitor_fail;
-    logic [3:0]  band;
-    logic [4:0]  trim;
-    logic [1:0]  vsel;
-    logic [15:0] count_band, count_vlo, count_vhi;
-    logic [16:0] dcount;
-    integer      first, requests = 0, delay = 0, cycles;
-
-    calibrator #(.BIAS_WAIT(16), .FORCE_WAIT(8), .BAND_WAIT(4)) dut (
-        .clk(clk), .rst_n(rst_n), .start(start), .manual(1'b0), .word(24'(4090 * 2048)),
-        .manual_band(4'd0), .manual_trim(5'd16),
-        .monitor_start(monitor_start), .monitor_busy(monitor_busy),
-        .monitor_done(monitor_done), .monitor_count(monitor_count),
-        .en(en), .band(band), .trim(trim), .cp_en(cp_en), .cp_fast(cp_fast), .vsel(vsel), .busy(busy),
-        .cal_done(cal_done), .cal_fail(cal_fail), .monitor_fail(monitor_fail),
-        .count_band(count_band), .count_vlo(count_vlo), .count_vhi(count_vhi), .dcount(dcount)
-    );
-
-    always #5 clk = ~clk;
-
-    // Answer the first request of each start with the self-test count
-    always @(posedge clk) begin
-        monitor_done <= 1'b0;
-        if (monitor_start && !monitor_busy) begin
-            monitor_busy <= 1'b1;
-            delay = 6;
-        end else if (monitor_busy) begin
-            delay = delay - 1;
-            if (delay == 0) begin
-                monitor_count <= requests == 0 ? 16'(first) : 16'(4400 - 40 * band + 30 * (vsel - 2));
-                $display("step %0d %0d %0d", band, vsel,
-                         requests == 0 ? first : 4400 - 40 * band + 30 * (vsel - 2));
-                requests = requests + 1;
-                monitor_done <= 1'b1;
-                monitor_busy <= 1'b0;
-            end
-        end
-    end
-
-    task automatic show(input string label);
-        $display("%s band=%0d en=%0d vsel=%0d cp_en=%0d cp_fast=%0d busy=%0d cal_done=%0d cal_fail=%0d monitor_fail=%0d",
-                 label, band, en, vsel, cp_en, cp_fast, busy, cal_done, cal_fail, monitor_fail);
-    endtask
-
-    initial begin
-        if (!$value$plusargs("self_test=%d", first)) begin
-            $display("selftest_tb: ERROR needs +self_test=");
-            $finish;
-        end
-        rst_n = 1'b0;
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        repeat (2) @(negedge clk);
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
-
-        // Run to the end of the sequence, then on for a while
-        cycles = 0;
-        @(negedge clk);
-        while (busy && cycles < 20000) begin
-            @(negedge clk);
-            cycles = cycles + 1;
-        end
-        repeat (200) @(negedge clk);
-        show("result");
-
-        // Start again, which clears the flags
-        requests = 1;
-        start = 1'b1;
-        @(negedge clk);
-        start = 1'b0;
-        @(negedge clk);
-        show("restart");
-        $finish;
-    end
-endmodule
-"""
-
-# Whole logic closed by hand on an ideal loop: div_clk at the reference, mon_clk at +mon_count edges
-# a 16,384-cycle window, with an optional slip of both clocks and a word change with its new count
-CTRL_TB = r"""
-`timescale 1ns/1fs
-module judge_tb;
-    localparam real WINDOW_NS = 16384 * 10.0;
-
-    logic        ref_clk = 1'b0, div_clk = 1'b0, mon_clk = 1'b0, rst_n;
-    logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-    logic [7:0]  paddr = '0;
-    logic [31:0] pwdata = '0, prdata;
-    logic        pready, pslverr, en, cp_en, cp_fast, locked, cal_done, cal_fail, mon_fail;
-    logic [3:0]  band, m;
-    logic [4:0]  trim;
-    logic [1:0]  vsel;
-    integer      word, new_word, window, readings, slip_reading = -1, change_reading = -1, restart_after = -1;
-    integer      count = 0, starts = 0, started;
-    real         mon_count, new_count, half, origin;
-    longint      edge_index;
-    logic        slip_div = 1'b0, slip_mon = 1'b0, change = 1'b0, configured = 1'b0;
-
-    abalun_ctrl #(.BIAS_WAIT(256)) dut (
-        .ref_clk(ref_clk), .rst_n(rst_n), .div_clk(div_clk), .mon_clk(mon_clk),
-        .psel(psel), .penable(penable), .pwrite(pwrite), .paddr(paddr), .pwdata(pwdata),
-        .prdata(prdata), .pready(pready), .pslverr(pslverr),
-        .en(en), .band(band), .trim(trim), .m(m), .cp_en(cp_en), .cp_fast(cp_fast), .vsel(vsel),
-        .locked(locked), .cal_done(cal_done), .cal_fail(cal_fail), .mon_fail(mon_fail)
-    );
-
-    always #5 ref_clk = ~ref_clk;
-    initial rst_n = 1'b0;
-
-    // Divider at the reference, 2.3 ns late, with one extra short pulse for a slip
-    initial begin
-        #2.3;
-        forever begin
-            div_clk = 1'b1;
-            #5 div_clk = 1'b0;
-            if (slip_div) begin
-                #1 div_clk = 1'b1;
-                #1 div_clk = 1'b0;
-                slip_div = 1'b0;
-                #3;
-            end else begin
-                #5;
-            end
-        end
-    end
-
-    // Monitor edges placed from an origin, so that rounding does not build up over a window
-    initial begin
-        wait (configured);
-        half = WINDOW_NS / mon_count / 2.0;
-        origin = 1.7;
-        edge_index = 0;
-        forever begin
-            #(origin + edge_index * half - $realtime);
-            mon_clk = ~mon_clk;
-            edge_index = edge_index + 1;
-            if (!mon_clk && slip_mon) begin
-                #(half / 4) mon_clk = 1'b1;
-                #(half / 4) mon_clk = 1'b0;
-                slip_mon = 1'b0;
-            end
-            if (!mon_clk && change) begin
-                half = WINDOW_NS / new_count / 2.0;
-                origin = $realtime;
-                edge_index = 0;
-                change = 1'b0;
-            end
-        end
-    end
-
-    task automatic write(input logic [7:0] address, input logic [31:0] data);
-        @(posedge ref_clk);
-        psel <= 1'b1;
-        pwrite <= 1'b1;
-        paddr <= address;
-        pwdata <= data;
-        @(posedge ref_clk);
-        penable <= 1'b1;
-        @(posedge ref_clk);
-        psel <= 1'b0;
-        penable <= 1'b0;
-        pwrite <= 1'b0;
-    endtask
-
-    // Report each closed-loop reading once it has been judged
-    always @(posedge ref_clk) begin
-        if (dut.reading && dut.monitor_done) begin
-            repeat (4) @(posedge ref_clk);
-            $display("reading %0d count=%0d locked=%0d slips=%0d mon_fail=%0d", count, dut.reading_count,
-                     dut.reading_was_locked, dut.slips, mon_fail);
-            count = count + 1;
-        end
-    end
-
-    // Slip or change the word half way through a chosen reading
-    always @(posedge ref_clk) begin
-        if (dut.reading_start) begin
-            started = starts;
-            starts = starts + 1;
-        end
-        if (dut.reading_start && (started == slip_reading || started == change_reading)) begin
-            repeat (8192) @(posedge ref_clk);
-            if (started == slip_reading) begin
-                slip_div = 1'b1;
-                slip_mon = 1'b1;
-            end else begin
-                write(8'h04, new_word);
-                change = 1'b1;
-            end
-        end
-    end
-
-    initial begin
-        if (!$value$plusargs("word=%d", word) || !$value$plusargs("mon_count=%f", mon_count)
-                || !$value$plusargs("window=%d", window) || !$value$plusargs("readings=%d", readings)) begin
-            $display("judge_tb: ERROR needs +word= +mon_count= +window= +readings=");
-            $finish;
-        end
-        void'($value$plusargs("slip_reading=%d", slip_reading));
-        void'($value$plusargs("restart_after=%d", restart_after));
-        if ($value$plusargs("change_reading=%d", change_reading)
-                && !($value$plusargs("new_word=%d", new_word) && $value$plusargs("new_count=%f", new_count))) begin
-            $display("judge_tb: ERROR +change_reading= needs +new_word= and +new_count=");
-            $finish;
-        end
-        configured = 1'b1;
-        repeat (4) @(posedge ref_clk);
-        rst_n <= 1'b1;
-        repeat (4) @(posedge ref_clk);
-
-        // Close the loop by hand
-        write(8'h04, word);
-        write(8'h08, {19'd0, 5'd16, 4'd0, 4'd7});
-        write(8'h00, 32'h3 | window << 2);
-        wait (count == readings);
-        if (restart_after >= 0) begin
-            write(8'h00, 32'h3 | window << 2);
-            repeat (2) @(posedge ref_clk);
-            $display("restart mon_fail=%0d", mon_fail);
-        end
-        $finish;
-    end
-endmodule
-"""
+CASES = ROOT / "tests" / "cases"
 
 
 def build(folder, sources, testbench, name):
+    """Compile the sources with a testbench from tests/cases."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
-    bench = folder / f"{name}.sv"
-    bench.write_text(testbench)
+    bench = CASES / testbench
+    if not bench.is_file():
+        pytest.fail(f"missing testbench {bench}")
     image = folder / f"{name}.vvp"
     print(f"compiling {name} into {folder}")
     result = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(bench)],
@@ -340,7 +110,7 @@ def test_missing_limit_fails(tmp_path):
 @pytest.fixture(scope="module")
 def calibrator(tmp_path_factory):
     folder = tmp_path_factory.mktemp("selftest")
-    return build(folder, [ROOT / "rtl" / "calibrator.sv"], CALIBRATOR_TB, "selftest_tb")
+    return build(folder, [ROOT / "rtl" / "calibrator.sv"], "rtl_selftest_tb.sv", "selftest_tb")
 
 
 def self_test(image, count):
@@ -378,7 +148,7 @@ def test_count_outside_stops_with_mon_fail(calibrator, which):
 # Judgement of the closed-loop reading
 
 def ctrl_image(folder, rtl=ROOT / "rtl"):
-    return build(folder, [rtl / f"{name}.sv" for name in MODULES], CTRL_TB, "judge_tb")
+    return build(folder, [rtl / f"{name}.sv" for name in MODULES], "rtl_judge_tb.sv", "judge_tb")
 
 
 @pytest.fixture(scope="module")
