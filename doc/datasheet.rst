@@ -222,7 +222,14 @@ cycle. Control logic and registers gives each step's length.
      - 20.5 µs
 
 The loop settles within 8 µs of closing from 50 mV off its lock point (``settle`` bench, 4.3
-to 7.4 µs over the corners), so ``locked`` rises about 30 µs after ``cal_done``.
+to 7.4 µs over the corners), so the first window after ``cal_done`` still sees it move. In the
+seven calibration cases of the ``logic`` bench (three words on the nominal table, the middle word
+on each corner table, and a reset during the search), ``locked`` was seen 3,040 cycles after the
+bench saw ``cal_done`` and read two registers (the RTL in Icarus around the model's edge plant,
+``signoff sim`` run of f785d68). With the bench's 32-cycle poll this places
+``locked`` 30.4 to 30.8 µs after ``cal_done``, three windows. A loop that is still settling
+when the second window starts needs one more 1,024-cycle window (10.24 µs), so wait for
+``locked`` rather than for a fixed time.
 
 A target outside every band, or a Kvco count difference below 25, ends in ``cal_fail`` with the
 loop parked at vmid. A monitor whose count at vmid lies outside the span of every band ends in

@@ -44,7 +44,7 @@ bounds. The datasheet (`doc/datasheet.rst`) gives every row at every corner from
 | Overlap of adjacent bands (%) | ≥ 30 | 53.5 to 61.0 | 44.8 to 49.5 | 58.9 to 69.6 | `vco`, transistors |
 | Kvco count difference, vlo to vhi | ≥ 25 | 50.2 to 70.1 | 40.2 to 56.2 | 59.7 to 84.4 | `vco`, transistors |
 | vvar settled within 2 mV (ns) | | 2.6 to 3.6 | 3.5 to 5.2 | 2.7 to 3.1 | `vco`, transistors |
-| Bandwidth after trim, every lock point (kHz) | 375 to 625 | 458 to 510 | 443 to 493 | 475 to 525 | `model`, model fitted at the corner |
+| Loop bandwidth (open-loop unity-gain frequency) after trim, every lock point (kHz) | 375 to 625 | 458 to 510 | 443 to 493 | 475 to 525 | `model`, model fitted at the corner |
 | Phase margin after trim (°) | ≥ 50 | 61.4 to 62.0 | 58.0 to 58.8 | 63.3 to 63.5 | `model`, model fitted at the corner |
 | Integrated jitter at 800 MHz, 10 kHz to 50 MHz (ps) | ≤ 2.0 (ss_hot) | | 1.67 to 1.75 | | `model`, estimate from .noise and the ISF |
 | Worst fractional spur (dBc, stretch) | ≤ −50 | < −58.5 | < −58.1 | < −58.5 | `model`, edge model (no tone above the noise) |
@@ -65,7 +65,7 @@ bounds. The datasheet (`doc/datasheet.rst`) gives every row at every corner from
 | Settling time from 50 mV off lock (µs) | ≤ 8 | 4.97 | 7.42 | 4.26 | `settle`, transistors with a fitted oscillator and dividers |
 | Frequency error over the last µs (ppm) | within ±20 (tt) | 6.8 | | | `loop`, transistors |
 | Peak-to-peak TIE over the last µs (ps) | ≤ 50 (tt) | 9.4 | | | `loop`, transistors |
-| Settling after the 100 ps step (µs) | ≤ 1.2 (tt) | 0.46 | | | `loop`, transistors |
+| Settling after the 100 ps step, to within 25 ps (µs) | ≤ 1.2 (tt) | 0.46 | | | `loop`, transistors |
 | Model against transistors on the step (%) | ≤ 20 (tt) | 14.1 | | | `loop`, model against transistors |
 | Logic bench: failures, cases | 0, ≥ 8 | 0, 25 | | | `logic`, logic against the model |
 | Unknown outputs after reset | 0 | 0 | | | `reset`, Icarus |
@@ -97,7 +97,9 @@ Kvco at tt, from the `vco` bench, falls smoothly from about 136 MHz/V (secant ov
 in band 0 to 98 MHz/V in band 15, above the planned 85 MHz/V, and the trim takes up the
 difference (code 11 at tt in band 6). Over every lock point that the band search can choose,
 the local Kvco of the fitted table differs from the secant that the trim reads by at most 1.5 %
-at tt and ss_hot and about 3 % at ff_cold.
+at tt and ss_hot and about 3 % at ff_cold. The table has five tuning levels and does not see
+the curvature between them, so on transistors the slope at a lock point near vlo or vhi differs
+from the secant by more.
 
 ![Phase noise by source at ss_hot](doc/phase_noise_ss_hot.png)
 
