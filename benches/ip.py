@@ -235,10 +235,30 @@ def edge_frequency(edges, begin, end):
     return (inside.size - 1) / (inside[-1] - inside[0])
 
 
-def window_drift(time, value, window):
-    """Mean of a node over the last DRIFT_SPAN of a window less its mean over the first."""
+def tank_edges(data):
+    """Rising zero crossings of the tank's differential voltage."""
+    return crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0, "rise")
+
+
+def cycles_mean(time, value, edges, begin, finish):
+    """Mean of a node over the whole tank cycles that lie inside begin..finish."""
+    inside = edges[(edges >= begin) & (edges <= finish)]
+    if inside.size < 2:
+        raise spice.SimulationError(f"fewer than two tank edges in {begin * 1e9:.1f}..{finish * 1e9:.1f} ns")
+    means = cycle_means(time, value, inside)
+    return float(np.sum(means * np.diff(inside)) / (inside[-1] - inside[0]))
+
+
+def window_drift(time, value, window, edges):
+    """Mean of a node over the tank cycles in the last DRIFT_SPAN of a window less that over the first.
+
+    The varactor gates swing about 1 V peak to peak at the tank's frequency. Over a span that
+    holds a fraction of a cycle more or less, that swing moved their mean by up to about 1 mV,
+    so each span is cut to whole tank cycles.
+    """
     start, end = window
-    return window_mean(time, value, end - DRIFT_SPAN, end) - window_mean(time, value, start, start + DRIFT_SPAN)
+    return (cycles_mean(time, value, edges, end - DRIFT_SPAN, end)
+            - cycles_mean(time, value, edges, start, start + DRIFT_SPAN))
 
 
 def lock_point(time, tank, vctrl, vtune, window, target, block=LOCK_BLOCK):
@@ -268,9 +288,10 @@ def lock_point(time, tank, vctrl, vtune, window, target, block=LOCK_BLOCK):
 
 def check_bias_settled(name, data, windows):
     """Fail an open-loop run whose bias nodes move by more than BIAS_DRIFT over any window."""
+    edges = tank_edges(data)
     for window in windows:
         for node in BIAS_SAVED:
-            drift = window_drift(data["time"], data[node], window)
+            drift = window_drift(data["time"], data[node], window, edges)
             if abs(drift) > BIAS_DRIFT:
                 raise spice.SimulationError(f"{name}: {node} moves {drift * 1e3:.1f} mV over "
                                             f"{window[0] * 1e9:.0f}..{window[1] * 1e9:.0f} ns, "
@@ -289,7 +310,7 @@ def lock_voltage(target, vlock, kvco, codes, word):
     folder, _ = run("open_loop_first", **codes, **word, vlock=vlock, stop=FIRST_OPEN_LOOP, saved=OPEN_LOOP_SAVED)
     data = read_raw(folder / "ip.raw", OPEN_LOOP_SAVED)
     check_bias_settled("first open loop", data, [INJECTION_WINDOW])
-    oscillator = crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0, "rise")
+    oscillator = tank_edges(data)
     frequency = edge_frequency(oscillator, *INJECTION_WINDOW)
     tuned = window_mean(data["time"], data["v(xdut.vtune)"], *INJECTION_WINDOW)
     start = tuned + (target - frequency) / kvco

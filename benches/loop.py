@@ -85,8 +85,9 @@ def transistor_run(tuned, trim):
           flush=True)
 
     # Check that the bias did not move over the last microsecond
+    edges = ip.tank_edges(run)
     for node in BIAS_NODES:
-        drift = ip.window_drift(run["time"], run[node], last)
+        drift = ip.window_drift(run["time"], run[node], last, edges)
         print(f"# {node} moves {drift * 1e3:.2f} mV over the last microsecond", flush=True)
         if abs(drift) > ip.BIAS_DRIFT:
             raise spice.SimulationError(f"{node} moves {drift * 1e3:.1f} mV over the last microsecond")

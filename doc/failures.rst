@@ -720,6 +720,18 @@ Window means over a nominal span
    raised the presets by that much too. Means are now taken
    over the span that the samples cover.
 
+Gate drift read from part of a tank cycle
+   The settled-bias check of the open-loop runs and of the ``loop`` bench's last microsecond
+   took each node's mean over a fixed 10 ns at each end of a window. The varactor gates swing
+   1.0 V peak to peak at the tank's frequency, and 10 ns holds 32.1 cycles at 3.21 GHz, so each
+   mean depended on the tank's phase at the span's start. In a clean-clone CI run of a1f5363
+   (schematic blocks, merged extracted dividers), ``incycle`` at ff_cold stopped with gp moving
+   −2.0 mV over 150..300 ns against the 2 mV limit. Its bench code was that of c35acac, whose
+   CI run passed. A rerun of the bench alone stopped the same way, and its record reads −2.03 mV
+   for gp and +1.92 mV for gn, but 0.03 and 0.04 mV with the spans cut to whole tank cycles.
+   The spans are now cut so, and the limit stays 2 mV. Whether the gates' wobble described
+   under Oscillator benches with the IP's tank load came from the same cause was not checked.
+
 Counted cycles in the enable's dip
    With the presets raised by C1's fall in the enable run, the in-lock runs at tt (a local
    ``signoff sim`` run of the ``incycle`` bench, schematic) ran −218 ppm (on time), −55 ppm

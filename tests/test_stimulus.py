@@ -121,6 +121,41 @@ def test_window_mean_over_the_samples_it_has():
         ip.window_mean(time, ramp, 0.5e-9, 5e-9)
 
 
+def swinging_gate(drift, frequency, stop=300e-9, step=2e-12):
+    """A varactor gate: 1 V peak to peak at the tank's frequency on a bias that ramps by
+    `drift` over 150..300 ns, with the tank's rising zero crossings."""
+    time = np.arange(0.0, stop, step)
+    bias = 1.435 + drift * (time - 150e-9) / 150e-9
+    gate = bias + 0.5 * np.sin(2 * np.pi * frequency * time)
+    edges = np.arange(1, int(stop * frequency)) / frequency
+    return time, gate, edges
+
+
+def test_window_drift_over_whole_tank_cycles():
+    # The span means lie about 140 ns apart, so a ramp of D over 150 ns reads 140/150 of D
+    for drift in (+1.5e-3, -1.5e-3, 0.0):
+        for frequency in (3.13e9, 3.21e9, 3.28e9):
+            time, gate, edges = swinging_gate(drift, frequency)
+            measured = ip.window_drift(time, gate, (150e-9, 300e-9), edges)
+            assert measured == pytest.approx(drift * 140 / 150, abs=0.02e-3)
+
+    # A fixed 10 ns span holds 32.1 cycles at 3.21 GHz, so its mean follows the phase it starts at
+    time, gate, edges = swinging_gate(0.0, 3.21e9)
+    fixed = ip.window_mean(time, gate, 265e-9, 275e-9) - ip.window_mean(time, gate, 150e-9, 160e-9)
+    assert abs(fixed) > 0.5e-3
+    assert abs(ip.window_drift(time, gate, (150e-9, 275e-9), edges)) < 0.02e-3
+
+
+def test_window_drift_needs_tank_edges():
+    time, gate, edges = swinging_gate(1e-3, 3.21e9)
+    with pytest.raises(ip.spice.SimulationError, match="fewer than two tank edges"):
+        ip.window_drift(time, gate, (150e-9, 300e-9), edges[edges < 200e-9])
+    with pytest.raises(ip.spice.SimulationError, match="fewer than two tank edges"):
+        ip.window_drift(time, gate, (150e-9, 300e-9), np.array([]))
+    with pytest.raises(ip.spice.SimulationError, match="outside the simulated time"):
+        ip.window_drift(time[time < 295e-9], gate[time < 295e-9], (150e-9, 300e-9), edges)
+
+
 def drifting_open_loop(kvco=120e6, sink=2e-3, drift=8e-3, step=5e-12, stop=300e-9):
     """An open-loop record: vtune settles by `drift` towards 0.8650 V with a 150 ns time
     constant, the tank follows it by kvco about 3.21 GHz at 0.8725 V, and vctrl sits `sink`
